@@ -1,0 +1,37 @@
+"""Demo instances of the primitives, one cell each, as signoff checks them."""
+
+from keep.circuit import Circuit
+from keep.layout import Box, Layout
+from keep.mos import MosArray
+from keep.rings import GuardRing
+from keep.tech import tech
+
+
+def ring_inner(outline, kit="ihp-sg13g2"):
+    """Inner box of a ring around a thick-oxide outline."""
+    return outline.grow(tech(kit).nm("TGO_b"))
+
+
+def ringed_array(name, kind, w, l, fingers, dummies, ring_width=300, kit="ihp-sg13g2"):
+    """A MOS array inside its own ring: p+ for nmos, n-well for pmos, both on net B."""
+    array = MosArray(kind, w, l, fingers, dummies, kit=kit)
+    ring = GuardRing("ptap" if kind == "nmos" else "nwell", ring_inner(array.outline, kit), width=ring_width,
+                     net="B", name=f"{name}_ring", kit=kit)
+    circuit = Circuit(name, ["D", "G", "S", "B"])
+    circuit.add_instance("X1", array.circuit, {"D": "D", "G": "G", "S": "S", "B": "B"})
+    layout = Layout(name, kit)
+    layout.place(array.layout, 0, 0)
+    layout.place(ring.layout, 0, 0)
+    for bulk in array.bulk_pins:
+        if bulk.x1 <= 0:
+            layout.rect("Metal1", Box(ring.inner.x0 - 5, bulk.y0, bulk.x0 + 5, bulk.y1))
+        else:
+            layout.rect("Metal1", Box(bulk.x1 - 5, bulk.y0, ring.inner.x1 + 5, bulk.y1))
+    for net in ("D", "G", "S"):
+        metal, box = array.layout.pins[net][0]
+        layout.pin(net, metal, box)
+    metal, box = ring.layout.pins["B"][0]
+    layout.pin("B", metal, box)
+    return circuit, layout
+
+

@@ -1,0 +1,142 @@
+"""The bit's latch: INV2 (VA to OUT) and INV3 (OUT to VA), each device in its own ring."""
+
+from keep.circuit import Circuit
+from keep.layout import Box, Layout
+from keep.mos import MosArray
+from keep.rings import GuardRing
+from keep.tech import tech
+
+# Skewed so that a supply that collapses and recovers brings the latch back set
+# (OUT high). INV2's strong PMOS pulls OUT up from 0 V before INV3's weak, long PMOS
+# can lift VA, and INV3's strong NMOS then holds VA low. The weak INV3 PMOS is also
+# the device that the pull-down MPD has to beat. Sizes are (w per finger, l, fingers).
+SIZES = {
+    "MP2": (1.0, 0.4, 2),
+    "MN2": (0.3, 0.45, 1),
+    "MP3": (0.3, 2.0, 1),
+    "MN3": (1.0, 0.45, 2),
+}
+
+RING_WIDTH = 300
+ROW_GAP = 3000
+COLUMN_GAP = 600
+
+
+class Latch:
+    def __init__(self, name="keep_latch", sizes=None, kit="ihp-sg13g2"):
+        self.name, self.kit = name, kit
+        self.sizes = dict(SIZES if sizes is None else sizes)
+        self.tech = tech(kit)
+        self.arrays = {device: MosArray("pmos" if device.startswith("MP") else "nmos", *size, dummies=0,
+                                        name=f"{name}_{device.lower()}", kit=kit)
+                       for device, size in self.sizes.items()}
+        self.circuit = self._circuit()
+        self.layout = self._draw()
+
+    def _circuit(self):
+        circuit = Circuit(self.name, ["VA", "OUT", "VDD", "VSS"])
+        nets = {
+            "MP2": {"D": "OUT", "G": "VA", "S": "VDD", "B": "VDD"},
+            "MN2": {"D": "OUT", "G": "VA", "S": "VSS", "B": "VSS"},
+            "MP3": {"D": "VA", "G": "OUT", "S": "VDD", "B": "VDD"},
+            "MN3": {"D": "VA", "G": "OUT", "S": "VSS", "B": "VSS"},
+        }
+        for device, array in self.arrays.items():
+            circuit.add_instance(device, array.circuit, nets[device])
+        return circuit
+
+    # geometry
+
+    def _tile(self, layout, device, x, y):
+        """Place one array in its ring at (x, y); tie its source to the ring."""
+        array = self.arrays[device]
+        kind = "ptap" if array.kind == "nmos" else "nwell"
+        inner = array.outline.grow(self.tech.nm("TGO_b"))
+        net = "VSS" if kind == "ptap" else "VDD"
+        ring = GuardRing(kind, inner, width=RING_WIDTH, net=net, name=f"{self.name}_{device.lower()}_ring",
+                         kit=self.kit)
+        layout.place(array.layout, x, y)
+        layout.place(ring.layout, x, y)
+        source = array.layout.pins["S"][0][1].shift(x, y)
+        layout.rect("Metal1", Box(ring.inner.x0 + x - 5, source.y0, source.x0 + 5, source.y1))
+        gate = array.layout.pins["G"][0][1].shift(x, y)
+        drain = array.layout.pins["D"][0][1].shift(x, y)
+        via = self.tech.nm("V1_a")
+        enclosure = self.tech.nm("V1_c1")
+        gate_via = Box(gate.x0 + enclosure, (gate.y0 + gate.y1 - via) // 2 // 5 * 5, 0, 0)
+        gate_via = Box(gate_via.x0, gate_via.y0, gate_via.x0 + via, gate_via.y0 + via)
+        drain_centre = (drain.x1 - self.tech.nm("Cnt_a") // 2) // 5 * 5
+        drain_via = Box(drain_centre - via // 2 // 5 * 5, (drain.y0 + drain.y1 - via) // 2 // 5 * 5, 0, 0)
+        drain_via = Box(drain_via.x0, drain_via.y0, drain_via.x0 + via, drain_via.y0 + via)
+        layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
+        for box in (gate_via, drain_via):
+            layout.rect("Via1", box)
+        outer = ring.outer.shift(x, y)
+        return {"gate": gate_via, "drain": drain_via, "outer": outer, "ring": ring, "x": x, "y": y}
+
+    def _vertical(self, layout, lower, upper, jog_y):
+        """Metal2 from a via in the NMOS row to one in the PMOS row, with one jog."""
+        half = self.tech.nm("Mn_a") // 2
+        end = self.tech.nm("Mn_c1")
+        x_low = (lower.x0 + lower.x1) // 2
+        x_high = (upper.x0 + upper.x1) // 2
+        layout.rect("Metal2", Box(x_low - half, lower.y0 - end, x_low + half, jog_y + half))
+        layout.rect("Metal2", Box(min(x_low, x_high) - half, jog_y - half, max(x_low, x_high) + half, jog_y + half))
+        layout.rect("Metal2", Box(x_high - half, jog_y - half, x_high + half, upper.y1 + end))
+        return x_low
+
+    def _draw(self):
+        layout = Layout(self.name, self.kit)
+
+        # rows: NMOS below, PMOS above; INV2 left, INV3 right
+        arrays = self.arrays
+        nmos_height = max(arrays[d].outline.height for d in ("MN2", "MN3"))
+        grow = self.tech.nm("TGO_b") + RING_WIDTH
+        nmos_top = max(arrays[d].outline.y1 for d in ("MN2", "MN3")) + grow
+        pmos_bottom = nmos_top + ROW_GAP
+        del nmos_height
+        tiles = {}
+        x = 0
+        for device in ("MN2", "MN3"):
+            outline = arrays[device].outline.grow(grow)
+            tiles[device] = self._tile(layout, device, x - outline.x0, 0)
+            x = tiles[device]["outer"].x1 + COLUMN_GAP
+        for device, below in (("MP2", "MN2"), ("MP3", "MN3")):
+            outline = arrays[device].outline.grow(grow)
+            gate_offset = arrays[device].layout.pins["G"][0][1].x0 - arrays[below].layout.pins["G"][0][1].x0
+            x = tiles[below]["x"] - gate_offset
+            if device == "MP3":
+                x = max(x, tiles["MP2"]["outer"].x1 + COLUMN_GAP - outline.x0)
+            tiles[device] = self._tile(layout, device, x, pmos_bottom - outline.y0)
+
+        # rings of one net joined, one label each
+        for left, right in (("MN2", "MN3"), ("MP2", "MP3")):
+            a, b = tiles[left]["outer"], tiles[right]["outer"]
+            y0 = max(a.y0, b.y0)
+            layout.rect("Metal1", Box(a.x1 - 5, y0, b.x0 + 5, y0 + RING_WIDTH))
+        # one well under both PMOS rings, because the gap between them is below NW.b
+        layout.rect("NWell", tiles["MP2"]["outer"].union(tiles["MP3"]["outer"]).grow(self.tech.nm("NW_e")))
+        for device, net in (("MN2", "VSS"), ("MP2", "VDD")):
+            metal, box = tiles[device]["ring"].layout.pins[net][0]
+            layout.pin(net, metal, box.shift(tiles[device]["x"], tiles[device]["y"]))
+
+        # Metal2 columns, Metal3 cross-coupling in the row gap
+        gap_low = nmos_top
+        pitch = 600
+        out_left = self._vertical(layout, tiles["MN2"]["drain"], tiles["MP2"]["drain"], gap_low + 3 * pitch)
+        va_left = self._vertical(layout, tiles["MN2"]["gate"], tiles["MP2"]["gate"], gap_low + 4 * pitch)
+        va_right = self._vertical(layout, tiles["MN3"]["drain"], tiles["MP3"]["drain"], gap_low + 3 * pitch)
+        out_right = self._vertical(layout, tiles["MN3"]["gate"], tiles["MP3"]["gate"], gap_low + 4 * pitch)
+        via = self.tech.nm("Vn_a")
+        end = self.tech.nm("Mn_c1")
+        half = self.tech.nm("Mn_a") // 2
+        for net, (x_a, x_b), y in (("OUT", (out_left, out_right), gap_low + pitch),
+                                   ("VA", (va_left, va_right), gap_low + 2 * pitch)):
+            for x_via in (x_a, x_b):
+                layout.rect("Via2", Box(x_via - via // 2 // 5 * 5, y - via // 2 // 5 * 5,
+                                        x_via - via // 2 // 5 * 5 + via, y - via // 2 // 5 * 5 + via))
+            line = Box(min(x_a, x_b) - via // 2 - end, y - half, max(x_a, x_b) + via // 2 + end, y + half)
+            layout.rect("Metal3", Box(line.x0 // 5 * 5, line.y0, -(-line.x1 // 5) * 5, line.y1))
+            layout.pin(net, "Metal3", Box(line.x0 // 5 * 5, line.y0, line.x0 // 5 * 5 + 400, line.y1))
+        self.tiles = tiles
+        return layout

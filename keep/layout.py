@@ -1,0 +1,96 @@
+"""gdstk cells drawn in integer nanometres on the kit's grid."""
+
+from dataclasses import dataclass
+
+import gdstk
+
+from keep.tech import tech
+
+
+class LayoutError(ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Box:
+    x0: int
+    y0: int
+    x1: int
+    y1: int
+
+    @property
+    def width(self):
+        return self.x1 - self.x0
+
+    @property
+    def height(self):
+        return self.y1 - self.y0
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.x0 - dx, self.y0 - dy, self.x1 + dx, self.y1 + dy)
+
+    def shift(self, dx, dy):
+        return Box(self.x0 + dx, self.y0 + dy, self.x1 + dx, self.y1 + dy)
+
+    def union(self, other):
+        return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
+
+    def contains(self, other):
+        return self.x0 <= other.x0 and self.y0 <= other.y0 and self.x1 >= other.x1 and self.y1 >= other.y1
+
+
+class Layout:
+    def __init__(self, name, kit="ihp-sg13g2"):
+        self.tech = tech(kit)
+        self.cell = gdstk.Cell(name)
+        self.name = name
+        self.pins = {}
+        self.children = []
+
+    def _check_grid(self, *values):
+        for value in values:
+            if value % self.tech.grid_nm:
+                raise LayoutError(f"{self.name}: coordinate {value} nm is off the {self.tech.grid_nm} nm grid")
+
+    def rect(self, layer, box):
+        if box.width <= 0 or box.height <= 0:
+            raise LayoutError(f"{self.name}: empty {layer} box {box}")
+        self._check_grid(box.x0, box.y0, box.x1, box.y1)
+        number, datatype = self.tech.layer(layer)
+        self.cell.add(gdstk.rectangle((box.x0 / 1000, box.y0 / 1000), (box.x1 / 1000, box.y1 / 1000),
+                                      layer=number, datatype=datatype))
+        return box
+
+    def pin(self, net, metal, box):
+        """Drawn metal, a pin shape, and the net name on the metal's text purpose."""
+        self.rect(metal, box)
+        self.rect(f"{metal}.pin", box)
+        number, datatype = self.tech.layer(f"{metal}.text")
+        centre = ((box.x0 + box.x1) / 2000, (box.y0 + box.y1) / 2000)
+        self.cell.add(gdstk.Label(net, centre, layer=number, texttype=datatype))
+        self.pins.setdefault(net, []).append((metal, box))
+
+    def place(self, child, x, y):
+        self._check_grid(x, y)
+        self.cell.add(gdstk.Reference(child.cell, (x / 1000, y / 1000)))
+        self.children.append((child, x, y))
+
+    def shapes(self, layer):
+        """Boxes of one layer in this cell and below, in nm."""
+        number, datatype = self.tech.layer(layer)
+        boxes = []
+        for polygon in self.cell.get_polygons(layer=number, datatype=datatype):
+            xs = [round(point[0] * 1000) for point in polygon.points]
+            ys = [round(point[1] * 1000) for point in polygon.points]
+            boxes.append(Box(min(xs), min(ys), max(xs), max(ys)))
+        return boxes
+
+    def bbox(self):
+        (x0, y0), (x1, y1) = self.cell.bounding_box()
+        return Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
+
+    def write(self, path):
+        library = gdstk.Library(unit=1e-6, precision=1e-9)
+        library.add(self.cell, *self.cell.dependencies(True))
+        library.write_gds(str(path))

@@ -1,0 +1,5 @@
+* Corner ff_hot
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
+.temp 125
+.param supply=3.63
+.param ramp=0.001

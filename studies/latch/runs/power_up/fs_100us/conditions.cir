@@ -1,0 +1,5 @@
+* Corner fs
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_fs
+.temp 27
+.param supply=3.3
+.param ramp=0.0001

@@ -1,0 +1,5 @@
+* Corner tt
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_tt
+.temp 27
+.param supply=3.3
+.param ramp=1e-06

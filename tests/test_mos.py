@@ -1,0 +1,61 @@
+import pytest
+
+from keep.mos import MosArray, ParameterError
+
+# (kind, w, l): the kit's minimum sizes
+MINIMUM = {"nmos": (0.30, 0.45), "pmos": (0.30, 0.40)}
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_limit(kind):
+    w, l = MINIMUM[kind]
+    MosArray(kind, w, l, 1, 0)
+    with pytest.raises(ParameterError, match=r"w = 0.295 um is below the .* minimum of 0.3 um"):
+        MosArray(kind, w - 0.005, l, 1, 0)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_length_limit(kind):
+    w, l = MINIMUM[kind]
+    MosArray(kind, w, l, 1, 0)
+    with pytest.raises(ParameterError, match=rf"l = {l - 0.005:g} um is below the {kind} minimum of {l:g} um"):
+        MosArray(kind, w, round(l - 0.005, 3), 1, 0)
+
+
+@pytest.mark.parametrize("name, w, l", [("w", 0.302, 0.45), ("l", 0.5, 0.452)])
+def test_off_grid_is_refused(name, w, l):
+    MosArray("nmos", 0.305, 0.455, 1, 0)
+    with pytest.raises(ParameterError, match=rf"{name} = .* off the 5 nm grid"):
+        MosArray("nmos", w, l, 1, 0)
+
+
+def test_finger_limit():
+    MosArray("nmos", 0.3, 0.45, 1, 0)
+    with pytest.raises(ParameterError, match="fingers = 0: at least one finger"):
+        MosArray("nmos", 0.3, 0.45, 0, 0)
+
+
+def test_dummy_limit():
+    MosArray("nmos", 0.3, 0.45, 1, 0)
+    with pytest.raises(ParameterError, match="dummies = -1"):
+        MosArray("nmos", 0.3, 0.45, 1, -1)
+
+
+def test_unknown_kind():
+    with pytest.raises(ParameterError, match="kind 'nfet'"):
+        MosArray("nfet", 0.3, 0.45, 1, 0)
+
+
+def test_two_finger_netlist_matches_case(request):
+    expected = (request.path.parent / "cases" / "nmos_w1000_l450_f2_d1.spice").read_text()
+    array = MosArray("nmos", 1.0, 0.45, 2, 1)
+    assert array.circuit.netlist("make netlists") == expected
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_thick_oxide_covers_every_device(kind):
+    array = MosArray(kind, 0.5, 1.0, 3, 2)
+    oxide = array.layout.shapes("ThickGateOx")
+    assert len(oxide) == 1
+    for box in array.layout.shapes("Activ") + array.layout.shapes("GatPoly"):
+        assert oxide[0].contains(box)
