@@ -90,11 +90,9 @@ class Latch:
 
         # rows: NMOS below, PMOS above; INV2 left, INV3 right
         arrays = self.arrays
-        nmos_height = max(arrays[d].outline.height for d in ("MN2", "MN3"))
         grow = self.tech.nm("TGO_b") + RING_WIDTH
         nmos_top = max(arrays[d].outline.y1 for d in ("MN2", "MN3")) + grow
         pmos_bottom = nmos_top + ROW_GAP
-        del nmos_height
         tiles = {}
         x = 0
         for device in ("MN2", "MN3"):

@@ -143,9 +143,7 @@ class MosArray:
         poly_bar = Box(0, -r.endcap - 2 * r.poly_enclosure - r.cont, 0, -r.endcap)
         bar_height = 2 * r.metal_end + r.cont
         drain_bar_y0 = max(self.w_nm, column_top) + r.metal_space
-        source_bar_y1 = poly_bar.y0 - r.metal_space // 2 // 5 * 5
-        source_bar_y1 = min(source_bar_y1, poly_bar.y1 - bar_height)
-        source_bar = (source_bar_y1 - bar_height, source_bar_y1)
+        source_bar = (poly_bar.y0 - bar_height, poly_bar.y0)
 
         # main row
         columns, gates, width = self._row(layout, 0, self.fingers)
@@ -180,15 +178,15 @@ class MosArray:
 
         # dummy islands
         self.bulk_pins = []
+        active = Box(0, 0, width, self.w_nm)
         if self.dummies:
             island = 2 * (r.active_enclosure + r.cont + r.cont_to_gate) + self.dummies * self.l_nm \
                 + (self.dummies - 1) * (r.cont + 2 * r.cont_to_gate)
             for x0 in (-r.active_space - island, width + r.active_space):
-                self._dummy(layout, x0, contacts, column_bottom, drain_bar_y0, bar_height)
+                self._dummy(layout, x0, drain_bar_y0, bar_height)
+            active = active.grow(r.active_space + island, 0)
 
         # implants, well and thick oxide
-        active = Box(-(r.active_space + island) if self.dummies else 0, 0,
-                     width + (r.active_space + island if self.dummies else 0), self.w_nm)
         poly_extent = Box(active.x0, poly_pad.y0, active.x1, self.w_nm + r.endcap)
         tgo = active.grow(r.tgo_over_active).union(poly_extent.grow(0, r.tgo_over_poly))
         if self.kind == "pmos":
@@ -200,7 +198,7 @@ class MosArray:
         self.outline = tgo
         return layout
 
-    def _dummy(self, layout, x0, contacts, column_bottom, bar_y0, bar_height):
+    def _dummy(self, layout, x0, bar_y0, bar_height):
         r = self.rules
         columns, gates, width = self._row(layout, x0, self.dummies)
         # gate contacts under the columns, clear of the active

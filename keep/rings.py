@@ -50,7 +50,6 @@ class GuardRing:
 
         # contact rows on the centre line of each side
         offset = (self.width - cont) // 2 // 5 * 5
-        corner_clearance = space - offset + cont // 2
         for index, side in enumerate(sides):
             horizontal = index < 2
             if horizontal:
@@ -67,7 +66,6 @@ class GuardRing:
                     layout.rect("Cont", Box(along, fixed, along + cont, fixed + cont))
                 else:
                     layout.rect("Cont", Box(fixed, along, fixed + cont, along + cont))
-        del corner_clearance
 
         if self.kind == "ptap":
             grow = t.nm("pSD_c1")

@@ -1,0 +1,32 @@
+# KEEP
+
+KEEP is a Python library that draws IHP SG13G2 thick-oxide circuits with gdstk and writes their SPICE netlists from the same description. It is proved on `keep_converter`, a 4-bit transient-to-digital converter that records how hard a system-level ESD disturbance hit the supply as a thermometer code and is cleared at power-up. The design is described in doc/design.rst and the review of the plan in doc/design_review.rst.
+
+## Commands
+
+| Command | What it does |
+|---|---|
+| `make` | builds every layout into build/gds and every netlist into build/netlist |
+| `make check` | installs the Python packages, runs pytest, then `signoff run signoff/converter.toml` whole, and prints signoff/pending |
+
+`make netlists` copies the built netlists into netlist/, where they are committed. Signoff's `rebuilt` check fails when the two differ. `.ci/run` calls `make check`.
+
+## Tools
+
+The project needs, on the machine:
+
+- `signoff`, the project's sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists everything not built or not met yet.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from its KLayout layer properties and rule values from its PCell technology files.
+- Python 3.10 or newer with pip. `make check` installs gdstk, klayout and pytest from PyPI.
+- KLayout, Magic, Netgen and ngspice 45, which signoff runs.
+
+## Layout
+
+| Path | Contents |
+|---|---|
+| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair |
+| netlist/ | generated SPICE of every listed cell |
+| signoff/ | converter.toml, the locked converter.limits.toml and pending |
+| studies/ | runs outside CI, each with its own README |
+| doc/ | design.rst, design_review.rst |
+| tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
