@@ -31,7 +31,7 @@ class GuardRing:
         minimum = t.nm("Cnt_a") + 2 * t.nm("Cnt_c")
         if width < minimum:
             raise ParameterError(f"ring width = {width} nm is below the {minimum} nm a contact row needs")
-        if inner.width < 0 or inner.height < 0:
+        if inner.width <= 0 or inner.height <= 0:
             raise ParameterError(f"ring inner box {inner} is empty")
         self.kind, self.inner, self.width, self.net, self.kit = kind, inner, width, net, kit
         self.outer = inner.grow(width)

@@ -71,3 +71,14 @@ def test_latch_devices_sit_inside_their_rings():
         shapes = [box.shift(tile["x"], tile["y"]) for box in ring.layout.shapes("Activ")]
         assert closed_around(shapes, inner)
         assert ring.kind == ("ptap" if device.startswith("MN") else "nwell")
+
+
+def test_band_at_and_past_the_ring_width():
+    ring = GuardRing("ptap", INNER, width=300)
+    assert closed_around(ring.layout.shapes("Activ"), INNER, band=300)
+    assert not closed_around(ring.layout.shapes("Activ"), INNER, band=310)
+
+
+def test_empty_inner_box_is_refused():
+    with pytest.raises(ParameterError, match="inner box .* is empty"):
+        GuardRing("ptap", Box(0, 0, 0, 3000))

@@ -12,7 +12,7 @@ Latch supply collapse from the set state
 .csparam rise_start={rise_start}
 .csparam rise_end={rise_end}
 .csparam hold={hold}
-.csparam tmax={min(fall, rise)/20}
+.csparam tmax={resolution*min(fall/20, rise/20, 20n)}
 
 vdd vdd 0 pwl(0 {supply} {delay} {supply} {fall_end} {bottom} {rise_start} {bottom} {rise_end} {supply})
 vss vss 0 0
@@ -23,7 +23,7 @@ bdifference difference 0 v=v(out)-v(va)
 .control
 set num_threads=1
 let tstop = rise_end + hold
-stop after 400000
+stop after 1000000
 tran $&tmax $&tstop 0 $&tmax
 
 meas tran out_bottom find v(out) at=$&rise_start

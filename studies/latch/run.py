@@ -35,6 +35,15 @@ COLLAPSES = {
 
 STEPS = {"+10%": 0.1, "-10%": -0.1}
 
+# The default gmin of 1 pS passes more current than the devices do at -40 C and low VDD,
+# and the PSP devices give ngspice no truncation error, so the step is set by tmax alone.
+# The tight set repeats a bench with a quarter of the step and smaller tolerances.
+TOLERANCES = {
+    "standard": dict(options=dict(gmin=1e-15, abstol=1e-18), resolution=1.0),
+    "tight": dict(options=dict(gmin=1e-16, abstol=1e-19, reltol=1e-4), resolution=0.25),
+}
+TOLERANCE = "standard"
+
 
 def conditions(corner, **parameters):
     section, supply, temperature = CORNERS[corner]
@@ -43,13 +52,15 @@ def conditions(corner, **parameters):
         f".lib {MOS_LIBRARY} {section}",
         f".temp {temperature}",
         f".param supply={supply}",
+        ".option " + " ".join(f"{name}={value:g}" for name, value in TOLERANCES[TOLERANCE]["options"].items()),
+        f".param resolution={TOLERANCES[TOLERANCE]['resolution']}",
     ]
     lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
     return "\n".join(lines) + "\n"
 
 
 def prepare(bench, name, text):
-    folder = RUNS / bench / name
+    folder = RUNS / (bench if TOLERANCE == "standard" else f"{bench}_{TOLERANCE}") / name
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
@@ -144,8 +155,9 @@ def power_up_table(results):
         cells = [state(results[("power_up", corner, ramp)][0], supply) for ramp in RAMPS]
         margins = [results[("power_up", corner, ramp)][0]["margin"] for ramp in RAMPS]
         resolved = [results[("power_up", corner, ramp)][0]["vdd_resolved"] for ramp in RAMPS]
-        rows.append(f"| {corner} | " + " | ".join(cells)
-                    + f" | {min(margins):.3f} | {min(resolved):.2f} to {max(resolved):.2f} |")
+        resolved = [value for value in resolved if isinstance(value, float)]
+        span = f"{min(resolved):.2f} to {max(resolved):.2f}" if resolved else "never"
+        rows.append(f"| {corner} | " + " | ".join(cells) + f" | {min(margins):.3f} | {span} |")
     return "\n".join(rows)
 
 
@@ -196,7 +208,12 @@ TABLES = {
 }
 
 
-def main(benches):
+def main(arguments):
+    global TOLERANCE
+    if arguments[:1] == ["--tight"]:
+        TOLERANCE = "tight"
+        arguments = arguments[1:]
+    benches = arguments or list(BENCHES)
     jobs = [job for bench in benches for job in BENCHES[bench]()]
     with ThreadPoolExecutor(PARALLEL) as pool:
         outcomes = pool.map(simulate, [(key[0], folder) for key, folder in jobs])
@@ -211,9 +228,10 @@ def main(benches):
         title, table = TABLES[bench]
         sections.append(f"## {title}\n\n{table(results)}\n")
     text = "\n".join(sections)
-    (HERE / "results.md").write_text("# Latch results\n\n" + text)
+    name = "results.md" if TOLERANCE == "standard" else f"results_{TOLERANCE}.md"
+    (HERE / name).write_text(f"# Latch results, {TOLERANCE} tolerances\n\n" + text)
     print(text)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1:] or list(BENCHES))
+    main(sys.argv[1:])

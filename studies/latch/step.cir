@@ -9,7 +9,7 @@ Latch supply step
 .param back_end={high_end+edge}
 .param stepped={supply*(1+step)}
 .csparam back_end={back_end}
-.csparam tmax={edge/50}
+.csparam tmax={resolution*min(edge/50, 20n)}
 
 vdd vdd 0 pwl(0 {supply} {delay} {supply} {high_start} {stepped} {high_end} {stepped} {back_end} {supply})
 vss vss 0 0
@@ -20,7 +20,7 @@ bdifference difference 0 v=v(out)-v(va)
 .control
 set num_threads=1
 let tstop = back_end + 5u
-stop after 200000
+stop after 1000000
 tran $&tmax $&tstop 0 $&tmax
 
 meas tran difference_min min v(difference)

@@ -7,6 +7,7 @@ Latch power-up from 0 V
 .csparam supply={supply}
 .csparam ramp={ramp}
 .csparam hold={hold}
+.csparam tmax={resolution*min(ramp/200, 20n)}
 
 vdd vdd 0 pwl(0 0 {ramp} {supply})
 vss vss 0 0
@@ -17,8 +18,7 @@ bdifference difference 0 v=v(out)-v(va)
 .control
 set num_threads=1
 let tstop = ramp + hold
-let tmax = ramp/200
-stop after 200000
+stop after 1000000
 tran $&tmax $&tstop 0 $&tmax
 
 * state at the end of the ramp and at the end of the hold

@@ -1,0 +1,146 @@
+Design review
+=============
+
+This table keeps the result of the design review of the keep_converter plan. Each row gives a case that breaks the plan as first written, how severe it is, the fix now in the plan or the reason for none, and the test or run that covers it.
+
+Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
+
+So far the project builds only the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings and the latch pair INV2/INV3. Their signoff drc, lvs and pex runs cover none of these rows, so no row is covered by a test yet. Each row names the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 28 8 32 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1, filter low-pass branch
+     - With tauF4 at 100 ns the first lobe's net area passes RF4 at gain 1 and pulls bit 4's positive-to-negative ratio down to 0.44 at tt, below the limit of 0.5.
+     - high
+     - tauFk is sized so that the low-pass term stays below 5 %, the threshold formula includes that term, and the RST hold grows to at least 10 us (the architecture, section Filter networks).
+     - Later: the posneg, ratio and span rows at five corners, with the filter cells and keep_converter, not built yet. The formula's unit test against an ngspice run of the divider comes with the RC network, not built yet.
+   * - R2, INV1 skewed the wrong way
+     - A wide NMOS on VX, which sits at VDDk with 2.6 V of overdrive, pushes Vtrip to 4 V to 6 V and T4 to 35 V to 105 V.
+     - high
+     - A wide PMOS against a weak long-channel NMOS, and MPD sized against the latch PMOS at VDDk + Vtrip (the architecture, section The bit).
+     - Later: keep_bit's thresholds bench at five corners, printing Vtrip and the MPD current ratio at trip, not built yet.
+   * - R3, start-up cell on the raw rail
+     - A negative hit near bit 2's threshold takes raw VDD to -0.7 V, the cell's hold node empties through the p+ junctions in a raw-VDD n-well, and the restarted hold lets MR clear the code just written.
+     - high
+     - keep_startup runs from its own filtered rail, its state nodes have no junction to the raw rail, and a resistor also holds RST low. The thresholds bench reads the code 15 us after the ring, and the glitch bench starts from each code.
+     - Later: the thresholds rows, glitch_hold and glitch_bubbles, with keep_startup and keep_converter, not built yet.
+   * - R4, spread budget and combined spread
+     - A corner at +22 % and a 3-sigma spread of 4 % pass their rows apart but reach 26 % together, and the first budget already summed to 25 % without the low-pass term or the bisection.
+     - high
+     - ss_cold_high and ff_hot_low join the corners, the budget is restated under 23 % (the architecture, section Budgets), and our own check after signoff adds the tt 3 sigma to each corner's deviation.
+     - Later: the spread rows at five corners with keep_converter, and the combined spread check with its tests when the corners are closed, not built yet. The five corners are already in the locked specification.
+   * - R5, CI time
+     - About 60 transients a run at 1.2 s to 1.6 s each make 35 runs take 22 to 35 minutes on 2 cores, and faults that re-ran Monte Carlo added about 50 minutes.
+     - medium
+     - The code read-back uses the bisection transients, each fault names one row, and a thresholds run must take at most 60 s on the extracted keep_bit before the converter is built.
+     - Later: the timing of one extracted keep_bit transient with keep_bit, then a recorded whole signoff run with keep_converter, not built yet.
+   * - R6, bisection resolution
+     - Six halvings gave 1.56 % intervals that could not reproduce a typical within 1 %, and a 24-point sweep landed inside the last interval only about 9 % of the time.
+     - medium
+     - Seven log steps from 0.6 to 1.6 times typical with both interval ends printed, the typical check after signoff on this run's tt brackets with one interval of tolerance, and a sweep check that accepts any overlapping grid interval.
+     - Later: the tests of the typical check and the sweep check, with cases one interval and one grid step off in each direction, when the corners are closed, not built yet.
+   * - R7, fault outside the bracket
+     - A shorted RF3 puts T3 at about 0.22 of its typical, below the bracket, and the failed measure voids the run, which signoff counts as no catch.
+     - medium
+     - Both bracket ends are tested first. A bit set at the lower end prints half that end, and a bit clear at the upper end prints twice it.
+     - Later: the narrowed pull-down and shorted filter resistor faults, each failing its one named row, with keep_converter, not built yet.
+   * - R8, no starting state in the thresholds bench
+     - With RST low each latch has three DC solutions at the operating point, and a sample that starts set reads set at each bisection step.
+     - medium
+     - CLEAR is high at t = 0 and released 2 us before the ring.
+     - Later: keep_bit's thresholds bench, not built yet. Note that the plan's codes_wrong reads only after the ring, so a bit that starts set shows in the spread rows until the read at the start of the ring (S3) is added.
+   * - Minor, CLEAR rejection
+     - An RC of 200 ns into a gate at VDD/2 lets pulses of 112 ns to 139 ns clear, too close to the 100 ns that the pin must ignore.
+     - low
+     - CLEAR passes through an RC and a Schmitt trigger, and the hold bench applies a 100 ns pulse that must leave every bit set.
+     - Later: the hold and clear rows, with keep_startup and keep_converter, not built yet.
+   * - Minor, device stress
+     - The stimulus puts 3.3 V + 0.88 Va across all devices on the raw rail, far above the 3.6 V stretch row at the bit 4 threshold.
+     - low
+     - None, because the row is out of reach by construction. It is measured and printed, and the datasheet states that the chip's rail clamp must limit VDD. S2 shows what that clamp does to the code.
+     - Later: the stress bench with keep_converter, and the datasheet, not built yet.
+   * - Minor, area
+     - The MIM needs about 17,000 um2 with enclosure instead of 14,000 um2, and the start-up cell adds about 6,000 um2.
+     - low
+     - The area budget is restated. The 50,000 um2 stretch still closes if the MIM covers devices.
+     - Later: the area stretch row on keep_converter, not built yet.
+   * - Minor, glitch from 0000
+     - An RC detector cannot record a pure undershoot from a clear state, so a glitch from 0000 measures nothing.
+     - low
+     - The glitch bench starts from each of the codes 0000, 0001, 0011, 0111 and 1111.
+     - Later: glitch_bubbles and glitch_hold, with keep_converter, not built yet.
+   * - L1, latch state after a supply collapse
+     - A glitch that collapses VDDk leaves a balanced latch in either state when the supply returns, so a set bit can come back clear.
+     - medium
+     - INV2 and INV3 are skewed so that the latch comes back set. A collapse then reads as a hit, and power-up still ends clear because RST is released only after the supply is valid (see S1).
+     - Study outside CI, schematic only (ngspice on INV2/INV3, studies/latch). Later: glitch_hold and glitch_bubbles on the extracted converter, with keep_converter, not built yet.
+   * - S1, reset that never releases
+     - A level detector whose trips at ss_cold are 3.0 V rising and 2.4 V falling holds RST high for good after a ramp to 2.97 V, and no row fails.
+     - high
+     - Holds for the plan. It bounds VPOR below 2.67 V without saying which trip, nothing measures either trip, and the hold has only a minimum. powerup and powercycle count only set bits, and the other benches start from an operating point that can land in the released state.
+
+       Both trips must stay below the VPOR bound and RST must fall within a stated maximum after the ramp. powerup and powercycle then read the bits, apply a ring well above the bit 4 threshold and count each bit that fails to set (the design, sections Start-up cell and Benches). Not built yet, and pending.
+     - Later: the powerup and powercycle rows, with keep_startup and keep_converter, not built yet.
+   * - S2, top bits unreachable behind a rail clamp
+     - With the prototype's trip and the plan's ladder, bit 4 sets only where the raw rail goes far past the budget's 12 V, so behind an 8 V clamp a positive hit reads at most 0011.
+     - high
+     - Holds for the plan (hand check below). No row sees it because the benches drive VDD from an ideal source.
+
+       The ladder is lowered as far as the ratio and span rows allow, the datasheet gives a minimum clamp voltage per bit, and all codes are checked once with that clamp (the design, section Filter networks and the rail clamp). Bits 3 and 4 still cannot set behind an 8 V clamp. Not built yet, and pending.
+     - Later: the ladder with the filter cells and keep_converter, the clamped check once outside CI with the stimulus study, and the clamp table in the datasheet, not built yet.
+   * - S3, wrong codes that are thermometer codes
+     - At ss_cold a ring of 0.9 T4 sets bits 1 to 3 and a later lobe or a spurious RST clears some of them, leaving 0011 or 0000, which codes_wrong accepts as thermometer codes.
+     - medium
+     - Holds for the plan. codes_wrong checks only the form of the code, and bit 3's bisection stops at 1.6 T3 = 0.86 T4 (0.97 T4 with the ladder of S2). The sweep at three corners leaves 16 of the 40 corner thresholds unconfirmed, and no read follows a CLEAR.
+
+       Each code is compared with the code expected from that run's bisected thresholds. Each differing bit counts, and so does a bit left after a final CLEAR. The code is also read at the start of the ring, and the coarse sweep runs at all five corners (the design, section Benches). Not built yet, and pending.
+     - Later: codes_wrong in the thresholds bench with keep_converter, and the five-corner sweep when the corners are closed, not built yet.
+
+Hand check of S2
+----------------
+
+The threshold of bit k is Tk = Vtrip / ak with ak = a1 / r^(k-1). The reference stimulus peaks at 0.88 Va on its first lobe, so the raw rail peaks at 3.3 V + 0.88 Va, and a clamp at Vc passes Va only up to (Vc - 3.3 V) / 0.88. The table uses the plan's r = 1.85.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vtrip (V)
+     - a1
+     - T1 (V)
+     - T2 (V)
+     - T3 (V)
+     - T4 (V)
+     - Rail peak at T4 (V)
+   * - 2.23
+     - 0.9
+     - 2.48
+     - 4.58
+     - 8.48
+     - 15.7
+     - 17.1
+   * - 2.23
+     - 0.6
+     - 3.72
+     - 6.88
+     - 12.7
+     - 23.5
+     - 24.0
+   * - 1.5
+     - 0.9
+     - 1.67
+     - 3.08
+     - 5.70
+     - 10.6
+     - 12.6
+
+The prototype's trip gives 17.1 V to 24.0 V at the bit 4 threshold. The budget's figure of about 12 V appears only at the lowest trip that the plan aims at, together with its highest a1. A clamp at 8 V passes Va up to 5.3 V, which lies between T2 and T3 of the first row.

@@ -1,8 +1,0 @@
-* Corner fs
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_fs
-.temp 27
-.param supply=3.3
-.param bottom=0
-.param fall=1e-06
-.param dwell=1e-05
-.param rise=1e-06

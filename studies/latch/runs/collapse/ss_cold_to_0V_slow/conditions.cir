@@ -1,8 +1,0 @@
-* Corner ss_cold
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.temp -40
-.param supply=2.97
-.param bottom=0
-.param fall=1e-06
-.param dwell=1e-05
-.param rise=1e-06

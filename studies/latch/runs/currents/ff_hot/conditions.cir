@@ -1,6 +1,0 @@
-* Corner ff_hot
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
-.temp 125
-.param supply=3.63
-.param stress=5.83
-.csparam stress={stress}

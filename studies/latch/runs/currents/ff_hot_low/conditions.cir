@@ -1,6 +1,0 @@
-* Corner ff_hot_low
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ff
-.temp 125
-.param supply=2.97
-.param stress=5.17
-.csparam stress={stress}

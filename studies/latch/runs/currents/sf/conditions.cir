@@ -1,6 +1,0 @@
-* Corner sf
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_sf
-.temp 27
-.param supply=3.3
-.param stress=5.5
-.csparam stress={stress}

@@ -1,6 +1,0 @@
-* Corner ss_cold
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.temp -40
-.param supply=2.97
-.param stress=5.17
-.csparam stress={stress}

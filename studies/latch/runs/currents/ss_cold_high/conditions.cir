@@ -1,6 +1,0 @@
-* Corner ss_cold_high
-.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerMOShv.lib mos_ss
-.temp -40
-.param supply=3.63
-.param stress=5.83
-.csparam stress={stress}
