@@ -1,7 +1,7 @@
 """The bit's latch: INV2 (VA to OUT) and INV3 (OUT to VA), each device in its own ring."""
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout
+from keep.layout import Box, Layout, square
 from keep.mos import MosArray
 from keep.rings import GuardRing
 from keep.tech import tech
@@ -63,11 +63,9 @@ class Latch:
         drain = array.layout.pins["D"][0][1].shift(x, y)
         via = self.tech.nm("V1_a")
         enclosure = self.tech.nm("V1_c1")
-        gate_via = Box(gate.x0 + enclosure, (gate.y0 + gate.y1 - via) // 2 // 5 * 5, 0, 0)
-        gate_via = Box(gate_via.x0, gate_via.y0, gate_via.x0 + via, gate_via.y0 + via)
-        drain_centre = (drain.x1 - self.tech.nm("Cnt_a") // 2) // 5 * 5
-        drain_via = Box(drain_centre - via // 2 // 5 * 5, (drain.y0 + drain.y1 - via) // 2 // 5 * 5, 0, 0)
-        drain_via = Box(drain_via.x0, drain_via.y0, drain_via.x0 + via, drain_via.y0 + via)
+        # gate via at the pad's left end, drain via on the last drain column
+        gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via)
+        drain_via = square(drain.x1 - self.tech.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via)
         layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
         for box in (gate_via, drain_via):
             layout.rect("Via1", box)
@@ -131,8 +129,7 @@ class Latch:
         for net, (x_a, x_b), y in (("OUT", (out_left, out_right), gap_low + pitch),
                                    ("VA", (va_left, va_right), gap_low + 2 * pitch)):
             for x_via in (x_a, x_b):
-                layout.rect("Via2", Box(x_via - via // 2 // 5 * 5, y - via // 2 // 5 * 5,
-                                        x_via - via // 2 // 5 * 5 + via, y - via // 2 // 5 * 5 + via))
+                layout.rect("Via2", square(x_via, y, via))
             line = Box(min(x_a, x_b) - via // 2 - end, y - half, max(x_a, x_b) + via // 2 + end, y + half)
             layout.rect("Metal3", Box(line.x0 // 5 * 5, line.y0, -(-line.x1 // 5) * 5, line.y1))
             layout.pin(net, "Metal3", Box(line.x0 // 5 * 5, line.y0, line.x0 // 5 * 5 + 400, line.y1))

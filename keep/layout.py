@@ -40,6 +40,13 @@ class Box:
         return self.x0 <= other.x0 and self.y0 <= other.y0 and self.x1 >= other.x1 and self.y1 >= other.y1
 
 
+def square(x, y, size, grid=5):
+    """A size x size box near centre (x, y), its corner on the grid."""
+    x0 = (x - size // 2) // grid * grid
+    y0 = (y - size // 2) // grid * grid
+    return Box(x0, y0, x0 + size, y0 + size)
+
+
 class Layout:
     def __init__(self, name, kit="ihp-sg13g2"):
         self.tech = tech(kit)
