@@ -7,14 +7,16 @@ from keep.rings import GuardRing
 from keep.tech import tech
 
 # Skewed so that a supply that collapses and recovers brings the latch back set
-# (OUT high). INV2's strong PMOS pulls OUT up from 0 V before INV3's weak, long PMOS
-# can lift VA, and INV3's strong NMOS then holds VA low. The weak INV3 PMOS is also
-# the device that the pull-down MPD has to beat. Sizes are (w per finger, l, fingers).
+# (OUT high). INV2's PMOS has 25 times the W/L of INV3's, so OUT rises first on a
+# ramp from 0 V, and INV3's NMOS (11 times INV2's W/L) then holds VA low. INV3's
+# weak PMOS is also the device that MPD has to beat. A stronger skew lets 2 V of
+# ringing set a clear latch at the hot corners (studies/latch). Sizes are
+# (w per finger, l, fingers), in um.
 SIZES = {
-    "MP2": (1.0, 0.4, 2),
-    "MN2": (0.3, 0.45, 1),
-    "MP3": (0.3, 2.0, 1),
-    "MN3": (1.0, 0.45, 2),
+    "MP2": (1.0, 0.4, 1),
+    "MN2": (0.3, 1.5, 1),
+    "MP3": (0.3, 3.0, 1),
+    "MN3": (1.0, 0.45, 1),
 }
 
 RING_WIDTH = 300

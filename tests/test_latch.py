@@ -1,4 +1,8 @@
-from keep.latch import Latch
+import re
+
+import pytest
+
+from keep.latch import SIZES, Latch
 
 
 def test_latch_is_cross_coupled():
@@ -14,3 +18,15 @@ def test_latch_is_cross_coupled():
 def test_latch_has_no_multiplier():
     text = Latch().circuit.netlist("make netlists")
     assert " m=" not in text.lower()
+
+
+def test_study_deck_has_the_drawn_sizes(request):
+    deck = (request.path.parents[1] / "studies" / "latch" / "latch.cir").read_text()
+    parameters = dict(re.findall(r"(\w+)=([0-9.]+)u?", " ".join(
+        line for line in deck.splitlines() if line.startswith(".param"))))
+    names = {"MP2": "inv2_pmos", "MN2": "inv2_nmos", "MP3": "inv3_pmos", "MN3": "inv3_nmos"}
+    for device, (width, length, fingers) in SIZES.items():
+        prefix = names[device]
+        assert float(parameters[f"{prefix}_w"]) == pytest.approx(width * fingers)
+        assert float(parameters[f"{prefix}_l"]) == pytest.approx(length)
+        assert int(parameters[f"{prefix}_ng"]) == fingers

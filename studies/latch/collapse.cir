@@ -8,7 +8,6 @@ Latch supply collapse from the set state
 .param rise_start={fall_end+dwell}
 .param rise_end={rise_start+rise}
 .param hold={max(10*rise, 2u)}
-.csparam fall_end={fall_end}
 .csparam rise_start={rise_start}
 .csparam rise_end={rise_end}
 .csparam hold={hold}
@@ -17,6 +16,8 @@ Latch supply collapse from the set state
 vdd vdd 0 pwl(0 {supply} {delay} {supply} {fall_end} {bottom} {rise_start} {bottom} {rise_end} {supply})
 vss vss 0 0
 xlatch vdd vss out va latch
+* Extra OUT load for the load study, zero otherwise
+cload out vss {load}
 bdifference difference 0 v=v(out)-v(va)
 .ic v(out)={supply} v(va)=0
 

@@ -1,9 +1,9 @@
 * Latch pair INV2 and INV3 of keep_bit
 
-.param inv2_pmos_w=2u inv2_pmos_l=0.4u inv2_pmos_ng=2
-.param inv2_nmos_w=0.3u inv2_nmos_l=2u inv2_nmos_ng=1
-.param inv3_pmos_w=0.3u inv3_pmos_l=2u inv3_pmos_ng=1
-.param inv3_nmos_w=2u inv3_nmos_l=0.45u inv3_nmos_ng=2
+.param inv2_pmos_w=1u inv2_pmos_l=0.4u inv2_pmos_ng=1
+.param inv2_nmos_w=0.3u inv2_nmos_l=1.5u inv2_nmos_ng=1
+.param inv3_pmos_w=0.3u inv3_pmos_l=3u inv3_pmos_ng=1
+.param inv3_nmos_w=1u inv3_nmos_l=0.45u inv3_nmos_ng=1
 
 .subckt latch vdd vss out va
 xinv2_pmos out va vdd vdd sg13_hv_pmos w={inv2_pmos_w} l={inv2_pmos_l} ng={inv2_pmos_ng}

@@ -14,7 +14,6 @@ Latch supply step
 vdd vdd 0 pwl(0 {supply} {delay} {supply} {high_start} {stepped} {high_end} {stepped} {back_end} {supply})
 vss vss 0 0
 xlatch vdd vss out va latch
-bdifference difference 0 v=v(out)-v(va)
 .ic v(out)={out_initial} v(va)={va_initial}
 
 .control
@@ -23,8 +22,10 @@ let tstop = back_end + 5u
 stop after 1000000
 tran $&tmax $&tstop 0 $&tmax
 
-meas tran difference_min min v(difference)
-meas tran difference_max max v(difference)
+meas tran out_min min v(out)
+meas tran out_max max v(out)
+meas tran va_min min v(va)
+meas tran va_max max v(va)
 let last = length(time) - 1
 let steps = length(time)
 let time_end = time[last]
@@ -32,7 +33,7 @@ let out_start = v(out)[0]
 let va_start = v(va)[0]
 let out_end = v(out)[last]
 let va_end = v(va)[last]
-echo RESULT tstop=$&tstop time_end=$&time_end steps=$&steps out_start=$&out_start va_start=$&va_start out_end=$&out_end va_end=$&va_end difference_min=$&difference_min difference_max=$&difference_max
+echo RESULT tstop=$&tstop time_end=$&time_end steps=$&steps out_start=$&out_start va_start=$&va_start out_end=$&out_end va_end=$&va_end out_min=$&out_min out_max=$&out_max va_min=$&va_min va_max=$&va_max
 .endc
 
 .end

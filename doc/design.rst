@@ -1,0 +1,199 @@
+KEEP design
+===========
+
+KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
+
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings and the latch pair) and the rules that the parts still to be built must follow.
+
+Technology
+----------
+
+Layer numbers are read from the kit's KLayout layer properties (``sg13g2.lyp``) and rule values from the technology files of its PCell library (``sg13g2_tech.json`` and ``sg13g2_tech_mod.json``), both under ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout``. No layer or rule is typed in by hand. A kit other than ``ihp-sg13g2`` is refused by name, and a missing ``PDK_ROOT``, layer or rule gives an error that names it.
+
+MOS finger arrays
+-----------------
+
+An array is one row of fingers of ``sg13_hv_nmos`` or ``sg13_hv_pmos`` sharing diffusion, with a separate dummy island at each end. Even diffusions are sources and run down on Metal1 to a source bar, odd ones are drains and run up to a drain bar. The gates join in a poly bar under the row, and a poly tail passes under the source bar to the gate contact, so no Metal1 crosses another net. Each dummy island has its gates contacted under its own diffusion columns, which tie gate, source and drain to the bulk net B. LVS then matches the dummies as shorted devices on both sides. ThickGateOx covers the whole array, and a PMOS array also carries pSD and its own NWell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Source of the limit
+   * - w (per finger)
+     - at least 0.30 um, on the 5 nm grid
+     - ``nmosHV_minW``, ``pmosHV_minW``
+   * - l
+     - at least 0.45 um (nmos) or 0.40 um (pmos), on the 5 nm grid
+     - ``nmosHV_minL``, ``pmosHV_minL``
+   * - fingers
+     - at least 1
+     -
+   * - dummies (per side)
+     - 0 or more
+     -
+
+The netlist gives the kit's total width, so an array of two 1 um fingers is written ``w=2u ng=2``. The device has no ``m``.
+
+Guard rings
+-----------
+
+A ring is a closed band of Activ with one row of contacts and Metal1 on top, sized from an inner box and drawn 0.3 um wide by default. The p+ ring carries pSD (0.03 um over the Activ on both sides) and ties the substrate. The n-well ring has n+ taps, and its NWell covers the whole inner box, so the PMOS devices placed inside sit in the ring's own well. Rings are kept outside the ThickGateOx of the devices, at ``TGO_b`` (0.27 um) from it.
+
+The generator's output is tested for closure with KLayout's region operations. The merged Activ is shrunk by half the band width first, so two sides that meet only at a corner do not count as closed, and the hole that remains must hold the inner box.
+
+Latch pair
+----------
+
+The latch of the bit is INV2 (VA to OUT) and INV3 (OUT to VA) on the bit's filtered rail, drawn by ``keep/latch.py`` as the cell ``keep_latch`` with ports VA, OUT, VDD and VSS. The set state is OUT high and VA low. MPD sets it by pulling VA low, and MR clears it by pulling OUT low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - W per finger (um)
+     - Fingers
+     - L (um)
+   * - MP2 (INV2)
+     - sg13_hv_pmos
+     - 1.00
+     - 1
+     - 0.40
+   * - MN2 (INV2)
+     - sg13_hv_nmos
+     - 0.30
+     - 1
+     - 1.50
+   * - MP3 (INV3)
+     - sg13_hv_pmos
+     - 0.30
+     - 1
+     - 3.00
+   * - MN3 (INV3)
+     - sg13_hv_nmos
+     - 1.00
+     - 1
+     - 0.45
+
+The pair is skewed so that it comes back set when its supply collapses and recovers. On a ramp from 0 V both NMOS are off and both PMOS see the whole supply. MP2 has 25 times the W/L of MP3, so OUT rises first, and once OUT passes the NMOS threshold MN3 (11 times the W/L of MN2) holds VA at VSS. Before any device conducts, the long gate of MP3 couples OUT to the rail (0.63 of a supply step against 0.46 on VA), so the capacitive side points the same way. A stronger skew (MP3 and MN2 at 4 um) lets ringing of about 2 V set a clear latch at the hot corners, and a weaker one (the plan's first sizes) turns clear with 10 fF on OUT. MP3 is also the device that MPD must beat, and at Vsg = 5.5 V it carries 28.6 uA (tt), so a minimum NMOS has a margin of 10 or more at every corner.
+
+Two rules follow for keep_bit. OUT may carry at most about 10 fF to VSS beyond the latch, because with 20 fF the 10 ns ramp ends clear at ss_cold and ss_cold_high. MR must carry about 0.5 to 0.55 mA to clear the latch with a margin of 2 against MP2 (251 uA at tt and 276 uA at sf, Vsg = 3.3 V) while MPD holds VA low.
+
+The sizes come from the latch study (studies/latch, ngspice on the schematic at the five corners and at sf and fs). Its power-up, collapse and step benches were repeated on the extracted ``keep_latch`` with the same results.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (seven corners)
+     - Schematic
+     - Extracted
+   * - Power-up from 0 V in 10 ns, 1 us, 100 us and 1 ms
+     - set, 28 of 28
+     - set, 28 of 28
+   * - Collapse from set to 0 V and to -1.2 V (1 ns fall, 10 ns rise) and to 0 V in 1 us
+     - set, 21 of 21
+     - set, 21 of 21
+   * - +10 % and -10 % steps with 1 us edges, from clear and from set
+     - held, 28 of 28
+     - held, 28 of 28
+   * - Ringing of eq. (1) from clear, Va from -3 V to +4 V
+     - clear at every corner
+     - not run
+
+Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PMOS tiles n-well rings on VDD under one NWell, and each source is tied to its ring on Metal1. The latch devices have no dummies, because the pair is unequal on purpose and nothing in it is matched. Drains and gates go up on Metal2 to vias beside the devices, and the cross-coupling runs on Metal3 in the 3 um gap between the rows.
+
+Demo cells and sign-off
+-----------------------
+
+Every primitive has a demo cell in signoff/converter.toml. The table gives signoff's area figure from ``make check`` on this version of the generators, where drc, lvs and pex passed for every cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Contents
+     - Area (um2)
+   * - keep_nmos_demo
+     - nmos array, 2 fingers of 1/0.45 um, one dummy per side, in a p+ ring
+     - 27.2
+   * - keep_pmos_demo
+     - pmos array, 2 fingers of 1/0.4 um, one dummy per side, in an n-well ring
+     - 34.9
+   * - keep_ptap_ring_demo
+     - p+ ring 0.5 um wide around a minimum nmos
+     - 12.9
+   * - keep_nwell_ring_demo
+     - n-well ring 0.5 um wide around a minimum pmos
+     - 19.4
+   * - keep_latch
+     - the latch pair, each device in its own ring
+     - 124.8
+
+Parts to be built
+-----------------
+
+The rules below come from the second review of the plan (the design review, rows S1 to S3). They bind the start-up cell, the filter networks and the benches when those are built.
+
+Start-up cell
+~~~~~~~~~~~~~
+
+The level detector may have hysteresis, and both of its trips must then lie below 2.67 V at every corner. The rising trip matters most, because it is the one that releases RST. A rising trip above the supply holds RST high for good, and the converter then records nothing while a bench that counts set bits still reads 0.
+
+RST must fall within 30 us of VDD reaching its final value, at each corner and on each ramp of the powerup row. The hold must last at least 10 us, and a timer built from rppd and cap_cmim moves by a factor of 1.49 between the slow and the fast RC corners (x 1.21 and x 0.81). We allow a further factor of 2 for the MOS corners and temperature, which gives the window from 10 us to 30 us. The limit counts from the end of the ramp, so it includes the delay of the cell's own filtered rail.
+
+Filter networks and the rail clamp
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and Vtrip at the prototype's 2.23 V.
+
+Each adjacent ratio equals r and the span equals r^3, so the ratio and span rows hold for any r from 1.59 to 2.5, whatever a1 is. We take r = 1.65 because its span of 4.49 leaves 12 % above the limit of 4. That margin covers the 3-sigma mismatch of two thresholds (4 % each, about 6 % on their ratio), the tauF term (2 %) and the capacitor ratio with parasitics (1 %), and the adjacent ratio stays 18 % above its limit of 1.4. a1 = 0.9 is the highest share in the plan's range that still leaves bit 1 a network. With a3 = 0.33 and a4 = 0.20 the rule on (1 - ak) / (ak omega tauFk) asks for only about 0.13 us on bit 3 and 0.26 us on bit 4, so the plan's tauF values keep a margin of about 2.
+
+A lower Vtrip would lower all thresholds, but it spreads more. The prototype's downward spread was about 0.29 V at both polarities (-13 % of 2.23 V and -16 % of 1.79 V). If that stays roughly fixed in volts, the spread in per cent grows as the trip falls, and at 2.23 V the negative side is already one point past the 15 % that the spread budget gives Vtrip. We keep 2.23 V until keep_bit's thresholds bench gives the spread of INV1 as drawn.
+
+The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk. This is the rail peak at ss_cold_high, where the thresholds are highest and the supply is 3.63 V, with the threshold at the top of its 25 % window. A clamp below a bit's figure can keep that bit from setting.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - ak
+     - Tk at tt (V)
+     - Rail peak at Tk, 3.3 V (V)
+     - Minimum clamp voltage (V)
+   * - 1
+     - 0.900
+     - 2.48
+     - 5.5
+     - 6.4
+   * - 2
+     - 0.545
+     - 4.09
+     - 6.9
+     - 8.1
+   * - 3
+     - 0.331
+     - 6.75
+     - 9.2
+     - 11.1
+   * - 4
+     - 0.200
+     - 11.1
+     - 13.1
+     - 15.9
+
+A chip whose clamp sits below the bit 4 figure records at most the code of the highest bit that its clamp allows, and the datasheet must give this table.
+
+The codes are checked once with a clamp at the bit 4 figure, outside CI, on the extracted converter at ss_cold_high. The reference stimulus drives VDD through 10 ohm, and the clamp model limits VDD to that figure above VSS and, through a forward diode, to 0.7 V below it. The 10 ohm is small against the converter's supply load (at most the 24 pF of the MIM budget, about 130 ohm at 50 MHz), so below the clamp the ring reaches the pin almost unchanged. A coarse amplitude sweep up to three times the bit 4 typical, in both polarities, must reach all five codes from 0000 to 1111, and a code that is not reached is listed as a miss. Note that on a negative hit the diode holds VDD once Va falls below about -4.6 V, so bits 3 and 4 see a clipped first lobe, which we cannot estimate by hand.
+
+Benches
+~~~~~~~
+
+powerup and powercycle read the bits 35 us after the ramp ends, 5 us past the latest release that the start-up cell allows, to avoid a race between a release at the limit and the read. Right after that read the reference stimulus is applied at 1.6 times the bit 4 typical threshold, positive, and the code is read 15 us later as in the thresholds bench. The factor 1.6 is the top of the bisection bracket and lies 28 % above the highest bit 4 threshold that the spread row allows, so all four bits must set. bits_set counts the bits set at the first read plus the bits left clear after the ring. A reset that never releases, or releases late, therefore fails the row although the ramp set no bit.
+
+In the thresholds bench each code read is compared with the code expected from this run's own bisected thresholds. At a step of amplitude A, bit j is expected set when A lies above the upper end of its last interval in that polarity, and clear when A lies below the lower end. codes_wrong counts each bit that differs, whether the code is a thermometer code or not. A bit is not compared at amplitudes inside its last interval, nor on the unknown side of a bracket end that the bench printed as half or twice that end.
+
+The code is also read at the start of the ring, where all bits must be clear. Each transient then ends with a 1 us CLEAR pulse, the shortest that must clear, and a bit still set 2 us after the pulse counts in codes_wrong as well. The 2 us is the same settling time that the bench allows between CLEAR and the ring, and the quiet tail costs little.
+
+The coarse sweep runs at all five corners, because at three corners it leaves 16 of the 40 corner thresholds unconfirmed. At about 1 s per transient the two extra corners add about 100 s (48 transients each), which fits in the 6 minutes that the CI budget gives the sweep and the combined checks.

@@ -1,6 +1,6 @@
 # KEEP
 
-KEEP is a Python library that draws IHP SG13G2 thick-oxide circuits with gdstk and writes their SPICE netlists from the same description. It is proved on `keep_converter`, a 4-bit transient-to-digital converter that records how hard a system-level ESD disturbance hit the supply as a thermometer code and is cleared at power-up. The design is described in doc/design.rst and the review of the plan in doc/design_review.rst.
+KEEP is a Python library that draws IHP SG13G2 thick-oxide circuits with gdstk and writes their SPICE netlists from the same description. It is proved on `keep_converter`, a 4-bit transient-to-digital converter that records how hard a system-level ESD disturbance hit the supply as a thermometer code and is cleared at power-up. The design page and the design review of the plan are kept under doc/.
 
 ## Commands
 
