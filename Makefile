@@ -1,5 +1,6 @@
 # KEEP: layouts, netlists and checks
 PYTHON ?= python3
+export PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG = signoff/converter.toml
 
 .PHONY: all netlists install test signoff check clean

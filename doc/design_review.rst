@@ -83,7 +83,7 @@ Findings
      - A glitch that collapses VDDk leaves a balanced latch in either state when the supply returns, so a set bit can come back clear.
      - medium
      - INV2 and INV3 are skewed so that the latch comes back set. A collapse then reads as a hit, and power-up still ends clear because RST is released only after the supply is valid (see S1).
-     - Study outside CI, schematic only (ngspice on INV2/INV3, studies/latch). Later: glitch_hold and glitch_bubbles on the extracted converter, with keep_converter, not built yet.
+     - Study outside CI (ngspice on INV2/INV3, studies/latch), on the schematic and on the extracted keep_latch at five corners and sf and fs. Later: glitch_hold and glitch_bubbles on the extracted converter, with keep_converter, not built yet.
    * - S1, reset that never releases
      - A level detector whose trips at ss_cold are 3.0 V rising and 2.4 V falling holds RST high for good after a ramp to 2.97 V, and no row fails.
      - high
