@@ -1,4 +1,4 @@
-"""Writes every layout into build/gds and every netlist into netlist/."""
+"""Writes every layout into build/gds and every netlist into build/netlist."""
 
 import argparse
 from pathlib import Path
@@ -9,14 +9,35 @@ from keep.latch import Latch
 COMMAND = "make netlists"
 
 
+# ringed arrays at the edges of the generator's range: (kind, w, l, fingers, dummies, ring width)
+SIZE_CELLS = {
+    "keep_size_nmos_minimum": ("nmos", 0.3, 0.45, 1, 0, 300),
+    "keep_size_nmos_odd": ("nmos", 0.3, 0.45, 3, 2, 300),
+    "keep_size_nmos_wide": ("nmos", 5.0, 2.0, 4, 1, 300),
+    "keep_size_nmos_grid": ("nmos", 0.305, 0.455, 2, 1, 350),
+    "keep_size_pmos_minimum": ("pmos", 0.3, 0.4, 1, 1, 300),
+    "keep_size_pmos_five": ("pmos", 2.5, 0.4, 5, 2, 1000),
+    "keep_size_pmos_wide": ("pmos", 10.0, 1.0, 2, 1, 300),
+    "keep_size_pmos_grid": ("pmos", 0.715, 0.405, 3, 3, 355),
+}
+
+
+def latch(name):
+    cell = Latch(name)
+    return cell.circuit, cell.layout
+
+
 def cells():
-    return {
+    makers = {
         "keep_nmos_demo": lambda: demo.ringed_array("keep_nmos_demo", "nmos", 1.0, 0.45, 2, 1),
         "keep_pmos_demo": lambda: demo.ringed_array("keep_pmos_demo", "pmos", 1.0, 0.4, 2, 1),
         "keep_ptap_ring_demo": lambda: demo.ringed_array("keep_ptap_ring_demo", "nmos", 0.3, 0.45, 1, 0, 500),
         "keep_nwell_ring_demo": lambda: demo.ringed_array("keep_nwell_ring_demo", "pmos", 0.3, 0.4, 1, 0, 500),
-        "keep_latch": lambda: (lambda latch: (latch.circuit, latch.layout))(Latch("keep_latch")),
+        "keep_latch": lambda: latch("keep_latch"),
     }
+    for name, size in SIZE_CELLS.items():
+        makers[name] = lambda name=name, size=size: demo.ringed_array(name, *size)
+    return makers
 
 
 def main():
