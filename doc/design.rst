@@ -130,6 +130,30 @@ Every primitive has a demo cell in the signoff configuration, and eight more rin
    * - keep_latch
      - the latch pair, each device in its own ring
      - 124.8
+   * - keep_size_nmos_minimum
+     - nmos 0.3/0.45 um, 1 finger, no dummies
+     - 10.2
+   * - keep_size_nmos_odd
+     - nmos 0.3/0.45 um, 3 fingers, 2 dummies per side
+     - 31.6
+   * - keep_size_nmos_wide
+     - nmos 5/2 um, 4 fingers, 1 dummy per side
+     - 143.2
+   * - keep_size_nmos_grid
+     - nmos 0.305/0.455 um, 2 fingers, 1 dummy per side, ring 0.35 um
+     - 23.8
+   * - keep_size_pmos_minimum
+     - pmos 0.3/0.4 um, 1 finger, 1 dummy per side
+     - 26.6
+   * - keep_size_pmos_five
+     - pmos 2.5/0.4 um, 5 fingers, 2 dummies per side, ring 1 um
+     - 96.8
+   * - keep_size_pmos_wide
+     - pmos 10/1 um, 2 fingers, 1 dummy per side
+     - 133.7
+   * - keep_size_pmos_grid
+     - pmos 0.715/0.405 um, 3 fingers, 3 dummies per side, ring 0.355 um
+     - 52.3
 
 Parts to be built
 -----------------
@@ -197,27 +221,3 @@ In the thresholds bench each code read is compared with the code expected from t
 The code is also read at the start of the ring, where all bits must be clear. Each transient then ends with a 1 us CLEAR pulse, the shortest that must clear, and a bit still set 2 us after the pulse counts in codes_wrong as well. The 2 us is the same settling time that the bench allows between CLEAR and the ring, and the quiet tail costs little.
 
 The coarse sweep runs at all five corners, because at three corners it leaves 16 of the 40 corner thresholds unconfirmed. At about 1 s per transient the two extra corners add about 100 s (48 transients each), which fits in the 6 minutes that the CI budget gives the sweep and the combined checks.
-   * - keep_size_nmos_minimum
-     - nmos 0.3/0.45 um, 1 finger, no dummies
-     - 10.2
-   * - keep_size_nmos_odd
-     - nmos 0.3/0.45 um, 3 fingers, 2 dummies per side
-     - 31.6
-   * - keep_size_nmos_wide
-     - nmos 5/2 um, 4 fingers, 1 dummy per side
-     - 143.2
-   * - keep_size_nmos_grid
-     - nmos 0.305/0.455 um, 2 fingers, 1 dummy per side, ring 0.35 um
-     - 23.8
-   * - keep_size_pmos_minimum
-     - pmos 0.3/0.4 um, 1 finger, 1 dummy per side
-     - 26.6
-   * - keep_size_pmos_five
-     - pmos 2.5/0.4 um, 5 fingers, 2 dummies per side, ring 1 um
-     - 96.8
-   * - keep_size_pmos_wide
-     - pmos 10/1 um, 2 fingers, 1 dummy per side
-     - 133.7
-   * - keep_size_pmos_grid
-     - pmos 0.715/0.405 um, 3 fingers, 3 dummies per side, ring 0.355 um
-     - 52.3
