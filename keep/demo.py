@@ -22,11 +22,12 @@ def ringed_array(name, kind, w, l, fingers, dummies, ring_width=300, kit="ihp-sg
     layout = Layout(name, kit)
     layout.place(array.layout, 0, 0)
     layout.place(ring.layout, 0, 0)
+    step = layout.grid
     for bulk in array.bulk_pins:
         if bulk.x1 <= 0:
-            layout.rect("Metal1", Box(ring.inner.x0 - 5, bulk.y0, bulk.x0 + 5, bulk.y1))
+            layout.rect("Metal1", Box(ring.inner.x0 - step, bulk.y0, bulk.x0 + step, bulk.y1))
         else:
-            layout.rect("Metal1", Box(bulk.x1 - 5, bulk.y0, ring.inner.x1 + 5, bulk.y1))
+            layout.rect("Metal1", Box(bulk.x1 - step, bulk.y0, ring.inner.x1 + step, bulk.y1))
     for net in ("D", "G", "S"):
         metal, box = array.layout.pins[net][0]
         layout.pin(net, metal, box)

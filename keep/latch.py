@@ -1,7 +1,7 @@
 """The bit's latch: INV2 (VA to OUT) and INV3 (OUT to VA), each device in its own ring."""
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout, square
+from keep.layout import Box, Layout, snap, square
 from keep.mos import MosArray
 from keep.rings import GuardRing
 from keep.tech import tech
@@ -60,14 +60,15 @@ class Latch:
         layout.place(array.layout, x, y)
         layout.place(ring.layout, x, y)
         source = array.layout.pins["S"][0][1].shift(x, y)
-        layout.rect("Metal1", Box(ring.inner.x0 + x - 5, source.y0, source.x0 + 5, source.y1))
+        step = layout.grid
+        layout.rect("Metal1", Box(ring.inner.x0 + x - step, source.y0, source.x0 + step, source.y1))
         gate = array.layout.pins["G"][0][1].shift(x, y)
         drain = array.layout.pins["D"][0][1].shift(x, y)
         via = self.tech.nm("V1_a")
         enclosure = self.tech.nm("V1_c1")
         # gate via at the pad's left end, drain via on the last drain column
-        gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via)
-        drain_via = square(drain.x1 - self.tech.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via)
+        gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via, step)
+        drain_via = square(drain.x1 - self.tech.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via, step)
         layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
         for box in (gate_via, drain_via):
             layout.rect("Via1", box)
@@ -111,7 +112,7 @@ class Latch:
         for left, right in (("MN2", "MN3"), ("MP2", "MP3")):
             a, b = tiles[left]["outer"], tiles[right]["outer"]
             y0 = max(a.y0, b.y0)
-            layout.rect("Metal1", Box(a.x1 - 5, y0, b.x0 + 5, y0 + RING_WIDTH))
+            layout.rect("Metal1", Box(a.x1 - layout.grid, y0, b.x0 + layout.grid, y0 + RING_WIDTH))
         # one well under both PMOS rings, because the gap between them is below NW.b
         layout.rect("NWell", tiles["MP2"]["outer"].union(tiles["MP3"]["outer"]).grow(self.tech.nm("NW_e")))
         for device, net in (("MN2", "VSS"), ("MP2", "VDD")):
@@ -131,9 +132,10 @@ class Latch:
         for net, (x_a, x_b), y in (("OUT", (out_left, out_right), gap_low + pitch),
                                    ("VA", (va_left, va_right), gap_low + 2 * pitch)):
             for x_via in (x_a, x_b):
-                layout.rect("Via2", square(x_via, y, via))
-            line = Box(min(x_a, x_b) - via // 2 - end, y - half, max(x_a, x_b) + via // 2 + end, y + half)
-            layout.rect("Metal3", Box(line.x0 // 5 * 5, line.y0, -(-line.x1 // 5) * 5, line.y1))
-            layout.pin(net, "Metal3", Box(line.x0 // 5 * 5, line.y0, line.x0 // 5 * 5 + 400, line.y1))
+                layout.rect("Via2", square(x_via, y, via, layout.grid))
+            reach = snap(via // 2, layout.grid) + end
+            line = Box(min(x_a, x_b) - reach, y - half, max(x_a, x_b) + reach, y + half)
+            layout.rect("Metal3", line)
+            layout.pin(net, "Metal3", Box(line.x0, line.y0, line.x0 + 400, line.y1))
         self.tiles = tiles
         return layout

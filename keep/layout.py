@@ -40,16 +40,22 @@ class Box:
         return self.x0 <= other.x0 and self.y0 <= other.y0 and self.x1 >= other.x1 and self.y1 >= other.y1
 
 
-def square(x, y, size, grid=5):
+def snap(value, grid):
+    """Down to the grid."""
+    return value // grid * grid
+
+
+def square(x, y, size, grid):
     """A size x size box near centre (x, y), its corner on the grid."""
-    x0 = (x - size // 2) // grid * grid
-    y0 = (y - size // 2) // grid * grid
+    x0 = snap(x - size // 2, grid)
+    y0 = snap(y - size // 2, grid)
     return Box(x0, y0, x0 + size, y0 + size)
 
 
 class Layout:
     def __init__(self, name, kit="ihp-sg13g2"):
         self.tech = tech(kit)
+        self.grid = self.tech.grid_nm
         self.cell = gdstk.Cell(name)
         self.name = name
         self.pins = {}

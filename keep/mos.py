@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout
+from keep.layout import Box, Layout, snap
 from keep.tech import tech
 
 KINDS = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
@@ -22,10 +22,9 @@ class MosRules:
     poly_enclosure: int
     cont_to_gate: int
     cont_poly_to_active: int
+    grid: int
     endcap: int
-    poly_space: int
     active_space: int
-    metal_width: int
     metal_space: int
     metal_end: int
     metal_area: int
@@ -40,8 +39,8 @@ class MosRules:
         t = tech(kit)
         return cls(cont=t.nm("Cnt_a"), cont_space=t.nm("Cnt_b"), active_enclosure=t.nm("Cnt_c"),
                    poly_enclosure=t.nm("Cnt_d"), cont_to_gate=t.nm("Cnt_f"), cont_poly_to_active=t.nm("Cnt_e"),
-                   endcap=t.nm("Gat_c"), poly_space=t.nm("Gat_b"), active_space=t.nm("Act_b"),
-                   metal_width=t.nm("M1_a"), metal_space=t.nm("M1_b"), metal_end=t.nm("M1_c1"),
+                   grid=t.grid_nm, endcap=t.nm("Gat_c"), active_space=t.nm("Act_b"),
+                   metal_space=t.nm("M1_b"), metal_end=t.nm("M1_c1"),
                    metal_area=round(t.rule("M1_d") * 1e6),
                    tgo_over_active=t.nm("TGO_a"), tgo_over_poly=t.nm("TGO_c"),
                    psd_over_active=t.nm("pSD_c"), psd_over_gate=t.nm("pSD_i1"), nwell_over_active=t.nm("NW_c1"))
@@ -58,6 +57,9 @@ def check_parameters(kind, w, l, fingers, dummies, kit="ihp-sg13g2"):
     """Refuse sizes outside the kit's range, naming the parameter and its limit."""
     if kind not in KINDS:
         raise ParameterError(f"kind '{kind}' is not one of {sorted(KINDS)}")
+    for name, value in (("w", w), ("l", l)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise ParameterError(f"{name} = {value!r} is not a length in um")
     t = tech(kit)
     minimum_w = t.rule(f"{kind}HV_minW")
     minimum_l = t.rule(f"{kind}HV_minL")
@@ -77,7 +79,7 @@ def _contacts(length, rules):
     pitch = rules.cont + rules.cont_space
     count = max(1, (length - 2 * rules.active_enclosure + rules.cont_space) // pitch)
     used = count * rules.cont + (count - 1) * rules.cont_space
-    start = (length - used) // 2 // 5 * 5
+    start = snap((length - used) // 2, rules.grid)
     return [start + index * pitch for index in range(count)]
 
 
@@ -162,7 +164,7 @@ class MosArray:
         # gate tail and contact below the source bar
         gate_x0, gate_x1 = gates[0]
         pad_top = source_bar[0] - r.metal_space
-        contact_x = (gate_x0 + gate_x1 - r.cont) // 2 // 5 * 5
+        contact_x = snap((gate_x0 + gate_x1 - r.cont) // 2, r.grid)
         contact_y = pad_top - r.metal_end - r.cont
         contact = Box(contact_x, contact_y, contact_x + r.cont, contact_y + r.cont)
         poly_pad = contact.grow(r.poly_enclosure)
@@ -171,7 +173,7 @@ class MosArray:
         layout.rect("GatPoly", poly_pad)
         layout.rect("Cont", contact)
         gate_pad = contact.grow(r.metal_end)
-        width_for_area = -(-r.metal_area // gate_pad.height) // 5 * 5 + 5
+        width_for_area = snap(-(-r.metal_area // gate_pad.height), r.grid) + r.grid
         if gate_pad.width < width_for_area:
             gate_pad = Box(gate_pad.x1 - width_for_area, gate_pad.y0, gate_pad.x1, gate_pad.y1)
         layout.pin("G", "Metal1", gate_pad)

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout
+from keep.layout import Box, Layout, snap
 from keep.mos import ParameterError
 from keep.tech import tech
 
@@ -49,7 +49,7 @@ class GuardRing:
             layout.rect("Metal1", side)
 
         # contact rows on the centre line of each side
-        offset = (self.width - cont) // 2 // 5 * 5
+        offset = snap((self.width - cont) // 2, layout.grid)
         for index, side in enumerate(sides):
             horizontal = index < 2
             if horizontal:
@@ -59,7 +59,7 @@ class GuardRing:
                 stop = side.y1 - max(space - offset, 0) - t.nm("Cnt_c") - cont
                 fixed = side.x0 + offset
             count = (stop - start) // pitch + 1 if stop >= start else 0
-            spare = (stop - start - (count - 1) * pitch) // 2 // 5 * 5 if count else 0
+            spare = snap((stop - start - (count - 1) * pitch) // 2, layout.grid) if count else 0
             for step in range(count):
                 along = start + spare + step * pitch
                 if horizontal:

@@ -59,3 +59,14 @@ def test_thick_oxide_covers_every_device(kind):
     assert len(oxide) == 1
     for box in array.layout.shapes("Activ") + array.layout.shapes("GatPoly"):
         assert oxide[0].contains(box)
+
+
+@pytest.mark.parametrize("w, l", [("1u", 0.45), (1.0, None)])
+def test_garbled_size_is_refused(w, l):
+    with pytest.raises(ParameterError, match="is not a length in um"):
+        MosArray("nmos", w, l, 1, 0)
+
+
+def test_fraction_of_a_finger_is_refused():
+    with pytest.raises(ParameterError, match="fingers = 1.5"):
+        MosArray("nmos", 0.3, 0.45, 1.5, 0)
