@@ -48,16 +48,15 @@ class GuardRing:
             layout.rect("Activ", side)
             layout.rect("Metal1", side)
 
-        # contact rows on the centre line of each side
+        # contact rows on the centre line of each side, the side rows clear of the corners
         offset = snap((self.width - cont) // 2, layout.grid)
+        clearance = max(space - offset, 0)
         for index, side in enumerate(sides):
             horizontal = index < 2
             if horizontal:
                 start, stop, fixed = side.x0 + offset, side.x1 - offset - cont, side.y0 + offset
             else:
-                start = side.y0 + max(space - offset, 0) + t.nm("Cnt_c")
-                stop = side.y1 - max(space - offset, 0) - t.nm("Cnt_c") - cont
-                fixed = side.x0 + offset
+                start, stop, fixed = side.y0 + clearance, side.y1 - clearance - cont, side.x0 + offset
             count = (stop - start) // pitch + 1 if stop >= start else 0
             spare = snap((stop - start - (count - 1) * pitch) // 2, layout.grid) if count else 0
             for step in range(count):
