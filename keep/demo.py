@@ -3,19 +3,13 @@
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
 from keep.mos import MosArray
-from keep.rings import GuardRing
-from keep.tech import tech
-
-
-def ring_inner(outline, kit="ihp-sg13g2"):
-    """Inner box of a ring around a thick-oxide outline."""
-    return outline.grow(tech(kit).nm("TGO_b"))
+from keep.rings import GuardRing, inner_box
 
 
 def ringed_array(name, kind, w, l, fingers, dummies, ring_width=300, kit="ihp-sg13g2"):
     """A MOS array inside its own ring: p+ for nmos, n-well for pmos, both on net B."""
     array = MosArray(kind, w, l, fingers, dummies, kit=kit)
-    ring = GuardRing("ptap" if kind == "nmos" else "nwell", ring_inner(array.outline, kit), width=ring_width,
+    ring = GuardRing("ptap" if kind == "nmos" else "nwell", inner_box(array.outline, kit), width=ring_width,
                      net="B", name=f"{name}_ring", kit=kit)
     circuit = Circuit(name, ["D", "G", "S", "B"])
     circuit.add_instance("X1", array.circuit, {"D": "D", "G": "G", "S": "S", "B": "B"})

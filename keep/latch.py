@@ -2,8 +2,8 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap, square
-from keep.mos import MosArray
-from keep.rings import GuardRing
+from keep.mos import MosArray, ParameterError
+from keep.rings import GuardRing, inner_box
 from keep.tech import tech
 
 # Skewed so that a supply that collapses and recovers brings the latch back set
@@ -28,6 +28,8 @@ class Latch:
     def __init__(self, name="keep_latch", sizes=None, kit="ihp-sg13g2"):
         self.name, self.kit = name, kit
         self.sizes = dict(SIZES if sizes is None else sizes)
+        if sorted(self.sizes) != sorted(SIZES):
+            raise ParameterError(f"latch sizes must name exactly {sorted(SIZES)}, not {sorted(self.sizes)}")
         self.tech = tech(kit)
         self.arrays = {device: MosArray("pmos" if device.startswith("MP") else "nmos", *size, dummies=0,
                                         name=f"{name}_{device.lower()}", kit=kit)
@@ -53,7 +55,7 @@ class Latch:
         """Place one array in its ring at (x, y); tie its source to the ring."""
         array = self.arrays[device]
         kind = "ptap" if array.kind == "nmos" else "nwell"
-        inner = array.outline.grow(self.tech.nm("TGO_b"))
+        inner = inner_box(array.outline, self.kit)
         net = "VSS" if kind == "ptap" else "VDD"
         ring = GuardRing(kind, inner, width=RING_WIDTH, net=net, name=f"{self.name}_{device.lower()}_ring",
                          kit=self.kit)

@@ -10,6 +10,11 @@ from keep.tech import tech
 KINDS = ("ptap", "nwell")
 
 
+def inner_box(outline, kit="ihp-sg13g2"):
+    """Inner box of a ring around a thick-oxide outline, at the kit's oxide spacing."""
+    return outline.grow(tech(kit).nm("TGO_b"))
+
+
 def ring_boxes(inner, width):
     """Bottom, top, left and right sides; the corners belong to bottom and top."""
     outer = inner.grow(width)

@@ -3,6 +3,7 @@ import re
 import pytest
 
 from keep.latch import SIZES, Latch
+from keep.mos import ParameterError
 
 
 def test_latch_is_cross_coupled():
@@ -30,3 +31,16 @@ def test_study_deck_has_the_drawn_sizes(request):
         assert float(parameters[f"{prefix}_w"]) == pytest.approx(width * fingers)
         assert float(parameters[f"{prefix}_l"]) == pytest.approx(length)
         assert int(parameters[f"{prefix}_ng"]) == fingers
+
+
+def test_latch_sizes_must_name_every_device():
+    sizes = dict(SIZES)
+    del sizes["MN3"]
+    with pytest.raises(ParameterError, match="latch sizes must name exactly"):
+        Latch(sizes=sizes)
+
+
+def test_latch_size_out_of_range_is_refused():
+    sizes = dict(SIZES, MN2=(0.3, 0.4, 1))
+    with pytest.raises(ParameterError, match="l = 0.4 um is below the nmos minimum of 0.45 um"):
+        Latch(sizes=sizes)
