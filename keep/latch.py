@@ -93,17 +93,19 @@ class Latch:
 
         # rows: NMOS below, PMOS above; INV2 left, INV3 right
         arrays = self.arrays
-        grow = self.tech.nm("TGO_b") + RING_WIDTH
-        nmos_top = max(arrays[d].outline.y1 for d in ("MN2", "MN3")) + grow
+
+        def outer(device):
+            return inner_box(arrays[device].outline, self.kit).grow(RING_WIDTH)
+
+        nmos_top = max(outer(d).y1 for d in ("MN2", "MN3"))
         pmos_bottom = nmos_top + ROW_GAP
         tiles = {}
         x = 0
         for device in ("MN2", "MN3"):
-            outline = arrays[device].outline.grow(grow)
-            tiles[device] = self._tile(layout, device, x - outline.x0, 0)
+            tiles[device] = self._tile(layout, device, x - outer(device).x0, 0)
             x = tiles[device]["outer"].x1 + COLUMN_GAP
         for device, below in (("MP2", "MN2"), ("MP3", "MN3")):
-            outline = arrays[device].outline.grow(grow)
+            outline = outer(device)
             gate_offset = arrays[device].layout.pins["G"][0][1].x0 - arrays[below].layout.pins["G"][0][1].x0
             x = tiles[below]["x"] - gate_offset
             if device == "MP3":

@@ -142,16 +142,16 @@ class MosArray:
         contacts = _contacts(self.w_nm, r)
         column_bottom = contacts[0] - r.metal_end
         column_top = contacts[-1] + r.cont + r.metal_end
-        poly_bar = Box(0, -r.endcap - 2 * r.poly_enclosure - r.cont, 0, -r.endcap)
+        poly_bar = (-r.endcap - 2 * r.poly_enclosure - r.cont, -r.endcap)
         bar_height = 2 * r.metal_end + r.cont
         drain_bar_y0 = max(self.w_nm, column_top) + r.metal_space
-        source_bar = (poly_bar.y0 - bar_height, poly_bar.y0)
+        source_bar = (poly_bar[0] - bar_height, poly_bar[0])
 
         # main row
         columns, gates, width = self._row(layout, 0, self.fingers)
         for gate_x0, gate_x1 in gates:
-            layout.rect("GatPoly", Box(gate_x0, poly_bar.y0, gate_x1, self.w_nm + r.endcap))
-        layout.rect("GatPoly", Box(gates[0][0], poly_bar.y0, gates[-1][1], poly_bar.y1))
+            layout.rect("GatPoly", Box(gate_x0, poly_bar[0], gate_x1, self.w_nm + r.endcap))
+        layout.rect("GatPoly", Box(gates[0][0], poly_bar[0], gates[-1][1], poly_bar[1]))
         sources = columns[0::2]
         drains = columns[1::2]
         for column in sources:
@@ -169,7 +169,7 @@ class MosArray:
         contact = Box(contact_x, contact_y, contact_x + r.cont, contact_y + r.cont)
         poly_pad = contact.grow(r.poly_enclosure)
         poly_pad = Box(min(poly_pad.x0, gate_x0), poly_pad.y0, max(poly_pad.x1, gate_x1), poly_pad.y1)
-        layout.rect("GatPoly", Box(gate_x0, poly_pad.y0, gate_x1, poly_bar.y0))
+        layout.rect("GatPoly", Box(gate_x0, poly_pad.y0, gate_x1, poly_bar[0]))
         layout.rect("GatPoly", poly_pad)
         layout.rect("Cont", contact)
         gate_pad = contact.grow(r.metal_end)

@@ -30,8 +30,8 @@ def test_missing_corner_is_caught(corner):
     x = outer.x0 if "left" in corner else INNER.x1
     y = outer.y0 if "lower" in corner else INNER.y1
     cut = region(ring.layout.shapes("Activ")) - db.Region(db.Box(x, y, x + ring.width, y + ring.width))
-    boxes = [Box(b.left, b.bottom, b.right, b.top) for b in cut.decompose_trapezoids_to_region().each()
-             for b in [b.bbox()]]
+    pieces = [polygon.bbox() for polygon in cut.decompose_trapezoids_to_region().each()]
+    boxes = [Box(piece.left, piece.bottom, piece.right, piece.top) for piece in pieces]
     assert not closed_around(boxes, INNER)
 
 
