@@ -3,20 +3,32 @@ PYTHON ?= python3
 export PDK_ROOT ?= /opt/pdk
 SIGNOFF_CONFIG = signoff/converter.toml
 
+# Python packages go into this virtual environment, never into the system's Python
+VENV = build/venv
+VENV_PYTHON = $(VENV)/bin/python
+
+# signoff, KLayout, Magic, Netgen and ngspice sit in /usr/local/bin, which a bare PATH lacks
+export PATH := $(PATH):/usr/local/bin
+
 .PHONY: all netlists install test signoff check clean
 
-all:
-	$(PYTHON) -m keep.build --gds build/gds --netlist build/netlist
+all: $(VENV)/installed
+	$(VENV_PYTHON) -m keep.build --gds build/gds --netlist build/netlist
 
 # refresh the committed netlists after a generator change
 netlists: all
 	cp build/netlist/*.spice netlist/
 
-install:
-	$(PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+$(VENV)/installed: pyproject.toml
+	rm -rf $(VENV)
+	$(PYTHON) -m venv $(VENV)
+	$(VENV_PYTHON) -m pip install --quiet --disable-pip-version-check -e ".[test]"
+	touch $@
+
+install: $(VENV)/installed
 
 test: install
-	$(PYTHON) -m pytest -q
+	$(VENV_PYTHON) -m pytest -q
 
 # signoff's exit code decides; the pending list is printed either way
 signoff: all

@@ -22,17 +22,19 @@ An array is one row of fingers of ``sg13_hv_nmos`` or ``sg13_hv_pmos`` sharing d
      - Range
      - Source of the limit
    * - w (per finger)
-     - at least 0.30 um, on the 5 nm grid
-     - ``nmosHV_minW``, ``pmosHV_minW``
+     - 0.30 um to 10 um, on the 5 nm grid
+     - ``nmosHV_minW``, ``nmosHV_maxW`` and the pmosHV pair
    * - l
-     - at least 0.45 um (nmos) or 0.40 um (pmos), on the 5 nm grid
-     - ``nmosHV_minL``, ``pmosHV_minL``
+     - 0.45 um (nmos) or 0.40 um (pmos) to 10 um, on the 5 nm grid
+     - ``nmosHV_minL``, ``nmosHV_maxL`` and the pmosHV pair
    * - fingers
-     - at least 1
-     -
+     - 1 to 100
+     - ``nmosHV_maxNG``, ``pmosHV_maxNG``
    * - dummies (per side)
-     - 0 or more
-     -
+     - 0 to 100
+     - the same gate limit, since each dummy island is a device of its own
+
+All limits are read from the kit's PCell technology file, and a value past one is refused with an error that names the parameter and the limit. The file does not say whether ``maxW`` bounds one finger or the total, and the kit's PCells enforce none of the maxima; the generator applies it per finger, as it applies ``minW``.
 
 The netlist gives the kit's total width, so an array of two 1 um fingers is written ``w=2u ng=2``. The device has no ``m``.
 
@@ -107,7 +109,7 @@ Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PM
 Demo cells and sign-off
 -----------------------
 
-Every primitive has a demo cell in the signoff configuration, and eight more ringed arrays sit at the edges of the generator's range (one finger, odd finger counts, wide and long fingers, sizes off the 10 nm grid, and up to three dummies per side). The table gives signoff's area figure from ``make check`` on this version of the generators, where drc, lvs and pex passed for every cell.
+Every primitive has a demo cell in the signoff configuration, and ten more ringed arrays sit at the edges of the generator's range (one finger, odd finger counts, wide and long fingers up to the 10 um maximum of both, 100 fingers, sizes off the 10 nm grid, and up to three dummies per side). The table gives signoff's area figure from ``make check`` on this version of the generators, where drc, lvs and pex passed for every cell.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +144,9 @@ Every primitive has a demo cell in the signoff configuration, and eight more rin
    * - keep_size_nmos_grid
      - nmos 0.305/0.455 um, 2 fingers, 1 dummy per side, ring 0.35 um
      - 23.8
+   * - keep_size_nmos_largest
+     - nmos 10/10 um, 2 fingers, 1 dummy per side
+     - 591.1
    * - keep_size_pmos_minimum
      - pmos 0.3/0.4 um, 1 finger, 1 dummy per side
      - 26.6
@@ -154,6 +159,9 @@ Every primitive has a demo cell in the signoff configuration, and eight more rin
    * - keep_size_pmos_grid
      - pmos 0.715/0.405 um, 3 fingers, 3 dummies per side, ring 0.355 um
      - 52.3
+   * - keep_size_pmos_most
+     - pmos 0.3/0.4 um, 100 fingers, 1 dummy per side
+     - 341.7
 
 Parts to be built
 -----------------

@@ -15,10 +15,12 @@ SIZE_CELLS = {
     "keep_size_nmos_odd": ("nmos", 0.3, 0.45, 3, 2, 300),
     "keep_size_nmos_wide": ("nmos", 5.0, 2.0, 4, 1, 300),
     "keep_size_nmos_grid": ("nmos", 0.305, 0.455, 2, 1, 350),
+    "keep_size_nmos_largest": ("nmos", 10.0, 10.0, 2, 1, 300),
     "keep_size_pmos_minimum": ("pmos", 0.3, 0.4, 1, 1, 300),
     "keep_size_pmos_five": ("pmos", 2.5, 0.4, 5, 2, 1000),
     "keep_size_pmos_wide": ("pmos", 10.0, 1.0, 2, 1, 300),
     "keep_size_pmos_grid": ("pmos", 0.715, 0.405, 3, 3, 355),
+    "keep_size_pmos_most": ("pmos", 0.3, 0.4, 100, 1, 300),
 }
 
 

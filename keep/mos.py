@@ -61,16 +61,27 @@ def check_parameters(kind, w, l, fingers, dummies, kit="ihp-sg13g2"):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParameterError(f"{name} = {value!r} is not a length in um")
     t = tech(kit)
-    minimum_w = t.rule(f"{kind}HV_minW")
-    minimum_l = t.rule(f"{kind}HV_minL")
-    if w < minimum_w - 1e-9:
-        raise ParameterError(f"w = {w} um is below the {kind} minimum of {minimum_w} um")
-    if l < minimum_l - 1e-9:
-        raise ParameterError(f"l = {l} um is below the {kind} minimum of {minimum_l} um")
-    if not isinstance(fingers, int) or fingers < 1:
+    device = f"{kind}HV"
+    for name, value in (("w", w), ("l", l)):
+        lowest, highest = f"{device}_min{name.upper()}", f"{device}_max{name.upper()}"
+        minimum, maximum = t.rule(lowest), t.rule(highest)
+        if value < minimum - 1e-9:
+            raise ParameterError(f"{name} = {value} um is below the {kind} minimum of {minimum:g} um ({lowest})")
+        if value > maximum + 1e-9:
+            raise ParameterError(f"{name} = {value} um is above the {kind} maximum of {maximum:g} um ({highest})")
+
+    # each dummy island is one device of its own, so it has the same gate limit
+    gate_limit = f"{device}_maxNG"
+    most_gates = t.count(gate_limit)
+    if isinstance(fingers, bool) or not isinstance(fingers, int) or fingers < 1:
         raise ParameterError(f"fingers = {fingers}: at least one finger is needed")
-    if not isinstance(dummies, int) or dummies < 0:
+    if fingers > most_gates:
+        raise ParameterError(f"fingers = {fingers} is above the {kind} maximum of {most_gates} gates ({gate_limit})")
+    if isinstance(dummies, bool) or not isinstance(dummies, int) or dummies < 0:
         raise ParameterError(f"dummies = {dummies}: dummies per side must be zero or more")
+    if dummies > most_gates:
+        raise ParameterError(f"dummies = {dummies} per side is above the {kind} maximum of {most_gates} gates "
+                             f"({gate_limit})")
     return _to_nm("w", w, t.grid_nm), _to_nm("l", l, t.grid_nm)
 
 

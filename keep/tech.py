@@ -91,6 +91,15 @@ class Tech:
     def nm(self, name):
         return round(self.rule(name) * 1000)
 
+    def count(self, name):
+        """A whole-number rule, e.g. count('nmosHV_maxNG')."""
+        if name not in self.rules:
+            raise TechError(f"rule '{name}' is not in the kit's rule table")
+        value = str(self.rules[name]).strip()
+        if not re.fullmatch(r"[0-9]+", value):
+            raise TechError(f"kit value '{value}' of {name} is not a whole number")
+        return int(value)
+
 
 @lru_cache(maxsize=None)
 def tech(kit="ihp-sg13g2"):

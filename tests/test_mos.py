@@ -5,6 +5,10 @@ from keep.mos import MosArray, ParameterError
 # (kind, w, l): the kit's minimum sizes
 MINIMUM = {"nmos": (0.30, 0.45), "pmos": (0.30, 0.40)}
 
+# the kit's maxima, the same for both kinds: w and l in um, then gates
+MAXIMUM_LENGTH = 10.0
+MAXIMUM_GATES = 100
+
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_width_limit(kind):
@@ -27,6 +31,40 @@ def test_off_grid_is_refused(name, w, l):
     MosArray("nmos", 0.305, 0.455, 1, 0)
     with pytest.raises(ParameterError, match=rf"{name} = .* off the 5 nm grid"):
         MosArray("nmos", w, l, 1, 0)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_width_maximum(kind):
+    w, l = MINIMUM[kind]
+    MosArray(kind, MAXIMUM_LENGTH, l, 1, 0)
+    with pytest.raises(ParameterError, match=rf"w = 10.005 um is above the {kind} maximum of 10 um \({kind}HV_maxW\)"):
+        MosArray(kind, MAXIMUM_LENGTH + 0.005, l, 1, 0)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_length_maximum(kind):
+    w, l = MINIMUM[kind]
+    MosArray(kind, w, MAXIMUM_LENGTH, 1, 0)
+    with pytest.raises(ParameterError, match=rf"l = 10.005 um is above the {kind} maximum of 10 um \({kind}HV_maxL\)"):
+        MosArray(kind, w, MAXIMUM_LENGTH + 0.005, 1, 0)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_finger_maximum(kind):
+    w, l = MINIMUM[kind]
+    array = MosArray(kind, w, l, MAXIMUM_GATES, 0)
+    assert "ng=100" in array.circuit.netlist("test")
+    assert len(array.layout.shapes("GatPoly")) > MAXIMUM_GATES
+    with pytest.raises(ParameterError, match=rf"fingers = 101 is above the {kind} maximum of 100 gates"):
+        MosArray(kind, w, l, MAXIMUM_GATES + 1, 0)
+
+
+@pytest.mark.parametrize("kind", ["nmos", "pmos"])
+def test_dummy_maximum(kind):
+    w, l = MINIMUM[kind]
+    MosArray(kind, w, l, 1, MAXIMUM_GATES)
+    with pytest.raises(ParameterError, match=rf"dummies = 101 per side is above the {kind} maximum of 100 gates"):
+        MosArray(kind, w, l, 1, MAXIMUM_GATES + 1)
 
 
 def test_finger_limit():

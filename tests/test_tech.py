@@ -14,6 +14,21 @@ def test_layers_and_rules_come_from_the_kit():
     assert t.rule("nmosHV_minL") == pytest.approx(0.45)
 
 
+def test_gate_counts_come_from_the_kit():
+    assert tech().count("nmosHV_maxNG") == 100
+    assert tech().count("pmosHV_maxNG") == 100
+    assert tech().rule("pmosHV_maxL") == pytest.approx(10.0)
+
+
+def test_garbled_or_missing_count_is_named():
+    kit = Tech("ihp-sg13g2")
+    kit.rules = dict(kit.rules, nmosHV_maxNG="1e2")
+    with pytest.raises(TechError, match="'1e2' of nmosHV_maxNG is not a whole number"):
+        kit.count("nmosHV_maxNG")
+    with pytest.raises(TechError, match="nmosHV_maxNX"):
+        kit.count("nmosHV_maxNX")
+
+
 def test_unknown_kit_is_refused():
     with pytest.raises(TechError, match="unknown kit 'nokit'"):
         Tech("nokit")
