@@ -35,7 +35,7 @@ signoff: all
 	status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: install all test signoff
+check: all test signoff
 
 clean:
 	rm -rf build

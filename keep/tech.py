@@ -82,20 +82,21 @@ class Tech:
             raise TechError(f"layer '{key}' is not in the kit's layer table")
         return self.layers[key]
 
-    def rule(self, name):
-        """A rule value in um, e.g. rule('Cnt_a')."""
+    def _value(self, name):
         if name not in self.rules:
             raise TechError(f"rule '{name}' is not in the kit's rule table")
-        return _micron(self.rules[name])
+        return self.rules[name]
+
+    def rule(self, name):
+        """A rule value in um, e.g. rule('Cnt_a')."""
+        return _micron(self._value(name))
 
     def nm(self, name):
         return round(self.rule(name) * 1000)
 
     def count(self, name):
         """A whole-number rule, e.g. count('nmosHV_maxNG')."""
-        if name not in self.rules:
-            raise TechError(f"rule '{name}' is not in the kit's rule table")
-        value = str(self.rules[name]).strip()
+        value = str(self._value(name)).strip()
         if not re.fullmatch(r"[0-9]+", value):
             raise TechError(f"kit value '{value}' of {name} is not a whole number")
         return int(value)

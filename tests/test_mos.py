@@ -35,7 +35,7 @@ def test_off_grid_is_refused(name, w, l):
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_width_maximum(kind):
-    w, l = MINIMUM[kind]
+    _, l = MINIMUM[kind]
     MosArray(kind, MAXIMUM_LENGTH, l, 1, 0)
     with pytest.raises(ParameterError, match=rf"w = 10.005 um is above the {kind} maximum of 10 um \({kind}HV_maxW\)"):
         MosArray(kind, MAXIMUM_LENGTH + 0.005, l, 1, 0)
@@ -43,7 +43,7 @@ def test_width_maximum(kind):
 
 @pytest.mark.parametrize("kind", ["nmos", "pmos"])
 def test_length_maximum(kind):
-    w, l = MINIMUM[kind]
+    w, _ = MINIMUM[kind]
     MosArray(kind, w, MAXIMUM_LENGTH, 1, 0)
     with pytest.raises(ParameterError, match=rf"l = 10.005 um is above the {kind} maximum of 10 um \({kind}HV_maxL\)"):
         MosArray(kind, w, MAXIMUM_LENGTH + 0.005, 1, 0)
