@@ -10,7 +10,7 @@ VENV_PYTHON = $(VENV)/bin/python
 # signoff, KLayout, Magic, Netgen and ngspice sit in /usr/local/bin, which a bare PATH lacks
 export PATH := $(PATH):/usr/local/bin
 
-.PHONY: all netlists install test signoff check clean
+.PHONY: all netlists install test signoff kit-lvs pcell-compare check clean
 
 all: $(VENV)/installed
 	$(VENV_PYTHON) -m keep.build --gds build/gds --netlist build/netlist
@@ -35,7 +35,15 @@ signoff: all
 	status=0; signoff run $(SIGNOFF_CONFIG) || status=$$?; \
 	echo; echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-check: all test signoff
+# the kit's own LVS deck on every cell; a cell passes only on the deck's PASS outcome line
+kit-lvs: all
+	$(VENV_PYTHON) -m keep.kit_lvs --gds build/gds --run build/kit_lvs
+
+# every device of every cell against the kit's SG13_dev PCell drawn with the same parameters
+pcell-compare: all
+	$(VENV_PYTHON) -m keep.pcell_compare --gds build/gds --run build/pcell_compare
+
+check: all test kit-lvs pcell-compare signoff
 
 clean:
 	rm -rf build

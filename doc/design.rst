@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings and the latch pair) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays and the RC networks) and the rules that the parts still to be built must follow.
 
 Technology
 ----------
@@ -105,6 +105,116 @@ The sizes come from the latch study (studies/latch, ngspice on the schematic at 
      - not run
 
 Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PMOS tiles n-well rings on VDD under one NWell, and each source is tied to its ring on Metal1. The latch devices have no dummies, because the pair is unequal on purpose and nothing in it is matched. Drains and gates go up on Metal2 to vias beside the devices, and the cross-coupling runs on Metal3 in the 3 um gap between the rows.
+
+Serpentine resistors
+--------------------
+
+A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, a row of square contacts 0.2 um from the body, Metal1 over the head. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything 0.2 um wide of the poly. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Source of the limit
+   * - w
+     - 0.5 um to 1 mm, on the 5 nm grid
+     - ``rppd_minW``, ``rppd_maxW``
+   * - segment length
+     - 0.5 um to 1 mm, on the 5 nm grid
+     - ``rppd_minL``, ``rppd_maxL``
+   * - segments
+     - 1 or more
+     - none in the kit
+
+The resistance is 260 ohm/sq at ``res_typ`` over w + 12 nm (the kit's subcircuit and its r3_cmc model each add 6 nm) plus a head of 35e-6 ohm m / w at each end of a segment. tests/test_hand_calculations.py holds an ngspice operating point of the netlist to this formula within 0.1 %.
+
+MIM capacitor arrays
+--------------------
+
+A MIM array is rows by columns of equal ``cap_cmim`` units 0.6 um apart (``Mim_b``). One Metal5 sheet, 0.6 um beyond every unit (``Mim_c``), is the bottom plate MINUS. Each unit has a grid of Vmim cuts 0.36 um inside it (``Mim_d``), spaced as the kit's PCell spaces them, and one TopMetal1 sheet 0.42 um beyond the cuts is the top plate PLUS. A single unit too small for the 1.64 um TopMetal1 width gets a wider plate, still inside the Metal5. The netlist writes one device per unit, all in parallel and without ``m``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Range
+     - Source of the limit
+   * - unit w and l
+     - 1.14 um to 1 mm each, on the 5 nm grid
+     - ``cmim_minLW``, ``cmim_maxLW``
+   * - unit area
+     - 1.3 um2 to 5625 um2
+     - ``Mim_f``, ``Mim_g``
+   * - unit capacitance
+     - at most 8 pF at 1.5 fF/um2 and 40 aF/um
+     - ``cmim_maxC``, ``cmim_caspec``, ``cmim_cpspec``
+   * - rows, columns
+     - 1 or more
+     - none in the kit
+
+The capacitance is 1.5 fF/um2 of area plus 40 aF/um of perimeter per unit at ``cap_typ``, and tests/test_hand_calculations.py holds an ngspice AC run of the netlist to it within 0.1 %.
+
+RC networks
+-----------
+
+An RC network is a serpentine from a start port to an end port and one or more MIM arrays whose top plates sit on the end node, all inside one p+ ring on VSS. The bottom plates go to the start port or to VSS, never to the end node, because the Metal5 plate has the larger parasitic capacitance to the substrate. The end head runs on Metal1 to a via stack up to a TopMetal1 band across the top plates. A bottom plate on VSS is reached by a stack on the ring, and one on the start port by a Metal2 track under the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Ports
+     - Resistor
+     - Capacitors
+     - Time constant
+   * - keep_rc_bit
+     - VDDK, VX, VSS
+     - RX, 20 segments of 0.5/38.5 um, 393.8 kohm
+     - CX, 2 x 2 units of 18.2/18.2 um, 2.00 pF to VSS
+     - RX CX = 0.79 us
+   * - keep_divider_bit4
+     - VDD, VDDK, VSS
+     - RF4, 10 segments of 0.5/38.5 um, 196.9 kohm
+     - C1 one unit (0.50 pF) to VDD, C2 2 x 2 units (2.00 pF) to VSS
+     - tauF4 = 0.49 us, a4 = 0.200
+
+The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2 are built from the same unit, so a4 is a ratio of unit counts and the corners of ``cap_cmim`` leave it alone. With tauF4 = 0.49 us the low-pass term (1 - a4) / (a4 omega tauF4) is 2.6 %, under the 5 % that the filter design allows. keep_rc_bit sets RX CX to 0.79 us rather than 1 us, at the values the first RC cell was drawn for, and keep_bit's study sets the final pair.
+
+Kit LVS deck
+------------
+
+Besides signoff's LVS, every cell is run through the kit's own KLayout deck (``run_lvs.py`` in deep mode) by ``make kit-lvs``. That deck reads kit devices only from element lines, so an ``X`` line naming ``sg13_hv_nmos`` is no device to it and the compare fails without a message. ``keep/kit_lvs.py`` therefore writes a second view of each cell from the same ``Circuit``, flat, with ``M``, ``R`` and ``C`` lines in the kit's pin order and every device named by its path (``MX1.M1``, ``R.N1``). The forms below were tried on the 15 MOS cells with KLayout 0.30.8.
+
+.. list-table::
+   :header-rows: 1
+
+   * - View given to the deck
+     - Cells with dummies (10)
+     - Cells without dummies (5)
+   * - our subcircuits kept, dummies kept
+     - FAIL
+     - PASS
+   * - our subcircuits kept, dummies left out
+     - FAIL
+     - PASS
+   * - flat, dummies kept (the view we write)
+     - PASS
+     - PASS
+   * - flat, dummies left out
+     - FAIL
+     - PASS
+
+An array cell has no bulk tap of its own, and its dummy islands join only through the ring of the cell above, so its extracted cell has more pins than our four and deep mode cannot pair the two. With no subcircuit of ours to pair, the deck flattens the layout side and compares every device at the top. The deck keeps every dummy on the layout side, so the view keeps them too, and leaving one out fails. ``run_lvs.py`` exits 0 whether or not the netlists match, so a cell passes only when its single outcome line reads "Comparison mode: PASS (netlists match)." and the extracted netlist exists. The deck joins series rppd segments and parallel cmim units before it compares, so it holds the total length and the unit count, and the PCell comparison below holds each device.
+
+PCell comparison
+----------------
+
+``make pcell-compare`` holds every device of every cell to its twin, the kit's SG13_dev PCell of the same kind drawn with the same parameters (nmosHV, pmosHV, rppd with b = 0, cmim) in ``klayout -zz -r`` with the kit's technology. Both layouts are extracted by the kit's deck, and one line per device gives the layout value and the twin value of w, l and ng for MOS and of w and l for rppd and cmim. A difference, a device missing on either side or an extra one fails, and so does a run that does not finish.
+
+The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
+
+Every device of the 25 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
 
 Demo cells and sign-off
 -----------------------

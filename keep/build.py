@@ -4,7 +4,10 @@ import argparse
 from pathlib import Path
 
 from keep import demo
+from keep.capacitor import MimArray
 from keep.latch import Latch
+from keep.rc import bit_rc, divider_bit4
+from keep.resistor import Serpentine
 
 COMMAND = "make netlists"
 
@@ -23,10 +26,27 @@ SIZE_CELLS = {
     "keep_size_pmos_most": ("pmos", 0.3, 0.4, 100, 1, 300),
 }
 
+# passives: serpentines (w, segment length, segments) and cmim arrays (unit w, unit l, rows, columns)
+SERPENTINES = {
+    "keep_rppd_serpentine_demo": (0.5, 10.0, 6),
+    "keep_size_rppd_shortest": (0.5, 0.5, 1),
+    "keep_size_rppd_wide": (2.0, 5.0, 3),
+    "keep_size_rppd_grid": (0.505, 20.005, 5),
+}
+MIM_ARRAYS = {
+    "keep_cmim_array_demo": (6.0, 5.0, 2, 3),
+    "keep_size_cmim_smallest": (1.14, 1.145, 1, 1),
+    "keep_size_cmim_largest": (72.9, 72.9, 1, 1),
+    "keep_size_cmim_row": (2.005, 10.0, 1, 4),
+}
+
+
+def parts(cell):
+    return cell.circuit, cell.layout
+
 
 def latch(name):
-    cell = Latch(name)
-    return cell.circuit, cell.layout
+    return parts(Latch(name))
 
 
 def cells():
@@ -39,6 +59,12 @@ def cells():
     }
     for name, size in SIZE_CELLS.items():
         makers[name] = lambda name=name, size=size: demo.ringed_array(name, *size)
+    for name, size in SERPENTINES.items():
+        makers[name] = lambda name=name, size=size: parts(Serpentine(*size, name=name))
+    for name, size in MIM_ARRAYS.items():
+        makers[name] = lambda name=name, size=size: parts(MimArray(*size, name=name))
+    makers["keep_rc_bit"] = lambda: parts(bit_rc())
+    makers["keep_divider_bit4"] = lambda: parts(divider_bit4())
     return makers
 
 

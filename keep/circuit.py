@@ -2,7 +2,13 @@
 
 from dataclasses import dataclass, field
 
-MOS_MODELS = {"sg13_hv_nmos": ("d", "g", "s", "b"), "sg13_hv_pmos": ("d", "g", "s", "b")}
+# kit models: pins in the order of the kit's subcircuit, then the parameters written
+MODELS = {
+    "sg13_hv_nmos": (("d", "g", "s", "b"), ("w", "l", "ng")),
+    "sg13_hv_pmos": (("d", "g", "s", "b"), ("w", "l", "ng")),
+    "rppd": (("1", "2", "bn"), ("w", "l")),
+    "cap_cmim": (("PLUS", "MINUS"), ("w", "l")),
+}
 
 
 class CircuitError(ValueError):
@@ -24,11 +30,18 @@ class Device:
     params: dict
 
     def line(self):
-        if self.model not in MOS_MODELS:
+        if self.model not in MODELS:
             raise CircuitError(f"device {self.name}: model '{self.model}' is not one KEEP writes")
-        pins = " ".join(self.nets[pin] for pin in MOS_MODELS[self.model])
-        values = f"w={spice_length(self.params['w'])} l={spice_length(self.params['l'])} ng={self.params['ng']}"
-        return f"X{self.name} {pins} {self.model} {values}"
+        pins, names = MODELS[self.model]
+        missing = [pin for pin in pins if pin not in self.nets] + [name for name in names if name not in self.params]
+        if missing:
+            raise CircuitError(f"device {self.name}: {self.model} needs {missing}")
+        values = " ".join(f"{name}={self.value(name)}" for name in names)
+        return f"X{self.name} {' '.join(self.nets[pin] for pin in pins)} {self.model} {values}"
+
+    def value(self, name):
+        value = self.params[name]
+        return str(value) if name == "ng" else spice_length(value)
 
 
 @dataclass

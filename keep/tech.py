@@ -30,14 +30,21 @@ def _klayout_folder(kit):
     return kit_root(kit) / "libs.tech" / "klayout"
 
 
+# SI prefixes of the kit's lengths, in um
+PREFIXES = {"m": 1e3, "u": 1.0, "n": 1e-3}
+
+
 def _micron(value):
-    """'0.30u' or 0.3 -> 0.3 (um)."""
+    """'0.30u' or 0.3 -> 0.3, '1m' -> 1000 (um)."""
     if isinstance(value, (int, float)):
         return float(value)
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*u\s*", str(value))
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([mun])\s*", str(value))
     if not match:
         raise TechError(f"kit value '{value}' is not a length in um")
-    return float(match.group(1))
+    try:
+        return float(match.group(1)) * PREFIXES[match.group(2)]
+    except ValueError:
+        raise TechError(f"kit value '{value}' is not a length in um") from None
 
 
 class Tech:

@@ -32,6 +32,26 @@ def test_unconnected_port_is_named():
 
 def test_unknown_model_is_named():
     cell = Circuit("cell", ["A"])
-    cell.add_device("R1", "rppd", {"1": "A", "2": "A"}, w=1e-6, l=1e-6, ng=1)
-    with pytest.raises(CircuitError, match="model 'rppd'"):
+    cell.add_device("R1", "rhigh", {"1": "A", "2": "A", "bn": "A"}, w=1e-6, l=1e-6)
+    with pytest.raises(CircuitError, match="model 'rhigh'"):
+        cell.netlist("make netlists")
+
+
+def test_passives_are_written_with_kit_pins():
+    cell = Circuit("cell", ["A", "B", "VSS"])
+    cell.add_device("R1", "rppd", {"1": "A", "2": "B", "bn": "VSS"}, w=0.5e-6, l=12.5e-6)
+    cell.add_device("C1", "cap_cmim", {"PLUS": "A", "MINUS": "VSS"}, w=10e-6, l=8e-6)
+    lines = cell.subckt().splitlines()
+    assert lines[1] == "XR1 A B VSS rppd w=0.5u l=12.5u"
+    assert lines[2] == "XC1 A VSS cap_cmim w=10u l=8u"
+
+
+def test_missing_pin_or_size_is_named():
+    cell = Circuit("cell", ["A"])
+    cell.add_device("R1", "rppd", {"1": "A", "2": "A"}, w=0.5e-6, l=1e-6)
+    with pytest.raises(CircuitError, match=r"R1: rppd needs \['bn'\]"):
+        cell.netlist("make netlists")
+    cell = Circuit("cell", ["A"])
+    cell.add_device("C1", "cap_cmim", {"PLUS": "A", "MINUS": "A"}, w=2e-6)
+    with pytest.raises(CircuitError, match=r"C1: cap_cmim needs \['l'\]"):
         cell.netlist("make netlists")

@@ -20,6 +20,18 @@ def test_gate_counts_come_from_the_kit():
     assert tech().rule("pmosHV_maxL") == pytest.approx(10.0)
 
 
+def test_lengths_take_the_kit_prefixes():
+    kit = Tech("ihp-sg13g2")
+    assert kit.rule("rppd_maxL") == pytest.approx(1000.0)
+    kit.rules = dict(kit.rules, first="50n", second="0.5u", third="2m", fourth="2k", fifth="..u")
+    assert kit.rule("first") == pytest.approx(0.05)
+    assert kit.rule("second") == pytest.approx(0.5)
+    assert kit.rule("third") == pytest.approx(2000.0)
+    for name in ("fourth", "fifth"):
+        with pytest.raises(TechError, match="is not a length in um"):
+            kit.rule(name)
+
+
 def test_garbled_or_missing_count_is_named():
     kit = Tech("ihp-sg13g2")
     kit.rules = dict(kit.rules, nmosHV_maxNG="1e2")

@@ -7,11 +7,13 @@ KEEP is a Python library that draws IHP SG13G2 thick-oxide circuits with gdstk a
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages if needed, then builds every layout into build/gds and every netlist into build/netlist |
-| `make check` | runs `make`, then pytest, then `signoff run signoff/converter.toml` whole, and prints signoff/pending |
+| `make check` | runs `make`, pytest, the kit's LVS deck and the PCell device comparison on every cell, then `signoff run signoff/converter.toml` whole, and prints signoff/pending |
 
 The Python packages (gdstk, klayout and pytest, from PyPI) go into a virtual environment in build/venv, made with the first `python3` on PATH; nothing is installed into the system's Python or into HOME. `make clean` removes it with the rest of build/. The Makefile adds /usr/local/bin to the end of PATH, where signoff and the EDA tools sit on this machine.
 
 `make netlists` copies the built netlists into netlist/, where they are committed. Signoff's `rebuilt` check fails when the two differ. `.ci/run` calls `make check`.
+
+`make kit-lvs` runs the kit's `run_lvs.py` in deep mode on every cell against a flat view of its netlist written for that deck (build/kit_lvs), and `make pcell-compare` compares every extracted device with the kit's SG13_dev PCell drawn with the same parameters (build/pcell_compare). Either fails on any mismatch and on any run that does not finish.
 
 ## Tools
 
@@ -20,13 +22,13 @@ The project needs, on the machine:
 - `signoff`, the project's sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists everything not built or not met yet.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from its KLayout layer properties and rule values from its PCell technology files.
 - Python 3.10 or newer with its venv module (Debian's python3-venv). `make` installs gdstk, klayout and pytest from PyPI into build/venv.
-- KLayout, Magic, Netgen and ngspice 45, which signoff runs.
+- KLayout, Magic, Netgen and ngspice 45, which signoff runs. The kit's LVS deck and PCells run in the `klayout` binary, and the hand calculations in pytest run ngspice.
 
 ## Layout
 
 | Path | Contents |
 |---|---|
-| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair |
+| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the kit LVS and PCell checks, the ngspice runner and hand calculations |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
 | studies/ | runs outside CI, each with its own README |
