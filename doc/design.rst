@@ -109,7 +109,7 @@ Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PM
 Serpentine resistors
 --------------------
 
-A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, a row of square contacts 0.2 um from the body, Metal1 over the head. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything 0.2 um wide of the poly. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
+A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, one contact bar across each head 0.2 um from the body, Metal1 0.05 um past the ends of the bar. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything 0.2 um wide of the poly. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
 
 .. list-table::
    :header-rows: 1
@@ -219,7 +219,7 @@ Every device of the 25 cells matched its twin, and an array of two 10 um fingers
 Demo cells and sign-off
 -----------------------
 
-Every primitive has a demo cell in the signoff configuration, and ten more ringed arrays sit at the edges of the generator's range (one finger, odd finger counts, wide and long fingers up to the 10 um maximum of both, 100 fingers, sizes off the 10 nm grid, and up to three dummies per side). The table gives signoff's area figure from ``make check`` on this version of the generators, where drc, lvs and pex passed for every cell.
+Every primitive has a demo cell in the signoff configuration. Ten more ringed arrays sit at the edges of the MOS generator's range (one finger, odd finger counts, wide and long fingers up to the 10 um maximum of both, 100 fingers, sizes off the 10 nm grid, and up to three dummies per side), and three serpentines and three MIM arrays at the edges of theirs (the shortest segment, a wide one, sizes off the 10 nm grid, the smallest unit, a unit just under 8 pF, and a row of units). The table gives signoff's area figure from ``make check`` on this version of the generators, where drc, lvs and pex passed for every cell, as did the kit's LVS deck and the PCell comparison.
 
 .. list-table::
    :header-rows: 1
@@ -272,6 +272,36 @@ Every primitive has a demo cell in the signoff configuration, and ten more ringe
    * - keep_size_pmos_most
      - pmos 0.3/0.4 um, 100 fingers, 1 dummy per side
      - 341.7
+   * - keep_rppd_serpentine_demo
+     - serpentine, 6 segments of 0.5/10 um, in a p+ ring
+     - 70.8
+   * - keep_size_rppd_shortest
+     - serpentine, 1 segment of 0.5/0.5 um
+     - 6.9
+   * - keep_size_rppd_wide
+     - serpentine, 3 segments of 2/5 um
+     - 61.2
+   * - keep_size_rppd_grid
+     - serpentine, 5 segments of 0.505/20.005 um
+     - 112.5
+   * - keep_cmim_array_demo
+     - MIM array, 2 x 3 units of 6/5 um
+     - 240.7
+   * - keep_size_cmim_smallest
+     - MIM array, one unit of 1.14/1.145 um
+     - 5.5
+   * - keep_size_cmim_largest
+     - MIM array, one unit of 72.9/72.9 um (7.98 pF)
+     - 5490.8
+   * - keep_size_cmim_row
+     - MIM array, 1 x 4 units of 2.005/10 um
+     - 123.4
+   * - keep_rc_bit
+     - RX and CX of the bit
+     - 2568.1
+   * - keep_divider_bit4
+     - RF4, C1 and C2 of bit 4
+     - 3174.0
 
 Parts to be built
 -----------------

@@ -1,7 +1,7 @@
 """Serpentine rppd arrays: straight segments in series, joined on Metal1."""
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout, snap
+from keep.layout import Box, Layout
 from keep.mos import ParameterError, _to_nm
 from keep.rings import GuardRing
 from keep.tech import tech
@@ -53,19 +53,15 @@ class Serpentine:
 
     def _draw(self, t, ring):
         layout = Layout(self.name, self.kit)
-        cont, enclosure = t.nm("Cnt_a"), t.nm("Cnt_d")
+        cont = t.nm("Cnt_a")
         to_body = t.nm("rppd_cont_to_body")
-        metal_side, metal_end = t.nm("M1_c1"), t.nm("rppd_met_over_cont")
-        head = to_body + cont + enclosure
+        metal_end = t.nm("rppd_met_over_cont")
+
+        # one contact bar across each head and Metal1 just past its ends, as the kit's PCell draws them
+        bar_inset = t.nm("CntB_d")
+        metal_inset = bar_inset - t.nm("CntB_h1")
+        head = to_body + cont + t.nm("Cnt_d")
         length = self.length_nm
-
-        # contacts across the head, centred
-        pitch = cont + t.nm("Cnt_b")
-        count = max(1, (self.w_nm - 2 * enclosure + t.nm("Cnt_b")) // pitch)
-        first = snap((self.w_nm - count * cont - (count - 1) * t.nm("Cnt_b")) // 2, layout.grid)
-
-        # head metal as wide as the poly allows, as the kit draws it
-        inset = enclosure - metal_side
 
         # bodies and heads
         pads = []
@@ -78,10 +74,8 @@ class Serpentine:
             segment_pads = []
             for poly, y0 in ((bottom, -to_body - cont), (top, length + to_body)):
                 layout.rect("GatPoly", poly)
-                for step in range(count):
-                    x = x0 + first + step * pitch
-                    layout.rect("Cont", Box(x, y0, x + cont, y0 + cont))
-                pad = Box(x0 + inset, y0 - metal_end, x1 - inset, y0 + cont + metal_end)
+                layout.rect("Cont", Box(x0 + bar_inset, y0, x1 - bar_inset, y0 + cont))
+                pad = Box(x0 + metal_inset, y0 - metal_end, x1 - metal_inset, y0 + cont + metal_end)
                 layout.rect("Metal1", pad)
                 segment_pads.append(pad)
             pads.append(segment_pads)
