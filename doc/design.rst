@@ -109,7 +109,7 @@ Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PM
 Serpentine resistors
 --------------------
 
-A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, one contact bar across each head 0.2 um from the body, Metal1 0.05 um past the ends of the bar. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything 0.2 um wide of the poly. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
+A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, one contact bar across each head 0.2 um from the body, Metal1 0.05 um past the ends of the bar. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything, 0.2 um beyond the poly at the sides and 0.18 um past the heads. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
 
 .. list-table::
    :header-rows: 1
@@ -147,8 +147,8 @@ A MIM array is rows by columns of equal ``cap_cmim`` units 0.6 um apart (``Mim_b
      - 1.3 um2 to 5625 um2
      - ``Mim_f``, ``Mim_g``
    * - unit capacitance
-     - at most 8 pF at 1.5 fF/um2 and 40 aF/um
-     - ``cmim_maxC``, ``cmim_caspec``, ``cmim_cpspec``
+     - at most 8 pF at 1.5 fF/um2 and 40 aF/um, on sides grown by 0.01 um as the kit's PCell counts them
+     - ``cmim_maxC``, ``cmim_caspec``, ``cmim_cpspec``, ``cmim_lwd``
    * - rows, columns
      - 1 or more
      - none in the kit
@@ -184,7 +184,7 @@ The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2
 Kit LVS deck
 ------------
 
-Besides signoff's LVS, every cell is run through the kit's own KLayout deck (``run_lvs.py`` in deep mode) by ``make kit-lvs``. That deck reads kit devices only from element lines, so an ``X`` line naming ``sg13_hv_nmos`` is no device to it and the compare fails without a message. ``keep/kit_lvs.py`` therefore writes a second view of each cell from the same ``Circuit``, flat, with ``M``, ``R`` and ``C`` lines in the kit's pin order and every device named by its path (``MX1.M1``, ``R.N1``). The forms below were tried on the 15 MOS cells with KLayout 0.30.8.
+Besides signoff's LVS, every cell is run through the kit's own KLayout deck (``run_lvs.py`` in deep mode) by ``make kit-lvs``. That deck reads kit devices only from element lines, so an ``X`` line naming ``sg13_hv_nmos`` is no device to it and the compare fails without a message. ``keep/kit_lvs.py`` therefore writes a second view of each cell from the same ``Circuit``, flat, with ``M``, ``R`` and ``C`` lines in the kit's pin order and every device named by its path (``MX1.M1``, ``RR.R1``). The forms below were tried on the 15 MOS cells with KLayout 0.30.8.
 
 .. list-table::
    :header-rows: 1

@@ -9,11 +9,12 @@ from keep.tech import tech
 VIA_SPACES = 2
 
 
-def unit_capacitance(w, l, kit="ihp-sg13g2"):
-    """Area and perimeter terms of one unit at the kit's typical values, in F."""
+def unit_capacitance(w, l, kit="ihp-sg13g2", widen=0.0):
+    """Area and perimeter terms of one unit at the kit's typical values, in F; each side grown by widen um."""
     t = tech(kit)
     area = _farads(t._value("cmim_caspec"))
     perimeter = _farads(t._value("cmim_cpspec"))
+    w, l = w + widen, l + widen
     return area * w * l * 1e-12 + perimeter * 2 * (w + l) * 1e-6
 
 
@@ -44,9 +45,12 @@ def check_parameters(w, l, rows, columns, kit="ihp-sg13g2"):
         raise ParameterError(f"unit area {w * l:g} um2 is below the MIM minimum of {smallest:g} um2 (Mim_f)")
     if w * l > largest + 1e-9:
         raise ParameterError(f"unit area {w * l:g} um2 is above the MIM maximum of {largest:g} um2 (Mim_g)")
+
+    # the kit's PCell holds its limit on sides grown by cmim_lwd, which the ngspice model leaves out
     most = _farads(t._value("cmim_maxC"))
-    if unit_capacitance(w, l, kit) > most * (1 + 1e-9):
-        raise ParameterError(f"unit of {w} x {l} um is {unit_capacitance(w, l, kit) * 1e12:.3f} pF, above the "
+    largest = unit_capacitance(w, l, kit, widen=t.rule("cmim_lwd"))
+    if largest > most * (1 + 1e-9):
+        raise ParameterError(f"unit of {w} x {l} um is {largest * 1e12:.4f} pF by the kit's PCell formula, above the "
                              f"cmim maximum of {most * 1e12:g} pF (cmim_maxC)")
     for name, value in (("rows", rows), ("columns", columns)):
         if isinstance(value, bool) or not isinstance(value, int) or value < 1:

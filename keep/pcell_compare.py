@@ -631,9 +631,13 @@ def draw_twins(spec, folder):
     if klayout is None:
         raise CompareError(f"klayout is not on PATH ({path})")
 
-    # the kit's Python modules would otherwise leave their byte code inside the kit
+    # The kit's Python modules would otherwise leave their byte code inside the kit. Its
+    # PCell library also writes and deletes fixed-name files in the temporary folder while
+    # loading, so two KLayout runs sharing one folder can take each other's files away.
+    temporary = folder / "tmp"
+    temporary.mkdir(exist_ok=True)
     environment = dict(os.environ, PATH=path, KLAYOUT_PATH=str(_kit_klayout_folder()),
-                       PYTHONPYCACHEPREFIX=str((folder / "pycache").resolve()))
+                       PYTHONPYCACHEPREFIX=str((folder / "pycache").resolve()), TMPDIR=str(temporary.resolve()))
     command = [klayout, "-zz", "-r", str(SCRIPT), "-rd", f"spec={spec_path.resolve()}", "-rd",
                f"gds={gds.resolve()}", "-rd", f"report={report_path.resolve()}"]
     process = subprocess.run(command, cwd=folder, env=environment, stdout=subprocess.PIPE,

@@ -72,7 +72,10 @@ def test_mim_unit_takes_the_kit_minimum_side():
     (2.0, 1.135, r"l = 1.135 um is below the cmim minimum of 1.14 um \(cmim_minLW\)"),
     (1.14, 1.14, r"unit area 1.2996 um2 is below the MIM minimum of 1.3 um2 \(Mim_f\)"),
     (200.0, 28.15, r"unit area 5630 um2 is above the MIM maximum of 5625 um2 \(Mim_g\)"),
-    (73.0, 73.0, r"unit of 73.0 x 73.0 um is 8.005 pF, above the cmim maximum of 8 pF \(cmim_maxC\)"),
+    (1000.005, 1.3, r"w = 1000.005 um is above the cmim maximum of 1000 um \(cmim_maxLW\)"),
+    (1.3, 1000.005, r"l = 1000.005 um is above the cmim maximum of 1000 um \(cmim_maxLW\)"),
+    (72.97, 72.97, r"unit of 72.97 x 72.97 um is 8.0008 pF by the kit's PCell formula, above the cmim maximum "
+                   r"of 8 pF \(cmim_maxC\)"),
     (10.0025, 10.0, r"w = 10.0025 um is off the 5 nm grid"),
     (None, 10.0, r"w = None is not a length in um"),
 ])
@@ -82,6 +85,7 @@ def test_mim_unit_outside_the_kit_range_is_refused(w, l, message):
 
 
 def test_mim_unit_just_under_the_largest_capacitance_passes():
+    assert check_mim(72.965, 72.965, 1, 1) == (72965, 72965)
     assert MimArray(72.9, 72.9, 1, 1).capacitance < 8e-12
 
 

@@ -1,5 +1,6 @@
 import os
 import re
+import subprocess
 from decimal import Decimal
 from pathlib import Path
 
@@ -318,6 +319,20 @@ def test_drawn_twins_are_checked():
 
 
 # run failures
+
+def test_each_drawing_has_a_temporary_folder_of_its_own(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake_run(command, cwd, env, **options):
+        seen.update(env)
+        return subprocess.CompletedProcess(command, 1, stdout="stopped\n")
+
+    monkeypatch.setattr(pc.subprocess, "run", fake_run)
+    with pytest.raises(CompareError, match="drawing the twins failed with exit 1"):
+        pc.draw_twins(pc.twin_spec("t", pc.flatten(demo_circuit())), tmp_path / "draw")
+    assert seen["TMPDIR"] == str((tmp_path / "draw" / "tmp").resolve())
+    assert (tmp_path / "draw" / "tmp").is_dir()
+
 
 def test_missing_kit_fails(tmp_path, monkeypatch):
     spec = pc.twin_spec("t", pc.flatten(demo_circuit()))
