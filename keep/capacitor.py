@@ -2,7 +2,7 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap
-from keep.mos import ParameterError, _to_nm
+from keep.mos import ParameterError, _to_nm, check_length
 from keep.tech import tech
 
 # the kit's cmim PCell keeps its Vmim cuts two TopVia1 spaces apart
@@ -34,12 +34,8 @@ def check_parameters(w, l, rows, columns, kit="ihp-sg13g2"):
         if isinstance(value, bool) or not isinstance(value, (int, float)):
             raise ParameterError(f"{name} = {value!r} is not a length in um")
     t = tech(kit)
-    minimum, maximum = t.rule("cmim_minLW"), t.rule("cmim_maxLW")
     for name, value in (("w", w), ("l", l)):
-        if value < minimum - 1e-9:
-            raise ParameterError(f"{name} = {value} um is below the cmim minimum of {minimum:g} um (cmim_minLW)")
-        if value > maximum + 1e-9:
-            raise ParameterError(f"{name} = {value} um is above the cmim maximum of {maximum:g} um (cmim_maxLW)")
+        check_length(t, "cmim", name, value, "cmim_minLW", "cmim_maxLW")
     smallest, largest = t.rule("Mim_f"), t.rule("Mim_g")
     if w * l < smallest - 1e-9:
         raise ParameterError(f"unit area {w * l:g} um2 is below the MIM minimum of {smallest:g} um2 (Mim_f)")

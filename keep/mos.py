@@ -53,6 +53,15 @@ def _to_nm(name, value, grid):
     return round(nanometres)
 
 
+def check_length(t, device, name, value, lowest, highest):
+    """Refuse a length outside the kit's rules lowest and highest, naming the parameter and the rule."""
+    minimum, maximum = t.rule(lowest), t.rule(highest)
+    if value < minimum - 1e-9:
+        raise ParameterError(f"{name} = {value} um is below the {device} minimum of {minimum:g} um ({lowest})")
+    if value > maximum + 1e-9:
+        raise ParameterError(f"{name} = {value} um is above the {device} maximum of {maximum:g} um ({highest})")
+
+
 def check_parameters(kind, w, l, fingers, dummies, kit="ihp-sg13g2"):
     """Refuse sizes outside the kit's range, naming the parameter and its limit."""
     if kind not in KINDS:
@@ -63,12 +72,7 @@ def check_parameters(kind, w, l, fingers, dummies, kit="ihp-sg13g2"):
     t = tech(kit)
     device = f"{kind}HV"
     for name, value in (("w", w), ("l", l)):
-        lowest, highest = f"{device}_min{name.upper()}", f"{device}_max{name.upper()}"
-        minimum, maximum = t.rule(lowest), t.rule(highest)
-        if value < minimum - 1e-9:
-            raise ParameterError(f"{name} = {value} um is below the {kind} minimum of {minimum:g} um ({lowest})")
-        if value > maximum + 1e-9:
-            raise ParameterError(f"{name} = {value} um is above the {kind} maximum of {maximum:g} um ({highest})")
+        check_length(t, kind, name, value, f"{device}_min{name.upper()}", f"{device}_max{name.upper()}")
 
     # each dummy island is one device of its own, so it has the same gate limit
     gate_limit = f"{device}_maxNG"

@@ -2,7 +2,7 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.mos import ParameterError, _to_nm
+from keep.mos import ParameterError, _to_nm, check_length
 from keep.rings import GuardRing
 from keep.tech import tech
 
@@ -14,12 +14,7 @@ def check_parameters(w, length, segments, kit="ihp-sg13g2"):
             raise ParameterError(f"{name} = {value!r} is not a length in um")
     t = tech(kit)
     for name, value, rule in (("w", w, "W"), ("length", length, "L")):
-        lowest, highest = f"rppd_min{rule}", f"rppd_max{rule}"
-        minimum, maximum = t.rule(lowest), t.rule(highest)
-        if value < minimum - 1e-9:
-            raise ParameterError(f"{name} = {value} um is below the rppd minimum of {minimum:g} um ({lowest})")
-        if value > maximum + 1e-9:
-            raise ParameterError(f"{name} = {value} um is above the rppd maximum of {maximum:g} um ({highest})")
+        check_length(t, "rppd", name, value, f"rppd_min{rule}", f"rppd_max{rule}")
     if isinstance(segments, bool) or not isinstance(segments, int) or segments < 1:
         raise ParameterError(f"segments = {segments!r}: at least one segment is needed")
     return _to_nm("w", w, t.grid_nm), _to_nm("length", length, t.grid_nm)
