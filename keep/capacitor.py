@@ -12,20 +12,10 @@ VIA_SPACES = 2
 def unit_capacitance(w, l, kit="ihp-sg13g2", widen=0.0):
     """Area and perimeter terms of one unit at the kit's typical values, in F; each side grown by widen um."""
     t = tech(kit)
-    area = _farads(t._value("cmim_caspec"))
-    perimeter = _farads(t._value("cmim_cpspec"))
+    area = t.quantity("cmim_caspec")
+    perimeter = t.quantity("cmim_cpspec")
     w, l = w + widen, l + widen
     return area * w * l * 1e-12 + perimeter * 2 * (w + l) * 1e-6
-
-
-def _farads(value):
-    """'1.5m' (F/m2) or '40p' (F/m) -> float."""
-    scale = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-    text = str(value).strip()
-    try:
-        return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
-    except ValueError:
-        raise ParameterError(f"kit value '{value}' is not a number") from None
 
 
 def check_parameters(w, l, rows, columns, kit="ihp-sg13g2"):
@@ -43,7 +33,7 @@ def check_parameters(w, l, rows, columns, kit="ihp-sg13g2"):
         raise ParameterError(f"unit area {w * l:g} um2 is above the MIM maximum of {largest:g} um2 (Mim_g)")
 
     # the kit's PCell holds its limit on sides grown by cmim_lwd, which the ngspice model leaves out
-    most = _farads(t._value("cmim_maxC"))
+    most = t.quantity("cmim_maxC")
     largest = unit_capacitance(w, l, kit, widen=t.rule("cmim_lwd"))
     if largest > most * (1 + 1e-9):
         raise ParameterError(f"unit of {w} x {l} um is {largest * 1e12:.4f} pF by the kit's PCell formula, above the "

@@ -84,6 +84,24 @@ class Circuit:
                     seen.append(child)
         return seen
 
+    def flat_devices(self, prefix="", nets=None):
+        """(path, device, {pin: net}) of every kit device below this circuit.
+
+        A net reached through ports has the top cell's name, and an inner one is named by
+        its instance path (X1.N1).
+        """
+        nets = nets or {}
+
+        def net(name):
+            return nets.get(name, prefix + name)
+
+        for device in self.devices:
+            yield prefix + device.name, device, {pin: net(name) for pin, name in device.nets.items()}
+        for instance in self.instances:
+            instance.line()
+            inner = {port: net(instance.nets[port]) for port in instance.circuit.ports}
+            yield from instance.circuit.flat_devices(f"{prefix}{instance.name}.", inner)
+
     def subckt(self):
         lines = [f".subckt {self.name} {' '.join(self.ports)}"]
         lines += [device.line() for device in self.devices]

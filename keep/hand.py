@@ -3,7 +3,7 @@
 import math
 
 from keep import spice
-from keep.circuit import CircuitError
+from keep.circuit import Instance
 
 # rppd at res_typ (cornerRES.lib and the rppd subcircuit in resistors_mod.lib)
 RPPD_SHEET = 260.0  # ohm/sq
@@ -68,10 +68,7 @@ def compare_capacitance(simulated, hand):
 # Benches
 
 def bench_line(circuit, nets):
-    missing = [port for port in circuit.ports if port not in nets]
-    if missing:
-        raise CircuitError(f"bench for {circuit.name}: ports {missing} unconnected")
-    return f"Xbench {' '.join(nets[port] for port in circuit.ports)} {circuit.name}"
+    return Instance("bench", circuit, nets).line()
 
 
 def simulate_resistance(circuit, folder):

@@ -49,25 +49,18 @@ class Result:
 
 # kit view of a netlist
 
-def kit_lines(circuit, nets, prefix):
+def kit_lines(circuit):
     """Element lines of every kit device below circuit, on the nets of the cell at the top."""
-    def net(name):
-        return nets.get(name, f"{prefix}{name}")
-
-    # the project's own writer refuses an incomplete device or instance first
     lines = []
-    for device in circuit.devices:
+    for path, device, nets in circuit.flat_devices():
+        # the project's own writer refuses an incomplete device first
         device.line()
         if device.model not in ELEMENTS:
-            raise CircuitError(f"device {prefix}{device.name}: the kit deck reads no element for '{device.model}'")
+            raise CircuitError(f"device {path}: the kit deck reads no element for '{device.model}'")
         pins, names = MODELS[device.model]
         values = " ".join(f"{name}={device.value(name)}" for name in names)
-        connections = " ".join(net(device.nets[pin]) for pin in pins)
-        lines.append(f"{ELEMENTS[device.model]}{prefix}{device.name} {connections} {device.model} {values}")
-    for instance in circuit.instances:
-        instance.line()
-        inner = {port: net(instance.nets[port]) for port in instance.circuit.ports}
-        lines += kit_lines(instance.circuit, inner, f"{prefix}{instance.name}.")
+        connections = " ".join(nets[pin] for pin in pins)
+        lines.append(f"{ELEMENTS[device.model]}{path} {connections} {device.model} {values}")
     return lines
 
 
@@ -82,10 +75,9 @@ def kit_view(circuit):
     step flattens such cells on the layout side, and every device is compared at
     the top. Dummies stay in, because the deck extracts them too.
     """
-    ports = {port: port for port in circuit.ports}
     lines = [f"* {circuit.name} for the {KIT} KLayout LVS deck", "",
              f".subckt {circuit.name} {' '.join(circuit.ports)}"]
-    lines += kit_lines(circuit, ports, "")
+    lines += kit_lines(circuit)
     lines += [f".ends {circuit.name}", ""]
     return "\n".join(lines)
 

@@ -93,27 +93,17 @@ class Device:
 def flatten(circuit):
     """Our devices with their instance paths, on nets named at the top level or by path below it."""
     devices = []
-
-    def walk(circuit, prefix, nets):
-        def net(name):
-            return nets.get(name, prefix + name)
-
-        for device in circuit.devices:
-            if device.model not in PCELLS:
-                raise CompareError(f"{prefix}{device.name}: model '{device.model}' has no kit PCell to compare with")
-            pins, names = MODELS[device.model]
-            missing = [name for name in COMPARED[device.model] if name not in device.params]
-            if missing:
-                raise CompareError(f"{prefix}{device.name}: no {', '.join(missing)} in our netlist")
-            devices.append(Device(prefix + device.name, device.model, [net(device.nets[pin]) for pin in pins],
-                                  parse_value(spice_length(device.params["w"])),
-                                  parse_value(spice_length(device.params["l"])),
-                                  device.params.get("ng") if "ng" in names else None))
-        for instance in circuit.instances:
-            walk(instance.circuit, f"{prefix}{instance.name}.",
-                 {port: net(instance.nets[port]) for port in instance.circuit.ports})
-
-    walk(circuit, "", {})
+    for path, device, nets in circuit.flat_devices():
+        if device.model not in PCELLS:
+            raise CompareError(f"{path}: model '{device.model}' has no kit PCell to compare with")
+        pins, names = MODELS[device.model]
+        missing = [name for name in COMPARED[device.model] if name not in device.params]
+        if missing:
+            raise CompareError(f"{path}: no {', '.join(missing)} in our netlist")
+        devices.append(Device(path, device.model, [nets[pin] for pin in pins],
+                              parse_value(spice_length(device.params["w"])),
+                              parse_value(spice_length(device.params["l"])),
+                              device.params.get("ng") if "ng" in names else None))
     return devices
 
 

@@ -30,21 +30,27 @@ def _klayout_folder(kit):
     return kit_root(kit) / "libs.tech" / "klayout"
 
 
-# SI prefixes of the kit's lengths, in um
-PREFIXES = {"m": 1e3, "u": 1.0, "n": 1e-3}
+# SI prefixes of the kit's lengths, in um, and of its other values
+MICRONS = {"m": 1e3, "u": 1.0, "n": 1e-3}
+PREFIXES = {"m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def _scaled(value, prefixes, what):
+    """'1.5m' -> 1.5 times the prefix's factor; a value with no known prefix is an error."""
+    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([a-z])\s*", str(value))
+    if match and match.group(2) in prefixes:
+        try:
+            return float(match.group(1)) * prefixes[match.group(2)]
+        except ValueError:
+            pass
+    raise TechError(f"kit value '{value}' is not {what}")
 
 
 def _micron(value):
     """'0.30u' or 0.3 -> 0.3, '1m' -> 1000 (um)."""
     if isinstance(value, (int, float)):
         return float(value)
-    match = re.fullmatch(r"\s*([0-9.eE+-]+)\s*([mun])\s*", str(value))
-    if not match:
-        raise TechError(f"kit value '{value}' is not a length in um")
-    try:
-        return float(match.group(1)) * PREFIXES[match.group(2)]
-    except ValueError:
-        raise TechError(f"kit value '{value}' is not a length in um") from None
+    return _scaled(value, MICRONS, "a length in um")
 
 
 class Tech:
@@ -97,6 +103,10 @@ class Tech:
     def rule(self, name):
         """A rule value in um, e.g. rule('Cnt_a')."""
         return _micron(self._value(name))
+
+    def quantity(self, name):
+        """A value in SI units from its prefix, e.g. quantity('cmim_maxC') == 8e-12."""
+        return _scaled(self._value(name), PREFIXES, "a value with an SI prefix")
 
     def nm(self, name):
         return round(self.rule(name) * 1000)

@@ -32,6 +32,15 @@ def test_lengths_take_the_kit_prefixes():
             kit.rule(name)
 
 
+def test_values_take_their_si_prefix():
+    kit = Tech("ihp-sg13g2")
+    assert kit.quantity("cmim_maxC") == pytest.approx(8e-12)
+    assert kit.quantity("cmim_cpspec") == pytest.approx(40e-12)
+    kit.rules = dict(kit.rules, garbled="1.5x")
+    with pytest.raises(TechError, match="'1.5x' is not a value with an SI prefix"):
+        kit.quantity("garbled")
+
+
 def test_garbled_or_missing_count_is_named():
     kit = Tech("ihp-sg13g2")
     kit.rules = dict(kit.rules, nmosHV_maxNG="1e2")
