@@ -10,7 +10,7 @@ VENV_PYTHON = $(VENV)/bin/python
 # signoff, KLayout, Magic, Netgen and ngspice sit in /usr/local/bin, which a bare PATH lacks
 export PATH := $(PATH):/usr/local/bin
 
-.PHONY: all netlists install test signoff kit-lvs pcell-compare check clean
+.PHONY: all netlists install test signoff kit-lvs pcell-compare guard-ring latchup wide-metal layout-checks check clean
 
 all: $(VENV)/installed
 	$(VENV_PYTHON) -m keep.build --gds build/gds --netlist build/netlist
@@ -43,7 +43,21 @@ kit-lvs: all
 pcell-compare: all
 	$(VENV_PYTHON) -m keep.pcell_compare --gds build/gds --run build/pcell_compare
 
-check: all test kit-lvs pcell-compare signoff
+# our own layout checks on every built layout; the listed cells must hold a latch
+LATCH_HOLDERS = keep_latch
+
+guard-ring: all
+	$(VENV_PYTHON) -m keep.guard_ring --gds build/gds $(addprefix --holding ,$(LATCH_HOLDERS))
+
+latchup: all
+	$(VENV_PYTHON) -m keep.latchup --gds build/gds
+
+wide-metal: all
+	$(VENV_PYTHON) -m keep.wide_metal --gds build/gds
+
+layout-checks: guard-ring latchup wide-metal
+
+check: all test kit-lvs pcell-compare layout-checks signoff
 
 clean:
 	rm -rf build

@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays and the RC networks) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks and our own layout checks) and the rules that the parts still to be built must follow.
 
 Technology
 ----------
@@ -215,6 +215,142 @@ PCell comparison
 The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
 
 Every device of the 25 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
+
+Layout checks
+-------------
+
+Three checks of our own read the built GDS files, never the generator's objects, and ``make layout-checks`` runs them on every cell in build/gds as part of ``make check``. Each prints a line per finding and a count, and exits 1 on a failure and 2 on a missing or unreadable layout.
+
+Guard rings
+~~~~~~~~~~~
+
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it, that is each Activ piece under GatPoly. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps inside the n-well. A ring is closed when its Activ, and the Metal1 on its contacts, both separate every part of the device's Activ from the outside. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, later also ``keep_bit`` and ``keep_converter``), and one that holds none fails.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Line printed for a device
+     - Meaning
+   * - p+ ring NAME, closed in Activ and Metal1
+     - pass (n-well ring NAME for a PMOS)
+   * - cut ring NAME, gap in Activ at (x0, y0; x1, y1) um
+     - the ring's Activ leaves a path out, and the gap is where its band is empty
+   * - cut ring NAME, gap in Metal1 at ...
+     - the Activ is closed, the Metal1 on its contacts is not
+   * - wrong kind, p+ ring NAME around a PMOS
+     - or an n-well ring around an NMOS, a p+ ring that lies in an n-well, or an n-well ring with taps outside the well
+   * - p+ ring NAME has no contacts
+     - the ring ties nothing
+   * - ring NAME at ... does not surround its device
+     - the device has no ring, and a closed ring of the latch holds no device
+   * - missing p+ ring
+     - no ring of either kind around the device
+
+The tests cut the MN2 ring of a built latch on each side and at a corner, cut only its Metal1, delete it, move it below its device, remove its contacts, turn the MP2 ring into a p+ ring, and place the latch twice in one layout.
+
+LU.b
+~~~~
+
+Every part of an N+ area outside a well must lie within 20 um of a substrate tie. ``make latchup`` (``keep/latchup.py``) takes N+ outside a well as Activ without pSD or nSD.block, outside NWell and PWell.block, and a tie as Activ under pSD outside those, as the kit's deck derives them. The figure is the smallest growth of the ties, on the 5 nm grid, that covers every point of the N+, found by bisection. The growth is Euclidean: each tie edge is shifted out and a 256-sided disk is placed on each convex corner. The place printed is the centre of the largest piece left uncovered one step below the figure. The kit's deck flags only an N+ polygon that lies wholly beyond 20 um, so our figure is the stricter one.
+
+The disk lies inside the circle, so the figure can read high by up to 4.5 nm at 40 um. It can also read low by less than 1 nm, because the booleans work on the 1 nm database grid. An N+ corner 20000.0006 nm from a tie corner reads as 20.000 um and passes, and that case stays in the tests as a listed miss. The hand check puts an N+ corner 9.3 um and 11.2 um off a tie corner, 14.558 um away by Pythagoras, and the check gives 14.560 um.
+
+Wide-metal spacing
+~~~~~~~~~~~~~~~~~~
+
+``make wide-metal`` (``keep/wide_metal.py``) measures the space beside wide lines under the rules below, where "wider" and "above" are strict.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rule
+     - Layers
+     - Line wider than (um)
+     - Parallel run above (um)
+     - Space at least (um)
+   * - M1.e
+     - Metal1
+     - 0.3
+     - 1
+     - 0.22
+   * - M1.f
+     - Metal1
+     - 10
+     - 10
+     - 0.6
+   * - M2.e to M5.e
+     - Metal2 to Metal5
+     - 0.39
+     - 1
+     - 0.24
+   * - M2.f to M5.f
+     - Metal2 to Metal5
+     - 10
+     - 10
+     - 0.6
+   * - TM2.bR
+     - TopMetal2
+     - 5
+     - 50
+     - 5
+
+The wide part of a layer is the metal shrunk and grown again by half the width, so a line of exactly the width is not wide. The figure is the smallest space between a wide part and any metal of the same layer over a parallel run above the limit, searched out to twice the rule, with its place. A notch inside one wide shape is measured too, which the kit's shielded check does not do. Inductor areas are not taken out of TopMetal2, and no cell draws TopMetal2 yet. A test holds the table to the kit's rule values, and the hand check draws a pair with facing edges at 400 nm and 660 nm, a space of 260 nm.
+
+Results
+~~~~~~~
+
+The figures below come from ``make check`` on this version of the generators and checks, where all 25 cells passed all three checks. The guard-ring check found one latch, in keep_latch, with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 17 others print "no N+ area outside a well".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - LU.b (um)
+     - Place (um)
+   * - keep_latch
+     - 1.105
+     - (5.865, 0.345)
+   * - keep_nmos_demo
+     - 1.790
+     - (0.980, 0.002)
+   * - keep_ptap_ring_demo
+     - 1.090
+     - (0.565, 0.002)
+   * - keep_size_nmos_minimum
+     - 1.090
+     - (0.565, 0.002)
+   * - keep_size_nmos_odd
+     - 1.090
+     - (1.395, 0.002)
+   * - keep_size_nmos_wide
+     - 3.800
+     - (4.910, 1.990)
+   * - keep_size_nmos_grid
+     - 1.095
+     - (0.985, 0.002)
+   * - keep_size_nmos_largest
+     - 6.300
+     - (10.530, 4.490)
+
+The wide-metal rules found one wide line with a neighbour inside twice the rule, in keep_size_nmos_grid, where the space under M1.e is 0.350 um against 0.22 um. Wide lines with no neighbour that close sit in the MIM cells and RC networks (Metal5 plates, M5.e and M5.f) and in four ring cells (Metal1 rings wider than 0.3 um, M1.e). The other cells have no line wider than any rule's width.
+
+Planted faults
+~~~~~~~~~~~~~~
+
+Two faults in signoff's ``faults`` check guard the rings. Each is a patch in tests/faults/ that signoff applies to a copy of the project before ``make all``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fault
+     - Planted change
+     - Caught by
+   * - cut_guard_ring
+     - a 0.6 um gap across the left side of the p+ ring around MN2, in every layer of the ring
+     - ``make guard-ring``, which prints "cut ring keep_latch_mn2_ring, gap in Activ"
+   * - guard_ring_spacing
+     - MN2's ring drawn 0.1 um closer to the thick gate oxide than ``TGO_b`` (0.27 um) allows
+     - signoff's drc on keep_latch (TGO.b)
 
 Demo cells and sign-off
 -----------------------

@@ -3,9 +3,9 @@ Design review
 
 This table keeps the result of the design review of the keep_converter plan. Each row gives a case that breaks the plan as first written, how severe it is, the fix now in the plan or the reason for none, and the test or run that covers it.
 
-Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
+Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds only the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings and the latch pair INV2/INV3. Their signoff drc, lvs and pex runs cover none of these rows, so no row is covered by a test yet. Each row names the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks and our own layout checks (guard rings, LU.b and wide-metal spacing). Their runs cover none of these rows, so no row is covered by a test yet, R9 to R12 included. Each row names the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - With tauF4 at 100 ns the first lobe's net area passes RF4 at gain 1 and pulls bit 4's positive-to-negative ratio down to 0.44 at tt, below the limit of 0.5.
      - high
      - tauFk is sized so that the low-pass term stays below 5 %, the threshold formula includes that term, and the RST hold grows to at least 10 us (the architecture, section Filter networks).
-     - Later: the posneg, ratio and span rows at five corners, with the filter cells and keep_converter, not built yet. The formula's unit test against an ngspice run of the divider comes with the RC network, not built yet.
+     - Later: the posneg, ratio and span rows at five corners, with the filter cells and keep_converter, not built yet. The formula's unit test against an ngspice run of the divider alone, not built yet.
    * - R2, INV1 skewed the wrong way
      - A wide NMOS on VX, which sits at VDDk with 2.6 V of overdrive, pushes Vtrip to 4 V to 6 V and T4 to 35 V to 105 V.
      - high
@@ -59,6 +59,26 @@ Findings
      - medium
      - CLEAR is high at t = 0 and released 2 us before the ring.
      - Later: keep_bit's thresholds bench, not built yet. Note that the plan's codes_wrong reads only after the ring, so a bit that starts set shows in the spread rows until the read at the start of the ring (S3) is added.
+   * - R9, CI time with the reads and the re-arm ring
+     - Testing both bracket ends before the 7 steps makes 72 transients a run. At 1.2 s each the 35 runs take 25 minutes on 2 cores, the whole run reaches 62 to 73 minutes, and a 1 ms powerup ramp at a 0.1 ns step is about 10 million steps.
+     - high
+     - A bracket end is simulated only when all 7 steps went the same way (56 transients). The fine step is forced only over the ring, and ramps and tails run at ramp/200 or 20 ns.
+     - Later: the timed keep_bit bench (work order 4, a whole thresholds run and the 1 ms powerup on the extracted keep_bit), then a recorded whole signoff run in each step that changes the benches, not built yet.
+   * - R10, start-up rail droop below VPOR
+     - A 1.5 pF rail fed through 600 kohm at bcs and drawing 1.5 uA at 125 C sits 0.9 V below VDD. At ff_hot_low with a -10 % step that is 1.77 V, below a 2.0 V VPOR, so RST fires and MR clears every set bit.
+     - high
+     - The VPOR margin is counted on the cell's own rail. The largest cell current, RST pull-down included, times the rail resistor at bcs and 125 C must stay under 0.2 V.
+     - Later: line_step_hold at ff_hot_low and the rail drop printed by the start-up cell's own bench, with keep_startup and keep_converter (work order 5), not built yet.
+   * - R11, narrowed pull-down fault that cannot fail
+     - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
+     - medium
+     - The planted MPD is 0.3/6 um, about 15 times below a minimum device in W/L, so it loses to MP3 near the peak of VDD1. The drawn MPD stays as the design needs it.
+     - Later: one run of keep_bit's bench with MPD at 0.3/6 um (work order 4), then the [[fault]] on spread_bit1_pos with keep_converter (work order 5), not built yet.
+   * - R12, start-up hold between 10 us and 30 us
+     - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
+     - medium
+     - The hold tracks the RC corner, 5 RX CX and 5 tauF4 at that corner, about 9 us nominal and 5 to 17 us over corners.
+     - Later: the powerup row at every corner with the release time printed, with keep_startup and keep_converter (work order 5), not built yet.
    * - Minor, CLEAR rejection
      - An RC of 200 ns into a gate at VDD/2 lets pulses of 112 ns to 139 ns clear, too close to the 100 ns that the pin must ignore.
      - low

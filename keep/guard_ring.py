@@ -1,0 +1,290 @@
+"""Guard rings around every latch device, judged on the built GDS."""
+
+import argparse
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from keep import gds
+from keep.tech import tech
+
+LATCH_CELL = "keep_latch"
+
+# ring kinds: the tap implant each transistor kind needs around it
+RING_FOR = {"NMOS": "p+", "PMOS": "n-well"}
+RING_NAMES = {"p+": "p+ ring", "n-well": "n-well ring"}
+
+
+@dataclass
+class Device:
+    name: str
+    kind: str
+    activ: db.Region
+
+
+@dataclass
+class Finding:
+    device: Device
+    ring: str
+    status: str
+    problem: bool
+
+    def line(self):
+        return f"{self.device.kind} {self.device.name}: {self.status}"
+
+
+def box_text(box):
+    return f"({gds.microns(box.left)}, {gds.microns(box.bottom)}; {gds.microns(box.right)}, {gds.microns(box.top)}) um"
+
+
+def pieces(region):
+    return [db.Region(polygon) for polygon in region.merged().each()]
+
+
+class Shapes:
+    """Merged layers of the whole layout, and the cell that drew each Activ shape."""
+
+    def __init__(self, layout, top, kit="ihp-sg13g2"):
+        self.layout, self.top, self.kit = layout, top, kit
+        layer = {name: gds.region(layout, top, name, kit) for name in
+                 ("Activ", "pSD", "nSD.block", "NWell", "GatPoly", "Cont", "Metal1")}
+        self.nwell, self.contacts, self.metal = layer["NWell"], layer["Cont"], layer["Metal1"]
+        activ = layer["Activ"]
+        self.channels = activ & layer["GatPoly"]
+        self.devices = activ.interacting(self.channels)
+        taps = activ - self.devices
+        self.taps = {"p+": taps & layer["pSD"], "n-well": taps - layer["pSD"] - layer["nSD.block"]}
+        self.rings = {kind: pieces(region) for kind, region in self.taps.items()}
+        self.owners = self._owners(tech(kit).layer("Activ"))
+
+    def _owners(self, layer):
+        """(cell name, region in top coordinates) for every cell that draws Activ."""
+        index = self.layout.find_layer(*layer)
+        owners = {}
+        if index is None:
+            return []
+        iterator = self.top.begin_shapes_rec(index)
+        while not iterator.at_end():
+            shape = iterator.shape()
+            if shape.is_box() or shape.is_polygon() or shape.is_path():
+                polygon = shape.polygon.transformed(iterator.trans())
+                owners.setdefault(iterator.cell().name, db.Region()).insert(polygon)
+            iterator.next()
+        return list(owners.items())
+
+    def owner(self, region):
+        names = [name for name, shapes in self.owners if not (shapes & region).is_empty()]
+        return names[0] if names else "unnamed"
+
+
+def encloses(ring, target):
+    """True when the ring region separates every part of the target from the outside.
+
+    The free space is grown by 1 nm so that ring pieces meeting only at a
+    corner point count as a gap.
+    """
+    free_target = target - ring
+    if free_target.is_empty():
+        return True
+    frame = ring.bbox().enlarged(1000, 1000)
+    free = (db.Region(frame) - ring).sized(1).merged()
+    border = db.Region(frame) - db.Region(frame.enlarged(-2, -2))
+    outside = free.interacting(border)
+    return free_target.interacting(outside).is_empty()
+
+
+def contains_box(outer, inner):
+    return outer.left <= inner.left and outer.bottom <= inner.bottom and \
+        outer.right >= inner.right and outer.top >= inner.top
+
+
+def thickness(ring):
+    """Width of a rectangular ring band, the largest of its four sides at their middles."""
+    outer = ring.bbox()
+    middle = outer.center()
+    strips = (db.Box(outer.left, middle.y, middle.x, middle.y + 1),
+              db.Box(middle.x, middle.y, outer.right, middle.y + 1),
+              db.Box(middle.x, outer.bottom, middle.x + 1, middle.y),
+              db.Box(middle.x, middle.y, middle.x + 1, outer.top))
+    widths = [1]
+    for strip in strips:
+        for polygon in (ring & db.Region(strip)).each():
+            box = polygon.bbox()
+            if box.left == outer.left or box.right == outer.right:
+                widths.append(box.width())
+            if box.bottom == outer.bottom or box.top == outer.top:
+                widths.append(box.height())
+    return max(widths)
+
+
+def gap(ring, cover):
+    """Where a rectangular ring band is not covered, as text."""
+    outer = ring.bbox()
+    thickness_nm = thickness(ring)
+    band = db.Region(outer) - db.Region(outer.enlarged(-thickness_nm, -thickness_nm))
+    missing = (band - cover).merged()
+    places = [box_text(polygon.bbox()) for polygon in missing.each()]
+    return ", ".join(places) if places else "an unknown place"
+
+
+class PlacedLatch:
+    """One placement of the latch cell and the findings for its devices."""
+
+    def __init__(self, shapes, path, trans, cell):
+        self.shapes, self.path = shapes, path
+        own = db.Region(cell.begin_shapes_rec(shapes.layout.find_layer(*tech(shapes.kit).layer("Activ"))))
+        self.activ = own.transformed(trans)
+        self.origin = trans.disp
+        self.devices = self._devices()
+
+    def _devices(self):
+        devices = []
+        for piece in pieces(self.shapes.devices.interacting(self.activ)):
+            kind = "PMOS" if not (piece & self.shapes.nwell).is_empty() else "NMOS"
+            devices.append(Device(self.shapes.owner(piece), kind, piece))
+        return devices
+
+    @property
+    def name(self):
+        return f"{self.path} at ({gds.microns(self.origin.x)}, {gds.microns(self.origin.y)}) um"
+
+    def around(self, kind, device):
+        """Ring pieces of one kind whose outline holds the device, smallest first."""
+        box = device.activ.bbox()
+        found = [ring for ring in self.shapes.rings[kind] if contains_box(ring.bbox(), box)]
+        return sorted(found, key=lambda ring: ring.bbox().area())
+
+    def judge(self, device):
+        want = RING_FOR[device.kind]
+        other = "n-well" if want == "p+" else "p+"
+        around = self.around(want, device)
+        closed = [ring for ring in around if encloses(ring, device.activ)]
+        if closed:
+            return self._closed(device, want, closed[0])
+
+        for ring in self.around(other, device):
+            if encloses(ring, device.activ):
+                name = self.shapes.owner(ring)
+                return Finding(device, name, f"wrong kind, {RING_NAMES[other]} {name} around a {device.kind}", True)
+
+        if around:
+            ring = around[0]
+            name = self.shapes.owner(ring)
+            return Finding(device, name, f"cut ring {name}, gap in Activ at {gap(ring, ring)}", True)
+
+        stray = self._stray(want, device)
+        if stray is not None:
+            name = self.shapes.owner(stray)
+            return Finding(device, name, f"ring {name} at {box_text(stray.bbox())} does not surround its device",
+                           True)
+        return Finding(device, "", f"missing {RING_NAMES[want]}", True)
+
+    def _closed(self, device, kind, ring):
+        name = self.shapes.owner(ring)
+        label = RING_NAMES[kind]
+        in_well = (ring - self.shapes.nwell).is_empty()
+        if kind == "p+" and not (ring & self.shapes.nwell).is_empty():
+            return Finding(device, name, f"wrong kind, {label} {name} lies in an n-well", True)
+        if kind == "n-well" and not in_well:
+            return Finding(device, name, f"wrong kind, {label} {name} has taps outside the n-well", True)
+
+        contacts = self.shapes.contacts & ring
+        if contacts.is_empty():
+            return Finding(device, name, f"{label} {name} has no contacts", True)
+        metal = self.shapes.metal.interacting(contacts)
+        if not encloses(metal, device.activ):
+            return Finding(device, name, f"cut ring {name}, gap in Metal1 at {gap(ring, metal)}", True)
+        return Finding(device, name, f"{label} {name}, closed in Activ and Metal1", False)
+
+    def _stray(self, kind, device):
+        """A closed ring of the latch that holds no device at all, nearest first."""
+        centre = device.activ.bbox().center()
+        stray = []
+        for ring in self.shapes.rings[kind]:
+            if (ring & self.activ).is_empty():
+                continue
+            if not any(polygon.holes() for polygon in ring.each()):
+                continue
+            inside = [piece for piece in pieces(self.shapes.devices)
+                      if contains_box(ring.bbox(), piece.bbox()) and encloses(ring, piece)]
+            if not inside:
+                stray.append(ring)
+        return min(stray, key=lambda ring: ring.bbox().center().distance(centre)) if stray else None
+
+    def findings(self):
+        return [self.judge(device) for device in self.devices]
+
+
+def placements(layout, cell, target, path="", trans=None):
+    """Every placement of the target cell below and including cell: (path, transformation, cell)."""
+    trans = trans or db.ICplxTrans()
+    path = f"{path}/{cell.name}" if path else cell.name
+    if cell.name == target:
+        yield path, trans, cell
+        return
+    for instance in cell.each_inst():
+        child = layout.cell(instance.cell_index)
+        for member in instance.cell_inst.each_cplx_trans():
+            yield from placements(layout, child, target, path, trans * member)
+
+
+def check(path, latch=LATCH_CELL, holds=False, kit="ihp-sg13g2"):
+    """Lines to print and whether the file passes."""
+    layout, top = gds.read(path)
+    found = list(placements(layout, top, latch))
+    if not found:
+        if holds:
+            return [f"{top.name}: no {latch} found, but this layout is listed as holding one"], False
+        return [f"{top.name}: no {latch}"], True
+
+    shapes = Shapes(layout, top, kit)
+    lines, good = [], True
+    for where, trans, cell in found:
+        placed = PlacedLatch(shapes, where, trans, cell)
+        if not placed.devices:
+            lines.append(f"{top.name}: latch {placed.name} holds no transistor")
+            good = False
+        for finding in placed.findings():
+            verdict = "fail" if finding.problem else "pass"
+            lines.append(f"{top.name}: latch {placed.name} {finding.line()}, {verdict}")
+            good = good and not finding.problem
+    return lines, good
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Guard rings around every latch device in built GDS files")
+    parser.add_argument("layouts", nargs="*", help="GDS files (default: every .gds under --gds)")
+    parser.add_argument("--gds", help="folder of built layouts")
+    parser.add_argument("--latch", default=LATCH_CELL, help="name of the latch cell")
+    parser.add_argument("--holding", action="append", default=[],
+                        help="a top cell that must hold the latch (repeat)")
+    arguments = parser.parse_args(argv)
+
+    try:
+        paths = [Path(path) for path in arguments.layouts] if arguments.layouts else []
+        if arguments.gds:
+            paths += gds.files(arguments.gds)
+        if not paths:
+            raise gds.GdsError("no layouts given: name GDS files or --gds FOLDER")
+        names = {path.stem for path in paths}
+        absent = sorted(set(arguments.holding) - names)
+        if absent:
+            raise gds.GdsError(f"no layout for {', '.join(absent)}, listed as holding {arguments.latch}")
+
+        failed = latches = 0
+        for path in paths:
+            lines, good = check(path, arguments.latch, path.stem in arguments.holding)
+            print("\n".join(lines))
+            latches += sum(" latch " in line for line in lines)
+            failed += not good
+    except (gds.GdsError, ValueError) as error:
+        print(f"guard rings: error: {error}", file=sys.stderr)
+        return 2
+    print(f"guard rings: {len(paths)} layouts, {latches} latch devices, {failed} layouts failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -7,13 +7,15 @@ KEEP is a Python library that draws IHP SG13G2 thick-oxide circuits with gdstk a
 | Command | What it does |
 |---|---|
 | `make` | installs the Python packages if needed, then builds every layout into build/gds and every netlist into build/netlist |
-| `make check` | runs `make`, pytest, the kit's LVS deck and the PCell device comparison on every cell, then `signoff run signoff/converter.toml` whole, and prints signoff/pending |
+| `make check` | runs `make`, pytest, the kit's LVS deck, the PCell device comparison and our own layout checks on every cell, then `signoff run signoff/converter.toml` whole, and prints signoff/pending |
 
 The Python packages (gdstk, klayout and pytest, from PyPI) go into a virtual environment in build/venv, made with the first `python3` on PATH; nothing is installed into the system's Python or into HOME. `make clean` removes it with the rest of build/. The Makefile adds /usr/local/bin to the end of PATH, where signoff and the EDA tools sit on this machine.
 
 `make netlists` copies the built netlists into netlist/, where they are committed. Signoff's `rebuilt` check fails when the two differ. `.ci/run` calls `make check`.
 
 `make kit-lvs` runs the kit's `run_lvs.py` in deep mode on every cell against a flat view of its netlist written for that deck (build/kit_lvs), and `make pcell-compare` compares every extracted device with the kit's SG13_dev PCell drawn with the same parameters (build/pcell_compare). Either fails on any mismatch and on any run that does not finish.
+
+`make layout-checks` runs our own checks on every built layout: `make guard-ring` (a closed p+ ring around each NMOS and a closed n-well ring around each PMOS of every latch), `make latchup` (LU.b, the farthest point of N+ outside a well from a substrate tie, at most 20 um) and `make wide-metal` (the space beside wide lines on Metal1 to Metal5 and TopMetal2). Each exits 1 on a failure and 2 on a missing or unreadable layout. The planted faults of signoff's `faults` check are patches in tests/faults/.
 
 ## Tools
 
@@ -28,7 +30,7 @@ The project needs, on the machine:
 
 | Path | Contents |
 |---|---|
-| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the kit LVS and PCell checks, the ngspice runner and hand calculations |
+| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the kit LVS and PCell checks, our own layout checks, the ngspice runner and hand calculations |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
 | studies/ | runs outside CI, each with its own README |
