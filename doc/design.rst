@@ -219,12 +219,12 @@ Every device of the 25 cells matched its twin, and an array of two 10 um fingers
 Layout checks
 -------------
 
-Three checks of our own read the built GDS files, never the generator's objects, and ``make layout-checks`` runs them on every cell in build/gds as part of ``make check``. Each prints a line per finding and a count, and exits 1 on a failure and 2 on a missing or unreadable layout.
+Three checks of our own read the built GDS files, never the generator's objects, and ``make layout-checks`` runs them on every cell in build/gds as part of ``make check``. Each prints a line per finding and a count, and exits 1 on a failure and 2 on a missing or unreadable layout, after judging the layouts it could read.
 
 Guard rings
 ~~~~~~~~~~~
 
-Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it, that is each Activ piece under GatPoly. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps inside the n-well. A ring is closed when its Activ, and the Metal1 on its contacts, both separate every part of the device's Activ from the outside. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, later also ``keep_bit`` and ``keep_converter``), and one that holds none fails.
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, later also ``keep_bit`` and ``keep_converter``), and one that holds none fails.
 
 .. list-table::
    :header-rows: 1
@@ -234,11 +234,13 @@ Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``ma
    * - p+ ring NAME, closed in Activ and Metal1
      - pass (n-well ring NAME for a PMOS)
    * - cut ring NAME, gap in Activ at (x0, y0; x1, y1) um
-     - the ring's Activ leaves a path out, and the gap is where its band is empty
+     - the ring's diffusion leaves a path out, and the gap is where its band is empty (gap in its implant when the Activ is whole)
    * - cut ring NAME, gap in Metal1 at ...
      - the Activ is closed, the Metal1 on its contacts is not
    * - wrong kind, p+ ring NAME around a PMOS
      - or an n-well ring around an NMOS, a p+ ring that lies in an n-well, or an n-well ring with taps outside the well
+   * - n-well ring NAME is not in the device's own n-well
+     - the ring ties another well than the one the PMOS sits in
    * - p+ ring NAME has no contacts
      - the ring ties nothing
    * - ring NAME at ... does not surround its device
@@ -246,14 +248,16 @@ Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``ma
    * - missing p+ ring
      - no ring of either kind around the device
 
-The tests cut the MN2 ring of a built latch on each side and at a corner, cut only its Metal1, delete it, move it below its device, remove its contacts, turn the MP2 ring into a p+ ring, and place the latch twice in one layout.
+The tests cut the MN2 ring of a built latch on each side and at a corner, cut only its Metal1 (also inside a block whose Metal1 supply frame is strapped to the ring), cut only its pSD, delete it, move it below its device, remove its contacts, turn the MP2 ring into a p+ ring, give the MP2 ring a well of its own, butt a source tap into a ring, and place the latch twice in one layout.
+
+The check has limits. A ring with a single contact passes as closed, and that case stays in the tests as a listed miss. Whether the ring's Metal1 reaches a supply is left to LVS, which sees it through each device's bulk. A latch is found by its cell name only. The gap is placed from the ring's outline and its widest side, so on a ring that is not a plain rectangle its place is only a hint. The run time grows with the square of the number of latches in a layout, about 9 s for 100 and 2 minutes for 400, against four in the converter.
 
 LU.b
 ~~~~
 
 Every part of an N+ area outside a well must lie within 20 um of a substrate tie. ``make latchup`` (``keep/latchup.py``) takes N+ outside a well as Activ without pSD or nSD.block, outside NWell and PWell.block, and a tie as Activ under pSD outside those, as the kit's deck derives them. The figure is the smallest growth of the ties, on the 5 nm grid, that covers every point of the N+, found by bisection. The growth is Euclidean: each tie edge is shifted out and a 256-sided disk is placed on each convex corner. The place printed is the centre of the largest piece left uncovered one step below the figure. The kit's deck flags only an N+ polygon that lies wholly beyond 20 um, so our figure is the stricter one.
 
-The disk lies inside the circle, so the figure can read high by up to 4.5 nm at 40 um. It can also read low by less than 1 nm, because the booleans work on the 1 nm database grid. An N+ corner 20000.0006 nm from a tie corner reads as 20.000 um and passes, and that case stays in the tests as a listed miss. The hand check puts an N+ corner 9.3 um and 11.2 um off a tie corner, 14.558 um away by Pythagoras, and the check gives 14.560 um.
+The disk lies inside the circle, so the figure can read high by up to 4.5 nm at 40 um. An N+ corner 19998.9 nm from a tie corner reads as 20.005 um and fails. It can also read low by less than 1 nm, because the booleans work on the 1 nm database grid, and an N+ corner 20000.0006 nm from a tie corner reads as 20.000 um and passes. Both cases stay in the tests as listed misses. Where the ties grown by 20 um leave N+ uncovered, the growth is doubled until it covers before the bisection starts, so one far area in a large layout costs seconds rather than minutes. The hand check puts an N+ corner 9.3 um and 11.2 um off a tie corner, 14.558 um away by Pythagoras, and the check gives 14.560 um.
 
 Wide-metal spacing
 ~~~~~~~~~~~~~~~~~~
@@ -294,7 +298,7 @@ Wide-metal spacing
      - 50
      - 5
 
-The wide part of a layer is the metal shrunk and grown again by half the width, so a line of exactly the width is not wide. The figure is the smallest space between a wide part and any metal of the same layer over a parallel run above the limit, searched out to twice the rule, with its place. A notch inside one wide shape is measured too, which the kit's shielded check does not do. Inductor areas are not taken out of TopMetal2, and no cell draws TopMetal2 yet. A test holds the table to the kit's rule values, and the hand check draws a pair with facing edges at 400 nm and 660 nm, a space of 260 nm.
+The wide part of a layer is the metal shrunk and grown again by half the width, so a line of exactly the width is not wide. Facing edges of a wide part and of any metal of the same layer, out to twice the rule, give edge pairs, and pairs that touch are joined into one run. The figure is the smallest space s for which the pairs no more than s apart join into a run above the limit, found by bisection, with the middle of that run as its place. Joining matters because a route drawn as boxes whose widths differ by one grid step has no single edge as long as the run. The kit's deck judges each edge pair alone and passes such a route at 195 nm. A notch inside one wide shape and a wide line beside another wide line are measured too, which the kit's shielded check does not do. A slanted neighbour is judged at its closest point over its whole run, as in the kit's deck. Inductor areas are not taken out of TopMetal2, and no cell draws TopMetal2 yet. A test holds the table to the kit's rule values, and the hand check draws a pair with facing edges at 400 nm and 660 nm, a space of 260 nm.
 
 Results
 ~~~~~~~

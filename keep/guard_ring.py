@@ -32,7 +32,13 @@ class Finding:
     problem: bool
 
     def line(self):
-        return f"{self.device.kind} {self.device.name}: {self.status}"
+        centre = self.device.activ.bbox().center()
+        place = f"({gds.microns(centre.x)}, {gds.microns(centre.y)}) um"
+        return f"{self.device.kind} {self.device.name} at {place}: {self.status}"
+
+
+def article(kind):
+    return f"an {kind}" if kind.startswith("N") else f"a {kind}"
 
 
 def box_text(box):
@@ -44,19 +50,25 @@ def pieces(region):
 
 
 class Shapes:
-    """Merged layers of the whole layout, and the cell that drew each Activ shape."""
+    """Merged layers of the whole layout, and the cell that drew each Activ shape.
+
+    Diffusion is split by its implant before devices and taps are told apart, so
+    a tap butted against a source stays a tap.
+    """
 
     def __init__(self, layout, top, kit="ihp-sg13g2"):
         self.layout, self.top, self.kit = layout, top, kit
         layer = {name: gds.region(layout, top, name, kit) for name in
                  ("Activ", "pSD", "nSD.block", "NWell", "GatPoly", "Cont", "Metal1")}
-        self.nwell, self.contacts, self.metal = layer["NWell"], layer["Cont"], layer["Metal1"]
-        activ = layer["Activ"]
-        self.channels = activ & layer["GatPoly"]
-        self.devices = activ.interacting(self.channels)
-        taps = activ - self.devices
-        self.taps = {"p+": taps & layer["pSD"], "n-well": taps - layer["pSD"] - layer["nSD.block"]}
-        self.rings = {kind: pieces(region) for kind, region in self.taps.items()}
+        self.activ, self.nwell = layer["Activ"], layer["NWell"]
+        self.contacts, self.metal = layer["Cont"], layer["Metal1"]
+        self.wells = pieces(self.nwell)
+        channels = self.activ & layer["GatPoly"]
+        p_diffusion = (self.activ & layer["pSD"]).merged()
+        n_diffusion = (self.activ - layer["pSD"] - layer["nSD.block"]).merged()
+        self.devices = {"PMOS": p_diffusion.interacting(channels), "NMOS": n_diffusion.interacting(channels)}
+        taps = {"p+": p_diffusion.not_interacting(channels), "n-well": n_diffusion.not_interacting(channels)}
+        self.rings = {kind: pieces(region) for kind, region in taps.items()}
         self.owners = self._owners(tech(kit).layer("Activ"))
 
     def _owners(self, layer):
@@ -75,8 +87,10 @@ class Shapes:
         return list(owners.items())
 
     def owner(self, region):
-        names = [name for name, shapes in self.owners if not (shapes & region).is_empty()]
-        return names[0] if names else "unnamed"
+        """The cell whose Activ covers most of the region."""
+        shares = [((shapes & region).area(), name) for name, shapes in self.owners]
+        area, name = max(shares, default=(0, ""))
+        return name if area else "unnamed"
 
 
 def encloses(ring, target):
@@ -120,13 +134,20 @@ def thickness(ring):
 
 
 def gap(ring, cover):
-    """Where a rectangular ring band is not covered, as text."""
+    """Where the band of a rectangular ring is not covered.
+
+    The band is taken from the ring's outline and its widest side, so on a ring
+    of another shape the place is only a hint.
+    """
     outer = ring.bbox()
     thickness_nm = thickness(ring)
     band = db.Region(outer) - db.Region(outer.enlarged(-thickness_nm, -thickness_nm))
-    missing = (band - cover).merged()
-    places = [box_text(polygon.bbox()) for polygon in missing.each()]
-    return ", ".join(places) if places else "an unknown place"
+    return (band - cover).merged()
+
+
+def places(region):
+    found = [box_text(polygon.bbox()) for polygon in region.each()]
+    return ", ".join(found) if found else "an unknown place"
 
 
 class PlacedLatch:
@@ -141,9 +162,9 @@ class PlacedLatch:
 
     def _devices(self):
         devices = []
-        for piece in pieces(self.shapes.devices.interacting(self.activ)):
-            kind = "PMOS" if not (piece & self.shapes.nwell).is_empty() else "NMOS"
-            devices.append(Device(self.shapes.owner(piece), kind, piece))
+        for kind in ("NMOS", "PMOS"):
+            for piece in pieces(self.shapes.devices[kind].interacting(self.activ)):
+                devices.append(Device(self.shapes.owner(piece), kind, piece))
         return devices
 
     @property
@@ -167,12 +188,15 @@ class PlacedLatch:
         for ring in self.around(other, device):
             if encloses(ring, device.activ):
                 name = self.shapes.owner(ring)
-                return Finding(device, name, f"wrong kind, {RING_NAMES[other]} {name} around a {device.kind}", True)
+                return Finding(device, name,
+                               f"wrong kind, {RING_NAMES[other]} {name} around {article(device.kind)}", True)
 
         if around:
             ring = around[0]
             name = self.shapes.owner(ring)
-            return Finding(device, name, f"cut ring {name}, gap in Activ at {gap(ring, ring)}", True)
+            missing = gap(ring, ring)
+            layer = "Activ" if missing.is_empty() or not (missing - self.shapes.activ).is_empty() else "its implant"
+            return Finding(device, name, f"cut ring {name}, gap in {layer} at {places(missing)}", True)
 
         stray = self._stray(want, device)
         if stray is not None:
@@ -184,18 +208,22 @@ class PlacedLatch:
     def _closed(self, device, kind, ring):
         name = self.shapes.owner(ring)
         label = RING_NAMES[kind]
-        in_well = (ring - self.shapes.nwell).is_empty()
         if kind == "p+" and not (ring & self.shapes.nwell).is_empty():
             return Finding(device, name, f"wrong kind, {label} {name} lies in an n-well", True)
-        if kind == "n-well" and not in_well:
-            return Finding(device, name, f"wrong kind, {label} {name} has taps outside the n-well", True)
+        if kind == "n-well":
+            if not (ring - self.shapes.nwell).is_empty():
+                return Finding(device, name, f"wrong kind, {label} {name} has taps outside the n-well", True)
+            shared = any((ring - well).is_empty() and (device.activ - well).is_empty() for well in self.shapes.wells)
+            if not shared:
+                return Finding(device, name, f"{label} {name} is not in the device's own n-well", True)
 
-        contacts = self.shapes.contacts & ring
-        if contacts.is_empty():
+        if (self.shapes.contacts & ring).is_empty():
             return Finding(device, name, f"{label} {name} has no contacts", True)
-        metal = self.shapes.metal.interacting(contacts)
+
+        # only Metal1 on the band counts, because the ring's net may close a loop elsewhere
+        metal = self.shapes.metal & ring
         if not encloses(metal, device.activ):
-            return Finding(device, name, f"cut ring {name}, gap in Metal1 at {gap(ring, metal)}", True)
+            return Finding(device, name, f"cut ring {name}, gap in Metal1 at {places(gap(ring, metal))}", True)
         return Finding(device, name, f"{label} {name}, closed in Activ and Metal1", False)
 
     def _stray(self, kind, device):
@@ -207,7 +235,8 @@ class PlacedLatch:
                 continue
             if not any(polygon.holes() for polygon in ring.each()):
                 continue
-            inside = [piece for piece in pieces(self.shapes.devices)
+            devices = self.shapes.devices["NMOS"] + self.shapes.devices["PMOS"]
+            inside = [piece for piece in pieces(devices)
                       if contains_box(ring.bbox(), piece.bbox()) and encloses(ring, piece)]
             if not inside:
                 stray.append(ring)
@@ -231,26 +260,27 @@ def placements(layout, cell, target, path="", trans=None):
 
 
 def check(path, latch=LATCH_CELL, holds=False, kit="ihp-sg13g2"):
-    """Lines to print and whether the file passes."""
+    """Lines to print, whether the file passes, and the number of latch devices judged."""
     layout, top = gds.read(path)
     found = list(placements(layout, top, latch))
     if not found:
         if holds:
-            return [f"{top.name}: no {latch} found, but this layout is listed as holding one"], False
-        return [f"{top.name}: no {latch}"], True
+            return [f"{top.name}: no {latch} found, but this layout is listed as holding one"], False, 0
+        return [f"{top.name}: no {latch}"], True, 0
 
     shapes = Shapes(layout, top, kit)
-    lines, good = [], True
+    lines, good, devices = [], True, 0
     for where, trans, cell in found:
         placed = PlacedLatch(shapes, where, trans, cell)
         if not placed.devices:
-            lines.append(f"{top.name}: latch {placed.name} holds no transistor")
+            lines.append(f"{top.name}: latch {placed.name} holds no transistor, fail")
             good = False
         for finding in placed.findings():
             verdict = "fail" if finding.problem else "pass"
             lines.append(f"{top.name}: latch {placed.name} {finding.line()}, {verdict}")
             good = good and not finding.problem
-    return lines, good
+            devices += 1
+    return lines, good, devices
 
 
 def main(argv=None):
@@ -272,17 +302,26 @@ def main(argv=None):
         absent = sorted(set(arguments.holding) - names)
         if absent:
             raise gds.GdsError(f"no layout for {', '.join(absent)}, listed as holding {arguments.latch}")
-
-        failed = latches = 0
-        for path in paths:
-            lines, good = check(path, arguments.latch, path.stem in arguments.holding)
-            print("\n".join(lines))
-            latches += sum(" latch " in line for line in lines)
-            failed += not good
     except (gds.GdsError, ValueError) as error:
         print(f"guard rings: error: {error}", file=sys.stderr)
         return 2
-    print(f"guard rings: {len(paths)} layouts, {latches} latch devices, {failed} layouts failed")
+
+    # a file that cannot be read is reported and ends in exit 2, after the others are judged
+    failed = devices = broken = 0
+    for path in paths:
+        try:
+            lines, good, judged = check(path, arguments.latch, path.stem in arguments.holding)
+        except (gds.GdsError, ValueError) as error:
+            print(f"guard rings: error: {error}", file=sys.stderr)
+            broken += 1
+            continue
+        print("\n".join(lines))
+        devices += judged
+        failed += not good
+    summary = f"guard rings: {len(paths) - broken} layouts, {devices} latch devices, {failed} layouts failed"
+    print(summary + (f", {broken} not readable" if broken else ""))
+    if broken:
+        return 2
     return 1 if failed else 0
 
 

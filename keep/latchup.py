@@ -120,10 +120,14 @@ def farthest(nplus, ties, grid):
     high = LU_B
     rest = left_over(high)
     if not rest.is_empty():
-        low, left = high, rest
-        high = max(reach(nplus, ties, grid), low + grid)
-        if not left_over(high).is_empty():
-            raise RuntimeError(f"ties grown by {high} nm still leave N+ uncovered")
+        # double the growth until it covers, so one far area does not cost a growth by the whole diagonal
+        limit = reach(nplus, ties, grid)
+        while not rest.is_empty():
+            if high >= limit:
+                raise RuntimeError(f"ties grown by {high} nm still leave N+ uncovered")
+            low, left = high, rest
+            high = min(2 * high, limit)
+            rest = left_over(high)
 
     # bisection keeps low uncovered and high covered
     while high - low > grid:
@@ -144,6 +148,9 @@ def centre(region):
 
     piece = min(region.each(), key=order)
     point = piece.bbox().center()
+    if not piece.inside(point):
+        # an L-shaped piece has its box centre outside; take its lowest, leftmost corner instead
+        point = min(piece.each_point_hull(), key=lambda corner: (corner.y, corner.x))
     return point.x, point.y
 
 

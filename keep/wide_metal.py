@@ -73,25 +73,52 @@ def wide_part(metal, width_nm):
     return metal.sized(-width_nm // 2).sized(width_nm // 2)
 
 
-def smallest_space(metal, rule):
-    """(space in nm, (x, y) centre in nm) of the closest neighbour of a wide line, or None."""
-    metal = metal.merged()
-    wide = wide_part(metal, rule.width_nm)
+def facing(metal, wide, search):
+    """Edge pairs between wide parts and any metal, with their spaces, closest first.
 
-    # Unshielded, so a notch inside one wide shape is measured too; the kit's shielded
-    # check does not see it. Coincident edges of a wide part and its own line never count.
+    Projection metrics and no run limit here, so that a line drawn in pieces or
+    with small jogs still forms one run when the pairs are joined.
+    """
     pairs = metal.separation_check(
-        wide, rule.search_nm, False, db.Metrics.Euclidian, None, rule.run_nm + 1, None, False,
+        wide, search, False, db.Metrics.Projection, None, None, None, False,
         db.Region.NoOppositeFilter, db.Region.NoRectFilter, False,
         db.PropertyConstraint.IgnoreProperties, db.ZeroDistanceMode.NeverIncludeZeroDistance)
+    return sorted(((pair.distance(), pair) for pair in pairs.each()), key=lambda item: item[0])
 
-    found = []
-    for pair in pairs.each():
-        box = pair.bbox()
-        found.append((pair.distance(), ((box.left + box.right) / 2, (box.bottom + box.top) / 2)))
-    if not found:
+
+def longest_run(pairs):
+    """The longest joined stretch of edge pairs: (length in nm, its box)."""
+    region = db.Region()
+    for _, pair in pairs:
+        region.insert(pair.polygon(0))
+    runs = [(max(box.width(), box.height()), box) for box in (polygon.bbox() for polygon in region.merged().each())]
+    return max(runs, key=lambda run: (run[0], -run[1].left, -run[1].bottom), default=(0, None))
+
+
+def smallest_space(metal, rule):
+    """(space in nm, (x, y) centre in nm) of the closest neighbour of a wide line over a long run, or None.
+
+    The figure is the smallest space s for which the pairs no farther apart than s
+    join into a run above the limit, found by bisection over the spaces seen.
+    Unshielded, so a notch inside one wide shape is measured too, which the kit's
+    shielded check does not see.
+    """
+    metal = metal.merged()
+    pairs = facing(metal, wide_part(metal, rule.width_nm), rule.search_nm)
+    if not pairs or longest_run(pairs)[0] <= rule.run_nm:
         return None
-    return min(found, key=lambda item: (item[0], item[1][0], item[1][1]))
+
+    spaces = sorted({space for space, _ in pairs})
+    low, high = -1, len(spaces) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if longest_run([item for item in pairs if item[0] <= spaces[middle]])[0] > rule.run_nm:
+            high = middle
+        else:
+            low = middle
+    space = spaces[high]
+    _, box = longest_run([item for item in pairs if item[0] <= space])
+    return space, ((box.left + box.right) / 2, (box.bottom + box.top) / 2)
 
 
 def measure(cell_name, metal, rule, layer):
@@ -134,17 +161,26 @@ def main(argv=None):
             paths += gds.files(arguments.gds)
         if not paths:
             raise gds.GdsError("no layouts given: name GDS files or --gds FOLDER")
-
-        failed = 0
-        for path in paths:
-            results = check(path)
-            for result in results:
-                print(result.line())
-            failed += not all(result.passed for result in results)
-    except (gds.GdsError, ValueError) as error:
+    except gds.GdsError as error:
         print(f"wide-metal spacing: error: {error}", file=sys.stderr)
         return 2
-    print(f"wide-metal spacing: {len(paths)} cells, {failed} failed")
+
+    # a file that cannot be read is reported and ends in exit 2, after the others are measured
+    failed = broken = 0
+    for path in paths:
+        try:
+            results = check(path)
+        except (gds.GdsError, ValueError) as error:
+            print(f"wide-metal spacing: error: {error}", file=sys.stderr)
+            broken += 1
+            continue
+        for result in results:
+            print(result.line())
+        failed += not all(result.passed for result in results)
+    summary = f"wide-metal spacing: {len(paths) - broken} cells, {failed} failed"
+    print(summary + (f", {broken} not readable" if broken else ""))
+    if broken:
+        return 2
     return 1 if failed else 0
 
 

@@ -66,12 +66,12 @@ def side_gap(side, size=600):
 
 
 def run(path, holds=True):
-    lines, good = guard_ring.check(path, holds=holds)
+    lines, good, _ = guard_ring.check(path, holds=holds)
     return lines, good
 
 
 def line_for(lines, device):
-    found = [line for line in lines if f" {device}:" in line]
+    found = [line for line in lines if f" {device} at " in line]
     assert len(found) == 1, lines
     return found[0]
 
@@ -80,8 +80,10 @@ def test_built_latch_passes(latch_gds):
     lines, good = run(latch_gds)
     assert good
     assert len(lines) == 4
-    assert "NMOS keep_latch_mn2: p+ ring keep_latch_mn2_ring, closed in Activ and Metal1, pass" in lines[0]
-    assert "PMOS keep_latch_mp2: n-well ring keep_latch_mp2_ring" in line_for(lines, "keep_latch_mp2")
+    assert lines[0] == ("keep_latch: latch keep_latch at (0.000, 0.000) um NMOS keep_latch_mn2 at (1.930, 0.150) um: "
+                        "p+ ring keep_latch_mn2_ring, closed in Activ and Metal1, pass")
+    line = line_for(lines, "keep_latch_mp2")
+    assert "PMOS keep_latch_mp2 at (1.930, 7.700) um: n-well ring keep_latch_mp2_ring" in line
 
 
 @pytest.mark.parametrize("side", ["bottom", "top", "left", "right", "corner"])
@@ -91,7 +93,7 @@ def test_cut_ring_is_reported_with_its_gap(latch_gds, tmp_path, side):
     assert not good
     line = line_for(lines, "keep_latch_mn2")
     assert "cut ring keep_latch_mn2_ring, gap in Activ at" in line and line.endswith("fail")
-    others = [line for line in lines if "keep_latch_mn2:" not in line]
+    others = [line for line in lines if "keep_latch_mn2 at" not in line]
     assert all(line.endswith("pass") for line in others)
 
 
@@ -152,7 +154,7 @@ def test_n_well_ring_around_an_nmos(latch_gds, tmp_path):
         layout.cell(RING).shapes(layer(layout, "pSD")).clear()
     path = edited(latch_gds, tmp_path / "wrong.gds", change)
     line = line_for(run(path)[0], "keep_latch_mn2")
-    assert "wrong kind, n-well ring keep_latch_mn2_ring around a NMOS" in line
+    assert "wrong kind, n-well ring keep_latch_mn2_ring around an NMOS" in line
 
 
 def test_ring_moved_off_its_device(latch_gds, tmp_path):
@@ -291,6 +293,78 @@ def test_n_well_ring_with_taps_outside_the_well(tmp_path):
         layout.cell("keep_pmos_alone_ring").shapes(layer(layout, "NWell")).clear()
     path = edited(source, tmp_path / "bare.gds", change)
     assert guard_ring.check(source, latch="keep_pmos_alone")[1]
-    lines, good = guard_ring.check(path, latch="keep_pmos_alone")
+    lines, good, _ = guard_ring.check(path, latch="keep_pmos_alone")
     assert not good
     assert "wrong kind, n-well ring keep_pmos_alone_ring has taps outside the n-well" in lines[0]
+
+
+def test_metal_cut_is_seen_inside_a_block_with_a_supply_frame(latch_gds, tmp_path):
+    def change(layout):
+        cut(RING, ["Metal1"], side_gap("top"))(layout)
+        latch = layout.top_cell()
+        block = layout.create_cell("keep_block")
+        block.insert(db.CellInstArray(latch.cell_index(), db.Trans()))
+
+        # a Metal1 frame around the latch, strapped to the bottom of the MN2 ring
+        metal = layer(layout, "Metal1")
+        box = db.Region(latch.begin_shapes_rec(layer(layout, "Activ"))).bbox().enlarged(3000, 3000)
+        block.shapes(metal).insert(db.Region(box) - db.Region(box.enlarged(-1000, -1000)))
+        outer = ring_box(layout, RING)
+        block.shapes(metal).insert(db.Box(outer.left + 840, box.bottom, outer.left + 1140, outer.bottom + 100))
+    path = edited(latch_gds, tmp_path / "block.gds", change)
+    assert "cut ring keep_latch_mn2_ring, gap in Metal1 at" in line_for(run(path)[0], "keep_latch_mn2")
+
+
+def test_ring_in_another_well_than_its_pmos(latch_gds, tmp_path):
+    def change(layout):
+        # MP2 keeps its own well, and its ring gets an annulus of well 180 nm away from it
+        well = layer(layout, "NWell")
+        layout.top_cell().shapes(well).clear()
+        ring = layout.cell("keep_latch_mp2_ring")
+        outer = db.Region(ring.shapes(well)).bbox()
+        device = db.Region(layout.cell("keep_latch_mp2").shapes(well)).bbox()
+        ring.shapes(well).clear()
+        ring.shapes(well).insert(db.Region(outer) - db.Region(device.enlarged(180, 180)))
+    path = edited(latch_gds, tmp_path / "wells.gds", change)
+    lines, good = run(path)
+    assert not good
+    assert "n-well ring keep_latch_mp2_ring is not in the device's own n-well" in line_for(lines, "keep_latch_mp2")
+
+
+def test_butted_source_tap_keeps_its_ring(latch_gds, tmp_path):
+    def change(layout):
+        # an n+ finger from the MN2 source down into its ring, clear of the gate
+        outer = ring_box(layout, RING)
+        layout.cell("keep_latch_mn2").shapes(layer(layout, "Activ")).insert(
+            db.Box(0, outer.bottom + 100, 150, 0))
+    path = edited(latch_gds, tmp_path / "butted.gds", change)
+    assert "p+ ring keep_latch_mn2_ring, closed in Activ and Metal1, pass" in line_for(run(path)[0],
+                                                                                    "keep_latch_mn2")
+
+
+def test_cut_in_the_implant_only(latch_gds, tmp_path):
+    path = edited(latch_gds, tmp_path / "implant.gds", cut(RING, ["pSD"], side_gap("right")))
+    line = line_for(run(path)[0], "keep_latch_mn2")
+    assert "cut ring keep_latch_mn2_ring, gap in its implant at" in line
+
+
+@pytest.mark.xfail(strict=True, reason="listed miss keep:check:guard_ring_contacts: a ring is judged closed with a "
+                                      "single contact, although it then ties its device only at one point")
+def test_ring_with_one_contact_left(latch_gds, tmp_path):
+    def change(layout):
+        contacts = layout.cell(RING).shapes(layer(layout, "Cont"))
+        first = next(iter(contacts.each())).polygon
+        contacts.clear()
+        contacts.insert(first)
+    path = edited(latch_gds, tmp_path / "one.gds", change)
+    assert line_for(run(path)[0], "keep_latch_mn2").endswith("fail")
+
+
+def test_unreadable_file_does_not_stop_the_others(tmp_path, capsys, latch_gds):
+    garbled = tmp_path / "keep_garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    broken = edited(latch_gds, tmp_path / "keep_latch.gds", delete_instance(RING))
+    assert guard_ring.main([str(garbled), str(broken)]) == 2
+    captured = capsys.readouterr()
+    assert "missing p+ ring, fail" in captured.out
+    assert "1 layouts, 4 latch devices, 1 layouts failed, 1 not readable" in captured.out

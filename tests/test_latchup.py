@@ -106,6 +106,16 @@ def test_corner_a_hair_past_the_limit(tmp_path):
     assert not latchup.check(path).passed
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss keep:check:latchup_near_limit: the disk is drawn inside the "
+                                      "circle with its points rounded inwards, so a corner up to about 2 nm inside "
+                                      "20 um reads as 20.005 um and fails")
+def test_corner_a_hair_inside_the_limit(tmp_path):
+    # the far corner of the N+ lies sqrt(6040^2 + 19065^2) = 19998.9 nm from the tie corner
+    path = draw(tmp_path / "case.gds", tie((-2000, -2000, 0, 0)) + nplus((5040, 18065, 6040, 19065)))
+    assert math.sqrt(6040**2 + 19065**2) < latchup.LU_B
+    assert latchup.check(path).passed
+
+
 def test_centre_of_ring_is_farthest(tmp_path):
     # the farthest point is the middle of the N+, not one of its corners
     sides = [(0, 0, 30000, 1000), (0, 29000, 30000, 30000), (0, 0, 1000, 30000), (29000, 0, 30000, 30000)]

@@ -184,3 +184,30 @@ def test_rules_report_per_layer():
     assert [name for rule in RULES for name in rule.names.values()] == [
         "M1.e", "M1.f", "M2.e", "M3.e", "M4.e", "M5.e", "M2.f", "M3.f", "M4.f", "M5.f", "TM2.bR"]
     assert wide_metal.RULES[-1].search_nm == 10000
+
+
+@pytest.mark.parametrize("steps_on", ["wide line", "neighbour"])
+def test_run_split_by_a_jog_still_counts(tmp_path, steps_on):
+    # two 1 um pieces, 5 nm apart in x, make one 2 um run at 200 nm and 195 nm
+    if steps_on == "wide line":
+        shapes = [("Metal1", (0, 0, 400, 1000)), ("Metal1", (0, 1000, 405, 2000)), ("Metal1", (600, 0, 800, 2000))]
+    else:
+        shapes = [("Metal1", (0, 0, 400, 2000)), ("Metal1", (600, 0, 800, 1000)), ("Metal1", (595, 1000, 800, 2000))]
+    found = result(draw(tmp_path / "jog.gds", shapes), "M1.e")
+    assert found.space == 200 and not found.passed
+
+
+def test_wide_beside_wide(tmp_path):
+    shapes = [("Metal1", (0, 0, 500, 3000)), ("Metal1", (715, 0, 1215, 3000))]
+    found = result(draw(tmp_path / "two.gds", shapes), "M1.e")
+    assert found.space == 215 and not found.passed
+
+
+def test_unreadable_file_does_not_stop_the_others(tmp_path, capsys):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout")
+    failing = draw(tmp_path / "close.gds", [("Metal1", (0, 0, 400, 3000)), ("Metal1", (615, 0, 815, 3000))])
+    assert main([str(garbled), str(failing)]) == 2
+    captured = capsys.readouterr()
+    assert "M1.e smallest space 0.215 um" in captured.out
+    assert "wide-metal spacing: 1 cells, 1 failed, 1 not readable" in captured.out
