@@ -1,5 +1,6 @@
 """Built GDS files read back with KLayout, for the layout checks."""
 
+import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -49,6 +50,45 @@ def files(folder):
     if not paths:
         raise GdsError(f"{folder}: holds no .gds file")
     return paths
+
+
+def layouts(named, folder):
+    """The named files and every .gds in the folder; naming none at all is an error."""
+    paths = [Path(path) for path in named]
+    if folder:
+        paths += files(folder)
+    if not paths:
+        raise GdsError("no layouts given: name GDS files or --gds FOLDER")
+    return paths
+
+
+def judge_all(paths, judge, prefix):
+    """Print judge(path)'s lines for every file: (files judged, files failed, files unreadable).
+
+    A file that cannot be read is reported on stderr after the prefix, and the
+    others are still judged.
+    """
+    judged = failed = broken = 0
+    for path in paths:
+        try:
+            lines, passed = judge(path)
+        except ValueError as error:
+            print(f"{prefix}{error}", file=sys.stderr)
+            broken += 1
+            continue
+        print("\n".join(lines), flush=True)
+        judged += 1
+        failed += not passed
+    return judged, failed, broken
+
+
+def exit_code(failed, broken):
+    """2 when a file could not be read, 1 when one failed, else 0."""
+    return 2 if broken else 1 if failed else 0
+
+
+def unreadable(broken):
+    return f", {broken} not readable" if broken else ""
 
 
 def microns(value):

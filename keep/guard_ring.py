@@ -3,7 +3,6 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -27,7 +26,6 @@ class Device:
 @dataclass
 class Finding:
     device: Device
-    ring: str
     status: str
     problem: bool
 
@@ -109,11 +107,6 @@ def encloses(ring, target):
     return free_target.interacting(outside).is_empty()
 
 
-def contains_box(outer, inner):
-    return outer.left <= inner.left and outer.bottom <= inner.bottom and \
-        outer.right >= inner.right and outer.top >= inner.top
-
-
 def thickness(ring):
     """Width of a rectangular ring band, the largest of its four sides at their middles."""
     outer = ring.bbox()
@@ -155,8 +148,7 @@ class PlacedLatch:
 
     def __init__(self, shapes, path, trans, cell):
         self.shapes, self.path = shapes, path
-        own = db.Region(cell.begin_shapes_rec(shapes.layout.find_layer(*tech(shapes.kit).layer("Activ"))))
-        self.activ = own.transformed(trans)
+        self.activ = gds.region(shapes.layout, cell, "Activ", shapes.kit).transformed(trans)
         self.origin = trans.disp
         self.devices = self._devices()
 
@@ -174,7 +166,7 @@ class PlacedLatch:
     def around(self, kind, device):
         """Ring pieces of one kind whose outline holds the device, smallest first."""
         box = device.activ.bbox()
-        found = [ring for ring in self.shapes.rings[kind] if contains_box(ring.bbox(), box)]
+        found = [ring for ring in self.shapes.rings[kind] if box.inside(ring.bbox())]
         return sorted(found, key=lambda ring: ring.bbox().area())
 
     def judge(self, device):
@@ -188,43 +180,42 @@ class PlacedLatch:
         for ring in self.around(other, device):
             if encloses(ring, device.activ):
                 name = self.shapes.owner(ring)
-                return Finding(device, name,
-                               f"wrong kind, {RING_NAMES[other]} {name} around {article(device.kind)}", True)
+                return Finding(device, f"wrong kind, {RING_NAMES[other]} {name} around {article(device.kind)}", True)
 
         if around:
             ring = around[0]
             name = self.shapes.owner(ring)
             missing = gap(ring, ring)
             layer = "Activ" if missing.is_empty() or not (missing - self.shapes.activ).is_empty() else "its implant"
-            return Finding(device, name, f"cut ring {name}, gap in {layer} at {places(missing)}", True)
+            return Finding(device, f"cut ring {name}, gap in {layer} at {places(missing)}", True)
 
         stray = self._stray(want, device)
         if stray is not None:
             name = self.shapes.owner(stray)
-            return Finding(device, name, f"ring {name} at {box_text(stray.bbox())} does not surround its device",
+            return Finding(device, f"ring {name} at {box_text(stray.bbox())} does not surround its device",
                            True)
-        return Finding(device, "", f"missing {RING_NAMES[want]}", True)
+        return Finding(device, f"missing {RING_NAMES[want]}", True)
 
     def _closed(self, device, kind, ring):
         name = self.shapes.owner(ring)
         label = RING_NAMES[kind]
         if kind == "p+" and not (ring & self.shapes.nwell).is_empty():
-            return Finding(device, name, f"wrong kind, {label} {name} lies in an n-well", True)
+            return Finding(device, f"wrong kind, {label} {name} lies in an n-well", True)
         if kind == "n-well":
             if not (ring - self.shapes.nwell).is_empty():
-                return Finding(device, name, f"wrong kind, {label} {name} has taps outside the n-well", True)
+                return Finding(device, f"wrong kind, {label} {name} has taps outside the n-well", True)
             shared = any((ring - well).is_empty() and (device.activ - well).is_empty() for well in self.shapes.wells)
             if not shared:
-                return Finding(device, name, f"{label} {name} is not in the device's own n-well", True)
+                return Finding(device, f"{label} {name} is not in the device's own n-well", True)
 
         if (self.shapes.contacts & ring).is_empty():
-            return Finding(device, name, f"{label} {name} has no contacts", True)
+            return Finding(device, f"{label} {name} has no contacts", True)
 
         # only Metal1 on the band counts, because the ring's net may close a loop elsewhere
         metal = self.shapes.metal & ring
         if not encloses(metal, device.activ):
-            return Finding(device, name, f"cut ring {name}, gap in Metal1 at {places(gap(ring, metal))}", True)
-        return Finding(device, name, f"{label} {name}, closed in Activ and Metal1", False)
+            return Finding(device, f"cut ring {name}, gap in Metal1 at {places(gap(ring, metal))}", True)
+        return Finding(device, f"{label} {name}, closed in Activ and Metal1", False)
 
     def _stray(self, kind, device):
         """A closed ring of the latch that holds no device at all, nearest first."""
@@ -237,7 +228,7 @@ class PlacedLatch:
                 continue
             devices = self.shapes.devices["NMOS"] + self.shapes.devices["PMOS"]
             inside = [piece for piece in pieces(devices)
-                      if contains_box(ring.bbox(), piece.bbox()) and encloses(ring, piece)]
+                      if piece.bbox().inside(ring.bbox()) and encloses(ring, piece)]
             if not inside:
                 stray.append(ring)
         return min(stray, key=lambda ring: ring.bbox().center().distance(centre)) if stray else None
@@ -293,36 +284,25 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        paths = [Path(path) for path in arguments.layouts] if arguments.layouts else []
-        if arguments.gds:
-            paths += gds.files(arguments.gds)
-        if not paths:
-            raise gds.GdsError("no layouts given: name GDS files or --gds FOLDER")
-        names = {path.stem for path in paths}
-        absent = sorted(set(arguments.holding) - names)
+        paths = gds.layouts(arguments.layouts, arguments.gds)
+        absent = sorted(set(arguments.holding) - {path.stem for path in paths})
         if absent:
             raise gds.GdsError(f"no layout for {', '.join(absent)}, listed as holding {arguments.latch}")
-    except (gds.GdsError, ValueError) as error:
+    except gds.GdsError as error:
         print(f"guard rings: error: {error}", file=sys.stderr)
         return 2
 
-    # a file that cannot be read is reported and ends in exit 2, after the others are judged
-    failed = devices = broken = 0
-    for path in paths:
-        try:
-            lines, good, judged = check(path, arguments.latch, path.stem in arguments.holding)
-        except (gds.GdsError, ValueError) as error:
-            print(f"guard rings: error: {error}", file=sys.stderr)
-            broken += 1
-            continue
-        print("\n".join(lines))
+    devices = 0
+
+    def judge(path):
+        nonlocal devices
+        lines, passed, judged = check(path, arguments.latch, path.stem in arguments.holding)
         devices += judged
-        failed += not good
-    summary = f"guard rings: {len(paths) - broken} layouts, {devices} latch devices, {failed} layouts failed"
-    print(summary + (f", {broken} not readable" if broken else ""))
-    if broken:
-        return 2
-    return 1 if failed else 0
+        return lines, passed
+
+    judged, failed, broken = gds.judge_all(paths, judge, "guard rings: error: ")
+    print(f"guard rings: {judged} layouts, {devices} latch devices, {failed} layouts failed{gds.unreadable(broken)}")
+    return gds.exit_code(failed, broken)
 
 
 if __name__ == "__main__":

@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as db
 
 from keep import gds
-from keep.tech import TechError, tech
+from keep.tech import tech
 
 KIT = "ihp-sg13g2"
 LU_B = 20000  # nm, and exactly 20 um passes
@@ -191,26 +191,13 @@ def main(argv=None):
         print(f"LU.b: {error}", file=sys.stderr)
         return 2
 
-    # a file that cannot be measured is reported and ends in exit 2, never a pass
-    results, broken = [], 0
-    for path in paths:
-        try:
-            result = check(path)
-        except (gds.GdsError, TechError) as error:
-            print(f"LU.b: {error}", file=sys.stderr)
-            broken += 1
-            continue
-        print(result.line(), flush=True)
-        results.append(result)
+    def judge(path):
+        result = check(path)
+        return [result.line()], result.passed
 
-    failed = sum(not result.passed for result in results)
-    summary = f"LU.b: {len(results)} cells, {failed} failed"
-    if broken:
-        summary += f", {broken} not readable"
-    print(summary)
-    if broken:
-        return 2
-    return 1 if failed else 0
+    judged, failed, broken = gds.judge_all(paths, judge, "LU.b: ")
+    print(f"LU.b: {judged} cells, {failed} failed{gds.unreadable(broken)}")
+    return gds.exit_code(failed, broken)
 
 
 if __name__ == "__main__":

@@ -3,7 +3,6 @@
 import argparse
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
 import klayout.db as db
 
@@ -65,7 +64,7 @@ class Result:
         x, y = self.place
         verdict = "pass" if self.passed else "fail"
         return (f"{self.cell}: {self.name} smallest space {gds.microns(self.space)} um at "
-                f"({x / 1000:.3f}, {y / 1000:.3f}) um, rule {self.rule.space:g} um, {verdict}")
+                f"({gds.microns(x)}, {gds.microns(y)}) um, rule {self.rule.space:g} um, {verdict}")
 
 
 def wide_part(metal, width_nm):
@@ -156,32 +155,18 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     try:
-        paths = [Path(path) for path in arguments.layouts]
-        if arguments.gds:
-            paths += gds.files(arguments.gds)
-        if not paths:
-            raise gds.GdsError("no layouts given: name GDS files or --gds FOLDER")
+        paths = gds.layouts(arguments.layouts, arguments.gds)
     except gds.GdsError as error:
         print(f"wide-metal spacing: error: {error}", file=sys.stderr)
         return 2
 
-    # a file that cannot be read is reported and ends in exit 2, after the others are measured
-    failed = broken = 0
-    for path in paths:
-        try:
-            results = check(path)
-        except (gds.GdsError, ValueError) as error:
-            print(f"wide-metal spacing: error: {error}", file=sys.stderr)
-            broken += 1
-            continue
-        for result in results:
-            print(result.line())
-        failed += not all(result.passed for result in results)
-    summary = f"wide-metal spacing: {len(paths) - broken} cells, {failed} failed"
-    print(summary + (f", {broken} not readable" if broken else ""))
-    if broken:
-        return 2
-    return 1 if failed else 0
+    def judge(path):
+        results = check(path)
+        return [result.line() for result in results], all(result.passed for result in results)
+
+    judged, failed, broken = gds.judge_all(paths, judge, "wide-metal spacing: error: ")
+    print(f"wide-metal spacing: {judged} cells, {failed} failed{gds.unreadable(broken)}")
+    return gds.exit_code(failed, broken)
 
 
 if __name__ == "__main__":
