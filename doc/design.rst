@@ -212,7 +212,7 @@ PCell comparison
 
 ``make pcell-compare`` holds every device of every cell to its twin, the kit's SG13_dev PCell of the same kind drawn with the same parameters (nmosHV, pmosHV, rppd with b = 0, cmim) in ``klayout -zz -r`` with the kit's technology. Both layouts are extracted by the kit's deck, and one line per device gives the layout value and the twin value of w, l and ng for MOS and of w and l for rppd and cmim. A difference, a device missing on either side or an extra one fails, and so does a run that does not finish.
 
-The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
+The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The two runs number unnamed nets apart (a net called $6 in one can be $7 in the other, and which of two nets labelled B gets B$1 can change), so a joined MOS is found from its fingers by the names without that number, and where that leaves several alike, they pair in order of width. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
 
 Every device of the 25 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
 

@@ -223,6 +223,11 @@ def _mos_key(model, nets, length):
     return model, round(length * PICO), gate, bulk, frozenset((drain, source))
 
 
+def _stable(net):
+    """A net's name without the '$N' that the extractor numbers afresh on every run ('B$1' -> 'B', '$6' -> '')."""
+    return re.sub(r"\$\d+$", "", net)
+
+
 def layout_devices(combined, fingers, top, source="layout"):
     """Our layout's devices, from the deck's default extraction and one without simplification.
 
@@ -258,20 +263,29 @@ def layout_devices(combined, fingers, top, source="layout"):
             kit = combined.get(name)
             if kit is None:
                 raise CompareError(f"{source}: subcircuit {name} is missing from the default extraction")
-            kit_devices = {}
+            # the two runs number unnamed nets apart, so devices pair on the stable part of
+            # each name, and equal keys pair in order of width
+            kit_devices, bucket = {}, {}
             for element in kit.elements:
                 if element.model in MOS:
                     w, l = _sizes(element, f"{source} {name}")
-                    kit_devices.setdefault(_mos_key(element.model, element.nets, l), []).append(w)
-            for key, group in groups.items():
-                widths = kit_devices.get(key, [])
-                if len(widths) != 1:
+                    kit_devices.setdefault(_mos_key(element.model, [_stable(net) for net in element.nets], l),
+                                           []).append(w)
+            for group in groups.values():
+                bucket.setdefault(_mos_key(group.model, [_stable(net) for net in group.nets], group.l),
+                                  []).append(group)
+            for key, members in bucket.items():
+                widths = sorted(kit_devices.get(key, []))
+                if len(widths) != len(members):
+                    paths = ", ".join(group.path for group in members)
+                    expected = "one was" if len(members) == 1 else f"{len(members)} were"
                     raise CompareError(f"{source} {name}: {len(widths)} devices of the default extraction stand "
-                                       f"for the fingers of {group.path}, one was expected")
-                if not same(widths[0], group.w):
-                    raise CompareError(f"{source} {name}: the deck combines {group.path} to w={length_text(widths[0])},"
-                                       f" its {group.ng} fingers add up to {length_text(group.w)}")
-                group.w = widths[0]
+                                       f"for the fingers of {paths}, {expected} expected")
+                for width, group in zip(widths, sorted(members, key=lambda group: group.w)):
+                    if not same(width, group.w):
+                        raise CompareError(f"{source} {name}: the deck combines {group.path} to w={length_text(width)},"
+                                           f" its {group.ng} fingers add up to {length_text(group.w)}")
+                    group.w = width
         local[name] = records
     return flatten_extracted(fingers, top, local, source)
 
@@ -695,15 +709,21 @@ def main(argv=None):
     def work(name):
         return broken.get(name) or run_cell(name, devices[name], arguments.gds, arguments.run)
 
-    failed = 0
+    failed = []
     with ThreadPoolExecutor(max_workers=2) as pool:
         for report in pool.map(work, names):
             for line in report.lines:
                 print(line)
             print(f"{report.cell}: {'PASS' if not report.failures else f'FAIL ({report.failures})'}"
                   f" in {report.seconds:.1f} s", flush=True)
-            failed += bool(report.failures)
-    print(f"pcell_compare: {len(names)} cells in {time.monotonic() - start:.1f} s, {failed} failed")
+            if report.failures:
+                failed.append(report)
+    # the failing lines again at the end, where a log's tail shows them
+    for report in failed:
+        for line in report.lines:
+            if not line.endswith(" match"):
+                print(f"failed: {line}")
+    print(f"pcell_compare: {len(names)} cells in {time.monotonic() - start:.1f} s, {len(failed)} failed")
     return 1 if failed else 0
 
 

@@ -237,6 +237,60 @@ def test_kit_combination_must_agree_with_the_fingers():
         run_compare(text)
 
 
+def test_renumbered_unnamed_nets_still_pair():
+    # the kit deck numbers unnamed nets afresh on each run, and a second label gets '$1'
+    text = texts()
+    combined = text["layout_combined"].replace("\\$6", "\\$7")
+    combined = combined.replace("B$1 B$1 B$1", "swap").replace("B B B", "B$1 B$1 B$1").replace("swap", "B B B")
+    assert combined != text["layout_combined"]
+    text["layout_combined"] = combined
+    lines, failures = run_compare(text)
+    assert failures == 0, lines
+
+
+def unnamed_pair(swap_combined, swap_fingers):
+    """Two MOS apart only in unnamed nets, numbered one way in each netlist, in the given orders."""
+    def netlist(name, swap):
+        text = (CASES / f"pcell_unnamed_{name}.cir").read_text()
+        if swap:
+            lines = text.replace("\n+", " +").splitlines()
+            devices = [index for index, line in enumerate(lines) if line.startswith("M$")]
+            first, last = devices[0], devices[-1]
+            lines[first], lines[last] = lines[last], lines[first]
+            text = "\n".join(lines).replace(" +", "\n+") + "\n"
+        return pc.parse_netlist(text, name)
+    return netlist("combined", swap_combined), netlist("fingers", swap_fingers)
+
+
+@pytest.mark.parametrize("swap_fingers", [False, True], ids=["fingers_in_order", "fingers_swapped"])
+@pytest.mark.parametrize("swap_combined", [False, True], ids=["combined_in_order", "combined_swapped"])
+def test_unnamed_nets_pair_by_width(swap_combined, swap_fingers):
+    combined, fingers = unnamed_pair(swap_combined, swap_fingers)
+    found = pc.layout_devices(combined, fingers, "pc_pair")
+    # a group is named by its first finger in netlist order
+    drains = [({device.nets[0], device.nets[2]} - {"S"}).pop() for device in found]
+    assert sorted(zip((pc.length_text(device.w) for device in found), (device.ng for device in found), drains)) \
+        == [("2u", 2, "X$1.$6"), ("3u", 1, "X$1.$7")]
+
+
+@pytest.mark.parametrize("swap_combined", [False, True], ids=["in_order", "swapped"])
+def test_unnamed_nets_width_disagreement_fails(swap_combined):
+    combined, fingers = unnamed_pair(swap_combined, False)
+    for element in combined["pc_pair_array"].elements:
+        if element.params["w"] > 2.5e-6:
+            element.params["w"] += STEP
+    with pytest.raises(CompareError, match="combines M\\$3 to w=3.005u, its 1 fingers add up to 3u"):
+        pc.layout_devices(combined, fingers, "pc_pair")
+
+
+def test_unnamed_nets_count_disagreement_fails():
+    combined, fingers = unnamed_pair(False, False)
+    del combined["pc_pair_array"].elements[0]
+    with pytest.raises(CompareError, match="1 devices of the default extraction stand for the fingers of "
+                                           "M\\$1, M\\$3, 2 were expected"):
+        pc.layout_devices(combined, fingers, "pc_pair")
+
+
 def test_missing_extraction_fails(tmp_path):
     with pytest.raises(CompareError, match="extracted netlist .*none_extracted.cir is missing"):
         pc.read_netlist(tmp_path / "none_extracted.cir")
@@ -354,6 +408,9 @@ def test_command_line_fails_on_missing_layout(tmp_path, capsys):
     output = capsys.readouterr().out
     assert "keep_nmos_demo FAIL: layout" in output and "is missing" in output
     assert "1 cells in" in output and "1 failed" in output
+    # the failure is repeated just above the count line
+    tail = output.strip().splitlines()[-2]
+    assert tail.startswith("failed: keep_nmos_demo FAIL: layout")
 
 
 # real runs of KLayout and the kit deck
