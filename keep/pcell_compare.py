@@ -223,11 +223,6 @@ def _mos_key(model, nets, length):
     return model, round(length * PICO), gate, bulk, frozenset((drain, source))
 
 
-def _stable(net):
-    """A net's name without the '$N' that the extractor numbers afresh on every run ('B$1' -> 'B', '$6' -> '')."""
-    return re.sub(r"\$\d+$", "", net)
-
-
 def layout_devices(combined, fingers, top, source="layout"):
     """Our layout's devices, from the deck's default extraction and one without simplification.
 
@@ -263,17 +258,18 @@ def layout_devices(combined, fingers, top, source="layout"):
             kit = combined.get(name)
             if kit is None:
                 raise CompareError(f"{source}: subcircuit {name} is missing from the default extraction")
-            # the two runs number unnamed nets apart, so devices pair on the stable part of
-            # each name, and equal keys pair in order of width
+            # the two runs number the '$N' of net names apart, so devices pair on label names
+            # alone, and equal keys pair in order of width
+            def labelled(model, nets, length):
+                return _mos_key(model, [_named(net) for net in nets], length)
+
             kit_devices, bucket = {}, {}
             for element in kit.elements:
                 if element.model in MOS:
                     w, l = _sizes(element, f"{source} {name}")
-                    kit_devices.setdefault(_mos_key(element.model, [_stable(net) for net in element.nets], l),
-                                           []).append(w)
+                    kit_devices.setdefault(labelled(element.model, element.nets, l), []).append(w)
             for group in groups.values():
-                bucket.setdefault(_mos_key(group.model, [_stable(net) for net in group.nets], group.l),
-                                  []).append(group)
+                bucket.setdefault(labelled(group.model, group.nets, group.l), []).append(group)
             for key, members in bucket.items():
                 widths = sorted(kit_devices.get(key, []))
                 if len(widths) != len(members):
@@ -422,7 +418,8 @@ def twin_devices(subckts, spec, models):
 # matching
 
 def _named(net):
-    """The label name of a top-level extracted net ('B$1' -> 'B'), or None for an unnamed or inner one."""
+    """The label name of an extracted net ('B$1' -> 'B'), without the '$N' that each run numbers afresh;
+    None for an unnamed net ('$6') or a flattened inner one ('X$1.B')."""
     if "." in net or net.startswith("$"):
         return None
     return net.split("$")[0]
