@@ -44,7 +44,7 @@ pcell-compare: all
 	$(VENV_PYTHON) -m keep.pcell_compare --gds build/gds --run build/pcell_compare
 
 # our own layout checks on every built layout; the listed cells must hold a latch
-LATCH_HOLDERS = keep_latch
+LATCH_HOLDERS = keep_latch keep_bit
 
 guard-ring: all
 	$(VENV_PYTHON) -m keep.guard_ring --gds build/gds $(addprefix --holding ,$(LATCH_HOLDERS))

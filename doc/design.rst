@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks and our own layout checks) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, our own layout checks and the detector bit) and the rules that the parts still to be built must follow.
 
 Technology
 ----------
@@ -170,16 +170,100 @@ An RC network is a serpentine from a start port to an end port and one or more M
      - Time constant
    * - keep_rc_bit
      - VDDK, VX, VSS
-     - RX, 20 segments of 0.5/38.5 um, 393.8 kohm
+     - RX, 26 segments of 0.5/38.5 um, 512.0 kohm
      - CX, 2 x 2 units of 18.2/18.2 um, 2.00 pF to VSS
-     - RX CX = 0.79 us
+     - RX CX = 1.02 us
    * - keep_divider_bit4
      - VDD, VDDK, VSS
      - RF4, 10 segments of 0.5/38.5 um, 196.9 kohm
      - C1 one unit (0.50 pF) to VDD, C2 2 x 2 units (2.00 pF) to VSS
      - tauF4 = 0.49 us, a4 = 0.200
 
-The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2 are built from the same unit, so a4 is a ratio of unit counts and the corners of ``cap_cmim`` leave it alone. With tauF4 = 0.49 us the low-pass term (1 - a4) / (a4 omega tauF4) is 2.6 %, under the 5 % that the filter design allows. keep_rc_bit sets RX CX to 0.79 us rather than 1 us, at the values the first RC cell was drawn for, and keep_bit's study sets the final pair.
+The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2 are built from the same unit, so a4 is a ratio of unit counts and the corners of ``cap_cmim`` leave it alone. With tauF4 = 0.49 us the low-pass term (1 - a4) / (a4 omega tauF4) is 2.6 %, under the 5 % that the filter design allows. keep_rc_bit is the RX and CX that keep_bit places.
+
+Detector bit
+------------
+
+``keep_bit`` (``keep/bit.py``, floorplan in ``keep/bit_layout.py``) is the detector of one bit. RX charges VX from the bit's filtered rail VDDK through CX, so VX sits at the mean of VDDK. INV1 compares the two. When VDDK rises above VX by more than the trip level, MP1 pulls VG up against the pull-down, MPD pulls VA low and the latch sets. MR clears the latch while RST is high, and a two-inverter buffer on the global VDD drives Q from OUT, so a load on the pin never reaches the latch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VDDK
+     - supply
+     - the bit's filtered rail: RX, INV1 and the latch
+   * - VDD
+     - supply
+     - the global 3.3 V supply of the output buffer
+   * - VSS
+     - ground
+     - every p+ ring, MIM bottom plate and rppd body
+   * - RST
+     - input
+     - high clears the bit through MR
+   * - Q
+     - output
+     - high when the bit is set
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size
+     - Nets (drain, gate, source)
+   * - RX
+     - rppd
+     - 26 segments of 0.5/38.5 um, 512 kohm
+     - VDDK to VX
+   * - CX
+     - cap_cmim
+     - 2 x 2 units of 18.2/18.2 um, 2.00 pF
+     - VX to VSS
+   * - MP1 (INV1)
+     - sg13_hv_pmos
+     - 2/0.45 um
+     - VG, VX, VDDK
+   * - PD (INV1 pull-down)
+     - rppd
+     - 5 segments of 0.5/25 um, 64.2 kohm
+     - VG to VSS
+   * - MPD
+     - sg13_hv_nmos
+     - 1/0.45 um
+     - VA, VG, VSS
+   * - MR
+     - sg13_hv_nmos
+     - 2 fingers of 1/0.45 um
+     - OUT, RST, VSS
+   * - MPB1, MNB1
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 0.6/0.4 um, 0.3/0.45 um
+     - OUTB, OUT, VDD and VSS
+   * - MPB2, MNB2
+     - sg13_hv_pmos, sg13_hv_nmos
+     - 2/0.4 um, 1/0.45 um
+     - Q, OUTB, VDD and VSS
+   * - latch
+     - keep_latch
+     - as in Latch pair
+     - VA, OUT on VDDK
+
+RX CX is 1.02 us at ``res_typ`` and ``cap_typ``. ``keep_rc_bit`` is the same network as a cell of its own. The resistances are the hand formula of the serpentine section.
+
+The pull-down is an rppd resistor rather than the long NMOS of the first plan. The long NMOS weakens when hot just as the PMOS threshold falls, so both move the trip the same way. A resistor keeps its value, and at the same trip it spreads about half as much. The sizes come from the trip study (studies/bit), which took the lowest trip whose deviation from tt stays within the +-15 % that the spread budget gives Vtrip at every corner and at sf and fs. In its schematic run the bit trips at Va = 1.17 V (positive) and 1.51 V (negative) at tt, within -14.8 % and +10.5 %. The negative trip is higher because a ring that starts downwards first rises above V0 half a period later, when the envelope has fallen to 0.77. MPD carries 32 to 54 times the current of MP3 at the rail peak of the trip, and MR 3.9 to 5.4 times that of MP2 while MPD holds VA low (limit 2 for both).
+
+Layout
+~~~~~~
+
+Every transistor sits in its own ring, drawn by the same tile as the latch: a p+ ring on VSS for each NMOS, an n-well ring on VDDK for MP1 and one on VDD for each buffer PMOS. The pull-down serpentine keeps its own p+ ring, and RX and CX sit in the ring of ``keep_rc_bit``. The NMOS devices stand in a row on a Metal1 VSS rail, with the pull-down column at the left. MP1, the latch's PMOS and the buffer's PMOS stand in a row above, under a VDDK rail and a VDD rail. The latch is placed so that its own OUT and VA lines on Metal3 lie level with the bit's tracks, and the bit extends them.
+
+Signals run on Metal2 columns from each gate and drain up or down to Metal3 tracks between the rows (OUT, VA, VG and VX left of the latch, OUT, OUTB and Q right of it), and RST on a track below the VSS rail. The generator refuses two Metal2 columns of different nets that overlap in height less than 0.45 um apart, which keeps Metal2 and Via2 spacing with a margin. RC sits above the rows. VX comes down from its end stack on Metal4, VDDK from its start head to the VDDK rail on Metal2, and its ring reaches the VSS rail on Metal2 left of the rows. The pins (VDDK, VDD and VSS on the Metal1 rails, RST and Q on Metal3) are labelled in the top cell. The cell is 4226 um2, and RC takes 2747 um2 of it.
+
+OUT carries 8.95 fF of wiring capacitance in the extracted bit against 4.49 fF in the extracted latch alone, so the bit adds 4.5 fF of wiring plus MR's drain and the gates of MPB1 and MNB1 (0.38 um2), about 7 fF in all, below the 10 fF that the latch takes. A set bit whose supply collapses to 0 V or to -1.2 V and returns (1 ns fall, 10 ns at the bottom, 10 ns rise) comes back set at all seven corners, on the schematic and on the extracted cell (studies/bit, collapse).
 
 Kit LVS deck
 ------------
@@ -224,7 +308,7 @@ Three checks of our own read the built GDS files, never the generator's objects,
 Guard rings
 ~~~~~~~~~~~
 
-Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, later also ``keep_bit`` and ``keep_converter``), and one that holds none fails.
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch`` and ``keep_bit``, later also ``keep_converter``), and one that holds none fails.
 
 .. list-table::
    :header-rows: 1
@@ -458,13 +542,13 @@ RST must fall within 30 us of VDD reaching its final value, at each corner and o
 Filter networks and the rail clamp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and Vtrip at the prototype's 2.23 V.
+The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and the trip of keep_bit, Va = 1.17 V positive at tt (Detector bit).
 
 Each adjacent ratio equals r and the span equals r^3, so the ratio and span rows hold for any r from 1.59 to 2.5, whatever a1 is. We take r = 1.65 because its span of 4.49 leaves 12 % above the limit of 4. That margin covers the 3-sigma mismatch of two thresholds (4 % each, about 6 % on their ratio), the tauF term (2 %) and the capacitor ratio with parasitics (1 %), and the adjacent ratio stays 18 % above its limit of 1.4. a1 = 0.9 is the highest share in the plan's range that still leaves bit 1 a network. With a3 = 0.33 and a4 = 0.20 the rule on (1 - ak) / (ak omega tauFk) asks for only about 0.13 us on bit 3 and 0.26 us on bit 4, so the plan's tauF values keep a margin of about 2.
 
-A lower Vtrip would lower all thresholds, but it spreads more. The prototype's downward spread was about 0.29 V at both polarities (-13 % of 2.23 V and -16 % of 1.79 V). If that stays roughly fixed in volts, the spread in per cent grows as the trip falls, and at 2.23 V the negative side is already one point past the 15 % that the spread budget gives Vtrip. We keep 2.23 V until keep_bit's thresholds bench gives the spread of INV1 as drawn.
+A lower trip would lower all thresholds, but it spreads more. In the trip study the fall at the hot corners stays between 0.15 and 0.2 V with an rppd pull-down, so the spread in per cent grows as the trip falls. keep_bit takes the lowest trip whose spread stays within the 15 % that the spread budget gives Vtrip, 1.17 V positive and 1.51 V negative at tt, within -14.8 % and +10.5 % on the schematic and -14.2 % and +10.5 % after extraction.
 
-The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk. This is the rail peak at ss_cold_high, where the thresholds are highest and the supply is 3.63 V, with the threshold at the top of its 25 % window. A clamp below a bit's figure can keep that bit from setting.
+The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk, with Tk = 1.168 V / ak from the study's positive trip at tt (run schematic of studies/bit). This is the rail peak at ss_cold_high, where the thresholds are highest and the supply is 3.63 V, with the threshold at the top of its 25 % window. A clamp below a bit's figure can keep that bit from setting.
 
 .. list-table::
    :header-rows: 1
@@ -476,24 +560,24 @@ The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk. This is the rail 
      - Minimum clamp voltage (V)
    * - 1
      - 0.900
-     - 2.48
-     - 5.5
-     - 6.4
+     - 1.30
+     - 4.4
+     - 5.1
    * - 2
      - 0.545
-     - 4.09
-     - 6.9
-     - 8.1
+     - 2.14
+     - 5.2
+     - 6.0
    * - 3
      - 0.331
-     - 6.75
-     - 9.2
-     - 11.1
+     - 3.53
+     - 6.4
+     - 7.5
    * - 4
      - 0.200
-     - 11.1
-     - 13.1
-     - 15.9
+     - 5.84
+     - 8.4
+     - 10.1
 
 A chip whose clamp sits below the bit 4 figure records at most the code of the highest bit that its clamp allows, and the datasheet must give this table.
 

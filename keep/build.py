@@ -4,6 +4,7 @@ import argparse
 from pathlib import Path
 
 from keep import demo
+from keep.bit import Bit
 from keep.capacitor import MimArray
 from keep.latch import Latch
 from keep.rc import bit_rc, divider_bit4
@@ -65,6 +66,7 @@ def cells():
         makers[name] = lambda name=name, size=size: parts(MimArray(*size, name=name))
     makers["keep_rc_bit"] = lambda: parts(bit_rc())
     makers["keep_divider_bit4"] = lambda: parts(divider_bit4())
+    makers["keep_bit"] = lambda: parts(Bit())
     return makers
 
 

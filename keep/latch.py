@@ -3,7 +3,7 @@
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap, square
 from keep.mos import MosArray, ParameterError
-from keep.rings import GuardRing, inner_box
+from keep.rings import inner_box, ringed_tile
 from keep.tech import tech
 
 # Skewed so that a supply that collapses and recovers brings the latch back set
@@ -52,30 +52,9 @@ class Latch:
     # geometry
 
     def _tile(self, layout, device, x, y):
-        """Place one array in its ring at (x, y); tie its source to the ring."""
-        array = self.arrays[device]
-        kind = "ptap" if array.kind == "nmos" else "nwell"
-        inner = inner_box(array.outline, self.kit)
-        net = "VSS" if kind == "ptap" else "VDD"
-        ring = GuardRing(kind, inner, width=RING_WIDTH, net=net, name=f"{self.name}_{device.lower()}_ring",
-                         kit=self.kit)
-        layout.place(array.layout, x, y)
-        layout.place(ring.layout, x, y)
-        source = array.layout.pins["S"][0][1].shift(x, y)
-        step = layout.grid
-        layout.rect("Metal1", Box(ring.inner.x0 + x - step, source.y0, source.x0 + step, source.y1))
-        gate = array.layout.pins["G"][0][1].shift(x, y)
-        drain = array.layout.pins["D"][0][1].shift(x, y)
-        via = self.tech.nm("V1_a")
-        enclosure = self.tech.nm("V1_c1")
-        # gate via at the pad's left end, drain via on the last drain column
-        gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via, step)
-        drain_via = square(drain.x1 - self.tech.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via, step)
-        layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
-        for box in (gate_via, drain_via):
-            layout.rect("Via1", box)
-        outer = ring.outer.shift(x, y)
-        return {"gate": gate_via, "drain": drain_via, "outer": outer, "ring": ring, "x": x, "y": y}
+        kind = "ptap" if self.arrays[device].kind == "nmos" else "nwell"
+        return ringed_tile(layout, self.arrays[device], x, y, "VSS" if kind == "ptap" else "VDD",
+                           f"{self.name}_{device.lower()}_ring", width=RING_WIDTH, kit=self.kit)
 
     def _vertical(self, layout, lower, upper, jog_y):
         """Metal2 from a via in the NMOS row to one in the PMOS row, with one jog."""
@@ -126,6 +105,7 @@ class Latch:
         # Metal2 columns, Metal3 cross-coupling in the row gap
         gap_low = nmos_top
         pitch = 600
+        self.lines = {}
         out_left = self._vertical(layout, tiles["MN2"]["drain"], tiles["MP2"]["drain"], gap_low + 3 * pitch)
         va_left = self._vertical(layout, tiles["MN2"]["gate"], tiles["MP2"]["gate"], gap_low + 4 * pitch)
         va_right = self._vertical(layout, tiles["MN3"]["drain"], tiles["MP3"]["drain"], gap_low + 3 * pitch)
@@ -141,5 +121,7 @@ class Latch:
             line = Box(min(x_a, x_b) - reach, y - half, max(x_a, x_b) + reach, y + half)
             layout.rect("Metal3", line)
             layout.pin(net, "Metal3", Box(line.x0, line.y0, line.x0 + 400, line.y1))
+            self.lines[net] = line
         self.tiles = tiles
+        self.gap_low = gap_low
         return layout

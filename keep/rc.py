@@ -56,6 +56,7 @@ class RcNetwork:
         stack_y = (end_pad.y0 + end_pad.y1) // 2
         layout.rect("Metal1", Box(end_pad.x0, end_pad.y0, stack_x, end_pad.y1))
         end_stack = via_stack(layout, stack_x, stack_y, "Metal1", "TopMetal1")
+        self.end_stack, self.start_pad = end_stack, start_pad
 
         # capacitors side by side, right of the stack
         x = end_stack["TopMetal1"].x1 + GAP
@@ -112,8 +113,8 @@ class RcNetwork:
 
 
 def bit_rc(name="keep_rc_bit", kit="ihp-sg13g2"):
-    """RX and CX of the detector bit: about 400 kohm and 2 pF."""
-    return RcNetwork(name, ("VDDK", "VX"), (0.5, 38.5, 20), [("CX", (18.2, 18.2, 2, 2), "VSS")], kit)
+    """RX and CX of the detector bit: about 510 kohm and 2 pF, 1.02 us."""
+    return RcNetwork(name, ("VDDK", "VX"), (0.5, 38.5, 26), [("CX", (18.2, 18.2, 2, 2), "VSS")], kit)
 
 
 def divider_bit4(name="keep_divider_bit4", kit="ihp-sg13g2"):

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from keep.circuit import Circuit
-from keep.layout import Box, Layout, snap
+from keep.layout import Box, Layout, snap, square
 from keep.mos import ParameterError
 from keep.tech import tech
 
@@ -102,3 +102,31 @@ def closed_around(boxes, inner, band=150):
             if (target - hole).is_empty():
                 return True
     return False
+
+
+def ringed_tile(layout, array, x, y, net, name, width=300, kit="ihp-sg13g2"):
+    """Place a MOS array in its own ring at (x, y), tie its source to the ring, and put Via1 on gate and drain.
+
+    The ring is p+ for an NMOS and n-well for a PMOS, on net. Returns the two vias,
+    the ring's outer box, the ring and the offset.
+    """
+    t = tech(kit)
+    kind = "ptap" if array.kind == "nmos" else "nwell"
+    ring = GuardRing(kind, inner_box(array.outline, kit), width=width, net=net, name=name, kit=kit)
+    layout.place(array.layout, x, y)
+    layout.place(ring.layout, x, y)
+    source = array.layout.pins["S"][0][1].shift(x, y)
+    step = layout.grid
+    layout.rect("Metal1", Box(ring.inner.x0 + x - step, source.y0, source.x0 + step, source.y1))
+    gate = array.layout.pins["G"][0][1].shift(x, y)
+    drain = array.layout.pins["D"][0][1].shift(x, y)
+    via = t.nm("V1_a")
+    enclosure = t.nm("V1_c1")
+
+    # gate via at the pad's left end, drain via on the last drain column
+    gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via, step)
+    drain_via = square(drain.x1 - t.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via, step)
+    layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
+    for box in (gate_via, drain_via):
+        layout.rect("Via1", box)
+    return {"gate": gate_via, "drain": drain_via, "outer": ring.outer.shift(x, y), "ring": ring, "x": x, "y": y}

@@ -121,12 +121,13 @@ def test_smallest_unit_gets_a_plate_of_the_least_width():
 
 # RC networks
 
-def test_bit_rc_values_are_near_400_kohm_and_2_pf():
+def test_bit_rc_time_constant_is_near_1_us():
     cell = bit_rc()
     resistance = serpentine_resistance(cell.resistor.w, cell.resistor.length, cell.resistor.segments)
     capacitance = cell.capacitors[0][1].capacitance
-    assert resistance == pytest.approx(400e3, rel=0.02)
-    assert capacitance == pytest.approx(2e-12, rel=0.02)
+    assert resistance == pytest.approx(512e3, rel=0.01)
+    assert capacitance == pytest.approx(2e-12, rel=0.01)
+    assert resistance * capacitance == pytest.approx(1.02e-6, rel=0.01)
     nets = {instance.name: instance.nets for instance in cell.circuit.instances}
     assert nets["R"] == {"A": "VDDK", "B": "VX", "VSS": "VSS"}
     assert nets["CX"] == {"PLUS": "VX", "MINUS": "VSS"}

@@ -1,0 +1,269 @@
+"""Floorplan and wiring of keep_bit."""
+
+from keep.layout import Box, Layout, LayoutError, snap, square
+from keep.resistor import Serpentine
+from keep.rings import ringed_tile
+from keep.route import pad_size, via_stack
+
+RING_WIDTH = 300
+TILE_GAP = 600
+# wider gaps where wells of different rings meet, and beside the latch
+COLUMN_GAP = 2500
+RAIL = 1000
+# Metal3 tracks above the NMOS row, at the latch's own OUT and VA heights
+TRACKS = {"OUT": 600, "VA": 1200, "VG": 1800, "VX": 2400, "OUTB": 1200, "Q": 1800}
+ROW_GAP = 3000
+RC_GAP = 2500
+# Metal2 columns of different nets closer than this must not share a height
+COLUMN_PITCH = 450
+
+
+class Wiring:
+    """Metal2 columns from Via1 to Metal3 tracks, checked against each other as they are drawn."""
+
+    def __init__(self, layout, tracks):
+        self.layout = layout
+        self.tech = layout.tech
+        self.tracks = tracks
+        self.columns = []
+        self.spans = {}
+
+    def column(self, net, via, track_y):
+        """Metal2 from a Via1 to the track at track_y, with Via2 on the track."""
+        t = self.tech
+        half = t.nm("Mn_a") // 2
+        end = t.nm("Mn_c1")
+        cut = t.nm("Vn_a")
+        x = (via.x0 + via.x1) // 2
+        low = min(via.y0, track_y - cut // 2) - end
+        high = max(via.y1, track_y + cut // 2) + end
+        for other_net, other_x, other_low, other_high in self.columns:
+            if abs(other_x - x) < COLUMN_PITCH and low < other_high and other_low < high:
+                raise LayoutError(f"{self.layout.name}: Metal2 column of {net} at x = {x} nm runs beside "
+                                  f"{other_net} at x = {other_x} nm")
+        self.columns.append((net, x, low, high))
+        self.layout.rect("Metal2", Box(x - half, low, x + half, high))
+        self.layout.rect("Via2", square(x, track_y, cut, self.layout.grid))
+        self.reach(net, track_y, x)
+        return x
+
+    def reach(self, net, track_y, x):
+        """Widen the span of net's track at track_y to cover x."""
+        key = (net, track_y)
+        low, high = self.spans.get(key, (x, x))
+        self.spans[key] = (min(low, x), max(high, x))
+
+    def draw_tracks(self):
+        t = self.tech
+        half = t.nm("Mn_a") // 2
+        reach = snap(t.nm("Vn_a") // 2, self.layout.grid) + t.nm("Mn_c1")
+        boxes = {}
+        for (net, y), (low, high) in self.spans.items():
+            boxes[net, y] = self.layout.rect("Metal3", Box(low - reach, y - half, high + reach, y + half))
+        return boxes
+
+
+def draw(bit):
+    layout = Layout(bit.name, bit.kit)
+    t = layout.tech
+    step = layout.grid
+    tiles = {}
+
+    def tile(device, array, x, y, net):
+        tiles[device] = ringed_tile(layout, array, x, y, net, f"{bit.name}_{device.lower()}_ring",
+                                    width=RING_WIDTH, kit=bit.kit)
+        return tiles[device]
+
+    def ring_outline(array):
+        from keep.rings import inner_box
+        return inner_box(array.outline, bit.kit).grow(RING_WIDTH)
+
+    def place_nmos(device, array, x):
+        """Ring bottom at y = 0, ring left side at x."""
+        outline = ring_outline(array)
+        return tile(device, array, x - outline.x0, -outline.y0, "VSS")
+
+    # pull-down column: a serpentine with its own ring, or an NMOS tile
+    pull_down = bit.pull_down_cell
+    if isinstance(pull_down, Serpentine):
+        ring = pull_down.ring.outer
+        x, y = -ring.x0, -ring.y0
+        layout.place(pull_down.layout, x, y)
+        pull_down_box = ring.shift(x, y)
+        pads = [[pad.shift(x, y) for pad in pair] for pair in pull_down.pads]
+        end = pads[-1][1 if pull_down.segments % 2 else 0]
+        inner = pull_down.ring.inner.shift(x, y)
+        # B to the ring on Metal1, straight out of the row
+        if pull_down.segments % 2:
+            layout.rect("Metal1", Box(end.x0, end.y1 - step, end.x1, inner.y1 + step))
+        else:
+            layout.rect("Metal1", Box(end.x0, inner.y0 - step, end.x1, end.y0 + step))
+        start = pads[0][0]
+        via = t.nm("V1_a")
+        pull_down_via = square((start.x0 + start.x1) // 2, (start.y0 + start.y1) // 2, via, step)
+        layout.rect("Via1", pull_down_via)
+        nmos_boxes = []
+    else:
+        pull_down_tile = place_nmos("PD", pull_down, 0)
+        pull_down_box = pull_down_tile["outer"]
+        nmos_boxes = [pull_down_box]
+
+    # second column: MPD and MR below, MP1 above
+    column = pull_down_box.x1 + COLUMN_GAP
+    x = column
+    for device in ("MPD", "MR"):
+        placed = place_nmos(device, bit.arrays[device], x)
+        nmos_boxes.append(placed["outer"])
+        x = placed["outer"].x1 + TILE_GAP
+    left_nmos_right = x - TILE_GAP
+
+    # the latch, its gap level with the track base
+    latch = bit.latch
+    latch_nmos = [latch.tiles[device]["outer"] for device in ("MN2", "MN3")]
+    latch_pmos = [latch.tiles[device]["outer"] for device in ("MP2", "MP3")]
+    buffer_arrays = {device: bit.arrays[device] for device in ("MNB1", "MNB2")}
+    base = max([box.y1 for box in nmos_boxes] + [ring_outline(array).y1 - ring_outline(array).y0
+                                                 for array in buffer_arrays.values()]
+               + [latch.gap_low - min(box.y0 for box in latch_nmos)])
+    latch_left = min(box.x0 for box in latch_nmos + latch_pmos)
+
+    # MP1 above the second column, ring bottom level with the latch's PMOS rings
+    pmos_bottom = base + ROW_GAP
+    mp1_outline = ring_outline(bit.arrays["MP1"])
+    mp1 = tile("MP1", bit.arrays["MP1"], column - mp1_outline.x0, pmos_bottom - mp1_outline.y0, "VDDK")
+    latch_x = max(left_nmos_right, mp1["outer"].x1) + COLUMN_GAP - latch_left
+    latch_y = base - latch.gap_low
+    layout.place(latch.layout, latch_x, latch_y)
+    latch_rings = {device: latch.tiles[device]["outer"].shift(latch_x, latch_y) for device in latch.tiles}
+    latch_right = max(box.x1 for box in latch_rings.values())
+
+    # buffer: MNB1, MNB2 below and MPB1, MPB2 above, right of the latch
+    x = latch_right + COLUMN_GAP
+    for device in ("MNB1", "MNB2"):
+        placed = place_nmos(device, bit.arrays[device], x)
+        x = placed["outer"].x1 + TILE_GAP
+
+    # each PMOS slides right until its columns clear those of the NMOS below
+    x = latch_right + COLUMN_GAP
+    for device, below in (("MPB1", "MNB1"), ("MPB2", "MNB2")):
+        array = bit.arrays[device]
+        outline = ring_outline(array)
+        x = max(x, tiles[below]["outer"].x0)
+        while True:
+            gate, drain = (array.layout.pins[pin][0][1].shift(x - outline.x0, 0) for pin in ("G", "D"))
+            ours = [(gate.x0 + gate.x1) // 2, (drain.x0 + drain.x1) // 2]
+            theirs = [(tiles[name][pin].x0 + tiles[name][pin].x1) // 2
+                      for name in ("MNB1", "MNB2") for pin in ("gate", "drain")]
+            if all(abs(a - b) >= 2 * COLUMN_PITCH for a in ours for b in theirs):
+                break
+            x += 100
+        placed = tile(device, array, x - outline.x0, pmos_bottom - outline.y0, "VDD")
+        x = placed["outer"].x1 + TILE_GAP
+    layout.rect("NWell", tiles["MPB1"]["outer"].union(tiles["MPB2"]["outer"]).grow(t.nm("NW_e")))
+
+    # rails: VSS below every NMOS ring, VDDK and VDD above the PMOS rings
+    nmos_rings = [pull_down_box] + [tiles[device]["outer"] for device in ("MPD", "MR", "MNB1", "MNB2")] \
+        + [latch_rings["MN2"], latch_rings["MN3"]]
+    vddk_rings = [tiles["MP1"]["outer"], latch_rings["MP2"], latch_rings["MP3"]]
+    vdd_rings = [tiles["MPB1"]["outer"], tiles["MPB2"]["outer"]]
+    low = min(box.y0 for box in nmos_rings)
+    high = max(box.y1 for box in vddk_rings + vdd_rings)
+    left = pull_down_box.x0
+    right = max(box.x1 for box in nmos_rings + vdd_rings)
+    vss_rail = layout.rect("Metal1", Box(left, low - RAIL, right, low + RING_WIDTH))
+    for box in nmos_rings:
+        if box.y0 > low:
+            layout.rect("Metal1", Box(box.x0, low, box.x0 + RAIL, box.y0 + RING_WIDTH))
+    rails = {}
+    for net, rings in (("VDDK", vddk_rings), ("VDD", vdd_rings)):
+        rails[net] = Box(min(box.x0 for box in rings), high - RING_WIDTH, max(box.x1 for box in rings), high + RAIL)
+        for box in rings:
+            if box.y1 < high:
+                layout.rect("Metal1", Box(box.x0, box.y1 - RING_WIDTH, box.x0 + RAIL, high))
+
+    # RC network above the rails, right of the pull-down column
+    rc = bit.rc
+    rc_ring = rc.ring.outer
+    rc_x = column - COLUMN_GAP // 2 - RING_WIDTH // 2 - rc_ring.x0
+    rc_y = high + RAIL + RC_GAP - rc_ring.y0
+    layout.place(rc.layout, rc_x, rc_y)
+    rc_ring = rc_ring.shift(rc_x, rc_y)
+
+    # VDDK: start head down to the VDDK rail on Metal2
+    start = rc.start_pad.shift(rc_x, rc_y)
+    start_x = (start.x0 + start.x1) // 2
+    stack = via_stack(layout, start_x, (start.y0 + start.y1) // 2, "Metal1", "Metal2")
+    rails["VDDK"] = rails["VDDK"].union(Box(start_x - RAIL // 2, rails["VDDK"].y0, start_x + RAIL // 2,
+                                            rails["VDDK"].y1))
+    landing = via_stack(layout, start_x, (rails["VDDK"].y0 + rails["VDDK"].y1) // 2, "Metal1", "Metal2")
+    half = t.nm("Mn_a") // 2
+    layout.rect("Metal2", Box(start_x - half, landing["Metal2"].y0, start_x + half, stack["Metal2"].y1))
+    for box in rails.values():
+        layout.rect("Metal1", box)
+
+    # VSS: RC ring down to the VSS rail on Metal2, in the gap left of the second column
+    vss_x = rc_ring.x0 + RING_WIDTH // 2
+    top = via_stack(layout, vss_x, rc_ring.y0 + RING_WIDTH * 3, "Metal1", "Metal2")
+    bottom = via_stack(layout, vss_x, (vss_rail.y0 + vss_rail.y1) // 2, "Metal1", "Metal2")
+    layout.rect("Metal2", Box(vss_x - half, bottom["Metal2"].y0, vss_x + half, top["Metal2"].y1))
+
+    # signal columns and tracks
+    wiring = Wiring(layout, TRACKS)
+    track = {net: base + offset for net, offset in TRACKS.items()}
+    rst_y = low - RAIL - 600
+    if isinstance(pull_down, Serpentine):
+        wiring.column("VG", pull_down_via, track["VG"])
+    else:
+        wiring.column("VG", pull_down_tile["drain"], track["VG"])
+        wiring.column("VX", pull_down_tile["gate"], track["VX"])
+    wiring.column("VG", tiles["MPD"]["gate"], track["VG"])
+    wiring.column("VA", tiles["MPD"]["drain"], track["VA"])
+    wiring.column("OUT", tiles["MR"]["drain"], track["OUT"])
+    wiring.column("RST", tiles["MR"]["gate"], rst_y)
+    wiring.column("VX", tiles["MP1"]["gate"], track["VX"])
+    wiring.column("VG", tiles["MP1"]["drain"], track["VG"])
+
+    # left parts of OUT and VA reach the latch's own lines
+    lines = {net: box.shift(latch_x, latch_y) for net, box in latch.lines.items()}
+    for net in ("OUT", "VA"):
+        if lines[net].y0 + t.nm("Mn_a") // 2 != track[net]:
+            raise LayoutError(f"{bit.name}: latch line {net} is off its track")
+        wiring.reach(net, track[net], lines[net].x0 + t.nm("Mn_a"))
+
+    # VX from the RC's end stack down on Metal4
+    end = rc.end_stack["Metal4"].shift(rc_x, rc_y)
+    end_x = (end.x0 + end.x1) // 2
+    cut = t.nm("Vn_a")
+    layout.rect("Metal4", Box(end_x - half, track["VX"] - cut // 2 - t.nm("Mn_c1"), end_x + half, end.y1))
+    layout.rect("Via3", square(end_x, track["VX"], cut, step))
+    wiring.reach("VX", track["VX"], end_x)
+    wiring.reach("RST", rst_y, left + 200)
+
+    # buffer
+    right_tracks = Wiring(layout, TRACKS)
+    right_tracks.columns = wiring.columns
+    right_tracks.column("OUT", tiles["MNB1"]["gate"], track["OUT"])
+    right_tracks.column("OUT", tiles["MPB1"]["gate"], track["OUT"])
+    right_tracks.column("OUTB", tiles["MNB1"]["drain"], track["OUTB"])
+    right_tracks.column("OUTB", tiles["MPB1"]["drain"], track["OUTB"])
+    right_tracks.column("OUTB", tiles["MNB2"]["gate"], track["OUTB"])
+    right_tracks.column("OUTB", tiles["MPB2"]["gate"], track["OUTB"])
+    right_tracks.column("Q", tiles["MNB2"]["drain"], track["Q"])
+    right_tracks.column("Q", tiles["MPB2"]["drain"], track["Q"])
+    right_tracks.reach("OUT", track["OUT"], lines["OUT"].x1 - t.nm("Mn_a"))
+    q_end = right + 200
+    right_tracks.reach("Q", track["Q"], q_end)
+
+    boxes = wiring.draw_tracks()
+    boxes.update(right_tracks.draw_tracks())
+
+    # pins
+    rst = boxes["RST", rst_y]
+    layout.pin("RST", "Metal3", Box(rst.x0, rst.y0, rst.x0 + 400, rst.y1))
+    q = boxes["Q", track["Q"]]
+    layout.pin("Q", "Metal3", Box(q.x1 - 400, q.y0, q.x1, q.y1))
+    layout.pin("VSS", "Metal1", Box(vss_rail.x0, vss_rail.y0, vss_rail.x0 + 2 * RAIL, vss_rail.y1))
+    for net, box in rails.items():
+        layout.pin(net, "Metal1", Box(box.x1 - 2 * RAIL, box.y0, box.x1, box.y1))
+    bit.tiles = tiles
+    return layout

@@ -30,9 +30,9 @@ The project needs, on the machine:
 
 | Path | Contents |
 |---|---|
-| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the kit LVS and PCell checks, our own layout checks, the ngspice runner and hand calculations |
+| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the detector bit, the kit LVS and PCell checks, our own layout checks, the ngspice runner and hand calculations |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
-| studies/ | runs outside CI, each with its own README |
+| studies/ | runs outside CI, each with its own README; pytest also runs the tests of their scripts |
 | doc/ | design.rst, design_review.rst |
 | tests/ | pytest; cases/ for inputs we write, fixtures/ for files from elsewhere, faults/ for planted patches |
