@@ -254,7 +254,7 @@ Detector bit
 
 RX CX is 1.02 us at ``res_typ`` and ``cap_typ``. ``keep_rc_bit`` is the same network as a cell of its own. The resistances are the hand formula of the serpentine section.
 
-The pull-down is an rppd resistor rather than the long NMOS of the first plan. The long NMOS weakens when hot just as the PMOS threshold falls, so both move the trip the same way. A resistor keeps its value, and at the same trip it spreads about half as much. The sizes come from the trip study (studies/bit), which took the lowest trip whose deviation from tt stays within the +-15 % that the spread budget gives Vtrip at every corner and at sf and fs. In its schematic run the bit trips at Va = 1.17 V (positive) and 1.51 V (negative) at tt, within -14.8 % and +10.5 %. The negative trip is higher because a ring that starts downwards first rises above V0 half a period later, when the envelope has fallen to 0.77. MPD carries 32 to 54 times the current of MP3 at the rail peak of the trip, and MR 3.9 to 5.4 times that of MP2 while MPD holds VA low (limit 2 for both).
+The pull-down is an rppd resistor rather than the long NMOS of the first plan. The long NMOS weakens when hot just as the PMOS threshold falls, so both move the trip the same way. A resistor keeps its value, and at the same trip it spreads about half as much. The sizes come from the trip study (studies/bit), which took the lowest trip whose deviation from tt stays within the +-15 % that the spread budget gives Vtrip at every corner and at sf and fs. In its schematic run the bit trips at Va = 1.17 V (positive) and 1.51 V (negative) at tt, within -14.8 % and +10.5 %, and the extracted cell at 1.20 V and 1.54 V, within -14.2 % and +10.5 % (runs schematic and extracted of studies/bit). The negative trip is higher because a ring that starts downwards first rises above V0 half a period later, when the envelope has fallen to 0.77. MPD carries 32 to 54 times the current of MP3 at the rail peak of the trip, and MR 3.9 to 5.4 times that of MP2 while MPD holds VA low (limit 2 for both).
 
 Layout
 ~~~~~~
@@ -298,7 +298,7 @@ PCell comparison
 
 The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The two runs number unnamed nets apart (a net called $6 in one can be $7 in the other, and which of two nets labelled B gets B$1 can change), so a joined MOS is found from its fingers by the names without that number, and where that leaves several alike, they pair in order of width. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
 
-Every device of the 25 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
+Every device of the 26 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
 
 Layout checks
 -------------
@@ -387,7 +387,7 @@ The wide part of a layer is the metal shrunk and grown again by half the width, 
 Results
 ~~~~~~~
 
-The figures below come from ``make check`` on this version of the generators and checks, where all 25 cells passed all three checks. The guard-ring check found one latch, in keep_latch, with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 17 others print "no N+ area outside a well".
+The figures below come from ``make check`` on this version of the generators and checks, where all 26 cells passed all three checks. The guard-ring check found two latches, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 17 others print "no N+ area outside a well".
 
 .. list-table::
    :header-rows: 1
@@ -419,13 +419,16 @@ The figures below come from ``make check`` on this version of the generators and
    * - keep_size_nmos_largest
      - 6.300
      - (10.530, 4.490)
+   * - keep_bit
+     - 1.520
+     - (12.630, 2.247)
 
-The wide-metal rules found one wide line with a neighbour inside twice the rule, in keep_size_nmos_grid, where the space under M1.e is 0.350 um against 0.22 um. Wide lines with no neighbour that close sit in the MIM cells and RC networks (Metal5 plates, M5.e and M5.f) and in four ring cells (Metal1 rings wider than 0.3 um, M1.e). The other cells have no line wider than any rule's width.
+The wide-metal rules found one wide line with a neighbour inside twice the rule, in keep_size_nmos_grid, where the space under M1.e is 0.350 um against 0.22 um. Wide lines with no neighbour that close sit in the MIM cells, the RC networks and keep_bit (Metal5 plates, M5.e and M5.f, and in keep_bit also its Metal1 rails, M1.e) and in four ring cells (Metal1 rings wider than 0.3 um, M1.e). The other cells have no line wider than any rule's width.
 
 Planted faults
 ~~~~~~~~~~~~~~
 
-Two faults in signoff's ``faults`` check guard the rings. Each is a patch in tests/faults/ that signoff applies to a copy of the project before ``make all``.
+Two faults in signoff's ``faults`` check guard the rings. Each is a patch to the ring tile of ``keep/rings.py`` in tests/faults/ that signoff applies to a copy of the project before ``make all``. Both change the ring named keep_latch_mn2_ring, so they reach keep_bit through the latch it places.
 
 .. list-table::
    :header-rows: 1
@@ -438,7 +441,7 @@ Two faults in signoff's ``faults`` check guard the rings. Each is a patch in tes
      - ``make guard-ring``, which prints "cut ring keep_latch_mn2_ring, gap in Activ"
    * - guard_ring_spacing
      - MN2's ring drawn 0.1 um closer to the thick gate oxide than ``TGO_b`` (0.27 um) allows
-     - signoff's drc on keep_latch (TGO.b)
+     - signoff's drc on keep_latch and keep_bit (TGO.b)
 
 Demo cells and sign-off
 -----------------------
@@ -522,10 +525,13 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
      - 123.4
    * - keep_rc_bit
      - RX and CX of the bit
-     - 2568.1
+     - 2747.1
    * - keep_divider_bit4
      - RF4, C1 and C2 of bit 4
      - 3174.0
+   * - keep_bit
+     - the detector bit
+     - 4226.0
 
 Parts to be built
 -----------------

@@ -2,8 +2,8 @@
 
 from keep.layout import Box, Layout, LayoutError, snap, square
 from keep.resistor import Serpentine
-from keep.rings import ringed_tile
-from keep.route import pad_size, via_stack
+from keep.rings import inner_box, ringed_tile
+from keep.route import via_stack
 
 RING_WIDTH = 300
 TILE_GAP = 600
@@ -21,10 +21,9 @@ COLUMN_PITCH = 450
 class Wiring:
     """Metal2 columns from Via1 to Metal3 tracks, checked against each other as they are drawn."""
 
-    def __init__(self, layout, tracks):
+    def __init__(self, layout):
         self.layout = layout
         self.tech = layout.tech
-        self.tracks = tracks
         self.columns = []
         self.spans = {}
 
@@ -75,7 +74,6 @@ def draw(bit):
         return tiles[device]
 
     def ring_outline(array):
-        from keep.rings import inner_box
         return inner_box(array.outline, bit.kit).grow(RING_WIDTH)
 
     def place_nmos(device, array, x):
@@ -208,7 +206,7 @@ def draw(bit):
     layout.rect("Metal2", Box(vss_x - half, bottom["Metal2"].y0, vss_x + half, top["Metal2"].y1))
 
     # signal columns and tracks
-    wiring = Wiring(layout, TRACKS)
+    wiring = Wiring(layout)
     track = {net: base + offset for net, offset in TRACKS.items()}
     rst_y = low - RAIL - 600
     if isinstance(pull_down, Serpentine):
@@ -223,12 +221,12 @@ def draw(bit):
     wiring.column("VX", tiles["MP1"]["gate"], track["VX"])
     wiring.column("VG", tiles["MP1"]["drain"], track["VG"])
 
-    # left parts of OUT and VA reach the latch's own lines
+    # OUT and VA join the latch's own lines
     lines = {net: box.shift(latch_x, latch_y) for net, box in latch.lines.items()}
     for net in ("OUT", "VA"):
         if lines[net].y0 + t.nm("Mn_a") // 2 != track[net]:
             raise LayoutError(f"{bit.name}: latch line {net} is off its track")
-        wiring.reach(net, track[net], lines[net].x0 + t.nm("Mn_a"))
+    wiring.reach("VA", track["VA"], lines["VA"].x0 + t.nm("Mn_a"))
 
     # VX from the RC's end stack down on Metal4
     end = rc.end_stack["Metal4"].shift(rc_x, rc_y)
@@ -239,23 +237,15 @@ def draw(bit):
     wiring.reach("VX", track["VX"], end_x)
     wiring.reach("RST", rst_y, left + 200)
 
-    # buffer
-    right_tracks = Wiring(layout, TRACKS)
-    right_tracks.columns = wiring.columns
-    right_tracks.column("OUT", tiles["MNB1"]["gate"], track["OUT"])
-    right_tracks.column("OUT", tiles["MPB1"]["gate"], track["OUT"])
-    right_tracks.column("OUTB", tiles["MNB1"]["drain"], track["OUTB"])
-    right_tracks.column("OUTB", tiles["MPB1"]["drain"], track["OUTB"])
-    right_tracks.column("OUTB", tiles["MNB2"]["gate"], track["OUTB"])
-    right_tracks.column("OUTB", tiles["MPB2"]["gate"], track["OUTB"])
-    right_tracks.column("Q", tiles["MNB2"]["drain"], track["Q"])
-    right_tracks.column("Q", tiles["MPB2"]["drain"], track["Q"])
-    right_tracks.reach("OUT", track["OUT"], lines["OUT"].x1 - t.nm("Mn_a"))
-    q_end = right + 200
-    right_tracks.reach("Q", track["Q"], q_end)
-
+    # buffer; OUT runs on over the latch's own line
+    for device in ("MNB1", "MPB1"):
+        wiring.column("OUT", tiles[device]["gate"], track["OUT"])
+        wiring.column("OUTB", tiles[device]["drain"], track["OUTB"])
+    for device in ("MNB2", "MPB2"):
+        wiring.column("OUTB", tiles[device]["gate"], track["OUTB"])
+        wiring.column("Q", tiles[device]["drain"], track["Q"])
+    wiring.reach("Q", track["Q"], right + 200)
     boxes = wiring.draw_tracks()
-    boxes.update(right_tracks.draw_tracks())
 
     # pins
     rst = boxes["RST", rst_y]

@@ -94,7 +94,7 @@ def test_nmos_pull_down_layout_is_drawn():
 
 @pytest.mark.parametrize("offset, fails", [(COLUMN_PITCH - 5, True), (COLUMN_PITCH, False)])
 def test_metal2_columns_keep_their_pitch(offset, fails):
-    wiring = Wiring(Layout("keep_test_wiring"), {})
+    wiring = Wiring(Layout("keep_test_wiring"))
     wiring.column("VA", Box(0, 0, 190, 190), 2000)
     via = Box(offset, 500, offset + 190, 690)
     if fails:
@@ -105,7 +105,7 @@ def test_metal2_columns_keep_their_pitch(offset, fails):
 
 
 def test_metal2_columns_may_share_a_place_at_different_heights():
-    wiring = Wiring(Layout("keep_test_wiring"), {})
+    wiring = Wiring(Layout("keep_test_wiring"))
     wiring.column("VA", Box(0, 0, 190, 190), 1000)
     wiring.column("VG", Box(0, 5000, 190, 5190), 3000)
     assert len(wiring.columns) == 2

@@ -45,7 +45,7 @@ Run `schematic`, with RX at 26 segments of 0.5/38.5 um (about 510 kohm) and MPD 
 
 The spread follows the trip. A longer rppd or a wider MP1 lowers the trip, while the fall at ff_hot and ff_hot_low stays between 0.15 and 0.2 V with rppd, so in per cent it grows as the trip falls. Every rppd sizing below about 1.15 V at tt leaves the +-15 % window. The nmos pull-downs spread about twice as much as rppd at the same trip (A against E). The negative trip is about 1.29 times the positive one in every variant. A negative ring first rises above V0 half a period later, when the envelope has fallen by exp(-2.62e7 x 10 ns) = 0.77.
 
-We choose F, MP1 2/0.45 um and an rppd pull-down of 5 segments of 0.5/25 um. Its worst deviation is -14.8 % (ff_hot, negative), only 0.2 points inside the window, while the bisection leaves each trip uncertain by up to 0.12 %, or about 0.25 points on a deviation. C (100 um, 1.22 V, -13.8 %) is the sizing to fall back on if the extracted cell spreads further.
+We choose F, MP1 2/0.45 um and an rppd pull-down of 5 segments of 0.5/25 um. Its worst deviation is -14.8 % (ff_hot, negative), only 0.2 points inside the window, while the bisection leaves each trip uncertain by up to 0.12 %, or about 0.25 points on a deviation. C (100 um, 1.22 V, -13.8 %) was the sizing to fall back on had the extracted cell spread further, and it does not (Extracted cell).
 
 | Corner | Trip pos (V) | Deviation pos (%) | Trip neg (V) | Deviation neg (%) |
 |---|---|---|---|---|
@@ -57,10 +57,74 @@ We choose F, MP1 2/0.45 um and an rppd pull-down of 5 segments of 0.5/25 um. Its
 | sf | 1.14 | -2.6 | 1.47 | -2.9 |
 | fs | 1.20 | +3.0 | 1.55 | +2.7 |
 
-Both current ratios hold with a wide margin in every variant. MPD over MP3 lies between 30.6 and 55.9 (F: 32.0 to 53.6), and MR over MP2 between 3.86 (sf) and 5.37 (fs). MR over MP2 does not depend on the variant.
+Both current ratios hold with a wide margin in every variant. MPD over MP3 lies between 30.6 and 55.9, and MR over MP2 between 3.86 (sf) and 5.37 (fs). MR over MP2 does not depend on the variant.
 
-With MPD narrowed to 0.3/6 um, F trips at 1.34 to 1.49 times its typical positive trip at the five main corners (1.67 V at tt, 1.57 to 1.74 V elsewhere). Every corner moves past +25 %, and none leaves the window of 0.6 to 1.6 times the typical trip.
+| Corner | Rail peak S (V) | MPD (uA) | MP3 (uA) | MPD/MP3 | MR (uA) | MP2 (uA) | MR/MP2 |
+|---|---|---|---|---|---|---|---|
+| tt | 4.33 | 714.6 | 17.22 | 41.5 | 979.2 | 214.9 | 4.56 |
+| ss_cold | 4.11 | 634.9 | 17.95 | 35.4 | 811.9 | 160.3 | 5.07 |
+| ff_hot | 4.51 | 730.0 | 14.76 | 49.5 | 1063.0 | 259.4 | 4.10 |
+| ss_cold_high | 4.76 | 754.6 | 23.59 | 32.0 | 1084.2 | 221.8 | 4.89 |
+| ff_hot_low | 3.85 | 581.5 | 10.85 | 53.6 | 764.1 | 176.5 | 4.33 |
+| sf | 4.30 | 665.1 | 17.62 | 37.8 | 918.1 | 237.6 | 3.86 |
+| fs | 4.36 | 764.5 | 16.77 | 45.6 | 1038.4 | 193.4 | 5.37 |
 
-The extracted keep_bit (`build/extracted/keep_bit.spice`, still drawn with D's 300 um pull-down) trips at 1.08 V and 1.40 V at tt, 3 % above D's schematic, and spreads from -18.0 to +12.6 % (run `extracted_default`). Its 263 wiring capacitors raise the time per transient to about 2.8 s, so one bisection takes about 33 s on one thread.
+The latch study's own current bench gives a second figure for both ratios at tt. A minimum NMOS (0.3/0.45 um) carries 174.1 uA at 3.3 V, so MR's 2 um would carry 1161 uA against MP2's 251.3 uA, a ratio of 4.6 against the 4.56 above, where both drains sit at V0/2. For MPD the same bench gives 56.5 at 3.3 V and 41.8 at 5.5 V, and the 41.5 above at 4.33 V lies in that range, lower because both drains sit at S/2.
 
-The chosen trip puts T4 at 1.17 V / 0.2 = 5.85 V, so the rail clamp must hold at least 3.63 V + 0.88 x 1.25 x T4 = 10.06 V for bit 4 to set.
+With MPD narrowed to 0.3/6 um, F trips at 1.34 to 1.49 times its typical positive trip at the five main corners (1.67 V at tt, 1.57 to 1.74 V elsewhere). Every corner moves past +25 %, so the narrowed pull-down fails the spread row, and none leaves the window of 0.6 to 1.6 times the typical trip, so the thresholds bench can still bisect it.
+
+| Corner | Trip pos (V) | Against F's typical |
+|---|---|---|
+| tt | 1.67 | 1.43 |
+| ss_cold | 1.71 | 1.47 |
+| ff_hot | 1.60 | 1.37 |
+| ss_cold_high | 1.74 | 1.49 |
+| ff_hot_low | 1.57 | 1.34 |
+
+The chosen trip, 1.168 V positive at tt, puts T4 at 1.168 V / 0.2 = 5.84 V, so the rail clamp must hold at least 3.63 V + 0.88 x 1.25 x T4 = 10.05 V for bit 4 to set.
+
+## Extracted cell
+
+Run `extracted` repeats the trip table on keep_bit as drawn with F, extracted by `signoff extract signoff/converter.toml keep_bit` (Magic, with 263 wiring capacitors). The extracted bit trips 2 to 3 % above the schematic and spreads a little less, within -14.2 % and +10.5 %. A transient takes 2.8 s on average, against 1.4 s on the schematic.
+
+| Corner | Schematic pos (V) | Extracted pos (V) | Deviation pos (%) | Schematic neg (V) | Extracted neg (V) | Deviation neg (%) |
+|---|---|---|---|---|---|---|
+| tt | 1.17 | 1.20 | +0.0 | 1.51 | 1.54 | +0.0 |
+| ss_cold | 1.29 | 1.32 | +9.9 | 1.67 | 1.70 | +10.5 |
+| ff_hot | 0.997 | 1.03 | -14.2 | 1.29 | 1.32 | -14.2 |
+| ss_cold_high | 1.29 | 1.31 | +9.7 | 1.66 | 1.70 | +10.2 |
+| ff_hot_low | 1.00 | 1.03 | -14.0 | 1.29 | 1.32 | -14.2 |
+| sf | 1.14 | 1.16 | -2.9 | 1.47 | 1.50 | -2.6 |
+| fs | 1.20 | 1.23 | +2.7 | 1.55 | 1.59 | +3.0 |
+
+## Confirmation of the trips
+
+`confirm.py` reads a run's results.json and simulates the chosen variant once at 0.95, 0.99, 1.01 and 1.05 times each bisected trip, outside the bisection code. In run `confirm` (schematic, tt, ff_hot_low and ss_cold_high, both polarities) all 24 transients fell on the expected side: clear below the trip and set above it.
+
+## Supply collapse
+
+`collapse.py` starts the bit set and takes VDD and VDDK together to 0 V or to -1.2 V (1 ns fall, 10 ns at the bottom, 10 ns rise), as in the latch study's fast collapses. RST stays low and VX stays near V0 on CX, so INV1 stays off on the way back and only the latch's skew brings it back. OUT now carries MR's drain, the buffer's input and the bit's wiring. In run `collapse` every case ended set, on the schematic and on the extracted cell. The table gives the lowest OUT - VA after the rise begins.
+
+| Corner | Schematic, to 0 V | Schematic, to -1.2 V | Extracted, to 0 V | Extracted, to -1.2 V |
+|---|---|---|---|---|
+| tt | 0.39 | 0.15 | 0.42 | 0.17 |
+| ss_cold | 0.51 | 0.21 | 0.53 | 0.23 |
+| ff_hot | 0.22 | 0.06 | 0.27 | 0.06 |
+| ss_cold_high | 0.51 | 0.21 | 0.53 | 0.23 |
+| ff_hot_low | 0.22 | 0.06 | 0.27 | 0.06 |
+| sf | 0.40 | 0.15 | 0.42 | 0.17 |
+| fs | 0.39 | 0.15 | 0.42 | 0.16 |
+
+In the extracted netlist OUT has 8.95 fF of wiring capacitance, against 4.49 fF in the extracted keep_latch alone. With MR's drain and the 0.38 um2 of buffer gate added, OUT carries about 7 fF beyond the latch, under the 10 fF that the latch study allows. The hot corners at -1.2 V are the closest case, as in the latch study. The schematic margins to 0 V agree with the bare latch's within 0.01 V (0.39 V against 0.39 V at tt, 0.22 V against 0.21 V at ff_hot), while at -1.2 V the bit does better than the bare latch (0.06 V against -0.05 V at ff_hot).
+
+## Runs
+
+| Run | Command | Time |
+|---|---|---|
+| `schematic` | `build/venv/bin/python studies/bit/run.py` | 2244 transients, 1.36 s each, 625 s with 5 in parallel |
+| `extracted` | `build/venv/bin/python studies/bit/run.py --netlist <copy of build/extracted/keep_bit.spice> --subckt keep_bit --name extracted --parallel 4` | 168 transients, 2.76 s each, 130 s with 4 in parallel |
+| `confirm` | `build/venv/bin/python studies/bit/confirm.py` | 24 transients, 9 s |
+| `collapse` | `build/venv/bin/python studies/bit/collapse.py` | 28 transients, 8 to 19 s each, 128 s with 3 in parallel |
+| `tmax_25ps_check`, `sweep_D_tt_neg` | scripts not kept | the step and sweep checks under Bench |
+
+The run folders under runs/ are not committed. The runs were made on the version of keep/bit.py and keep/bit_layout.py that this README comes with. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.
