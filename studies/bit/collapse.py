@@ -14,17 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from keep import spice  # noqa: E402
 from keep.bit import Bit  # noqa: E402
-
-# corner: MOS, supply, temperature, rppd, cmim
-CORNERS = {
-    "tt": ("mos_tt", 3.3, 27, "res_typ", "cap_typ"),
-    "ss_cold": ("mos_ss", 2.97, -40, "res_wcs", "cap_wcs"),
-    "ff_hot": ("mos_ff", 3.63, 125, "res_bcs", "cap_bcs"),
-    "ss_cold_high": ("mos_ss", 3.63, -40, "res_wcs", "cap_wcs"),
-    "ff_hot_low": ("mos_ff", 2.97, 125, "res_bcs", "cap_bcs"),
-    "sf": ("mos_sf", 3.3, 27, "res_typ", "cap_typ"),
-    "fs": ("mos_fs", 3.3, 27, "res_typ", "cap_typ"),
-}
+from run import CORNERS  # noqa: E402
 
 # bottom voltage, fall, dwell and rise, as in the latch study's fast cases
 CASES = {"zero": (0.0, 1e-9, 10e-9, 10e-9), "negative": (-1.2, 1e-9, 10e-9, 10e-9)}
