@@ -52,9 +52,9 @@ class Latch:
     # geometry
 
     def _tile(self, layout, device, x, y):
-        kind = "ptap" if self.arrays[device].kind == "nmos" else "nwell"
-        return ringed_tile(layout, self.arrays[device], x, y, "VSS" if kind == "ptap" else "VDD",
-                           f"{self.name}_{device.lower()}_ring", width=RING_WIDTH, kit=self.kit)
+        net = "VSS" if self.arrays[device].kind == "nmos" else "VDD"
+        return ringed_tile(layout, self.arrays[device], x, y, net, f"{self.name}_{device.lower()}_ring",
+                           width=RING_WIDTH, kit=self.kit)
 
     def _vertical(self, layout, lower, upper, jog_y):
         """Metal2 from a via in the NMOS row to one in the PMOS row, with one jog."""

@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from keep import spice  # noqa: E402
 from keep.bit import Bit  # noqa: E402
-from run import CORNERS  # noqa: E402
+from run import CLEAR_SHARE, CORNERS, SET_SHARE, table  # noqa: E402
 
 # bottom voltage, fall, dwell and rise, as in the latch study's fast cases
 CASES = {"zero": (0.0, 1e-9, 10e-9, 10e-9), "negative": (-1.2, 1e-9, 10e-9, 10e-9)}
@@ -62,9 +62,10 @@ def control(case):
 def state(values, supply):
     if values["time_end"] < values["tstop"] * (1 - 1e-9):
         return "incomplete"
-    high = values["out_end"] > 0.9 * supply and values["va_end"] < 0.1 * supply and values["q_end"] > 0.9 * supply
-    low = values["out_end"] < 0.1 * supply and values["va_end"] > 0.9 * supply and values["q_end"] < 0.1 * supply
-    return "set" if high else "clear" if low else "undecided"
+    high, low = SET_SHARE * supply, CLEAR_SHARE * supply
+    set_state = values["out_end"] > high and values["va_end"] < low and values["q_end"] > high
+    clear_state = values["out_end"] < low and values["va_end"] > high and values["q_end"] < low
+    return "set" if set_state else "clear" if clear_state else "undecided"
 
 
 def simulate(job):
@@ -97,22 +98,20 @@ def main():
     jobs = [(view, netlist.resolve(), corner, case, root / view / f"{corner}_{case}")
             for view, netlist in views.items() for corner in CORNERS for case in CASES]
     with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = list(pool.map(simulate, jobs))
+        outcomes = dict(zip(((view, corner, case) for view, _, corner, case, _ in jobs), pool.map(simulate, jobs)))
 
-    lines = ["| View | Corner | " + " | ".join(f"To {CASES[case][0]:g} V" for case in CASES) + " |",
-             "|---|---|" + "---|" * len(CASES)]
+    rows = []
     failed = 0
     for view in views:
         for corner in CORNERS:
             cells = []
             for case in CASES:
-                index = next(i for i, job in enumerate(jobs) if job[:1] + job[2:4] == (view, corner, case))
-                values, seconds = outcomes[index]
+                values, seconds = outcomes[view, corner, case]
                 result = state(values, CORNERS[corner][1])
                 failed += result != "set"
                 cells.append(f"{result} ({values['margin']:.2f} V, {seconds:.0f} s)")
-            lines.append(f"| {view} | {corner} | " + " | ".join(cells) + " |")
-    text = "\n".join(lines) + "\n"
+            rows.append([view, corner] + cells)
+    text = table(["View", "Corner"] + [f"To {CASES[case][0]:g} V" for case in CASES], rows) + "\n"
     (root / "results.md").write_text(text)
     print(text)
     print(f"{failed} runs did not end set")

@@ -58,17 +58,13 @@ def main(arguments=None):
     with ThreadPoolExecutor(run.PARALLEL) as pool:
         outcomes = list(pool.map(simulate, jobs))
 
-    lines = ["| Corner | Polarity | " + " | ".join(f"{factor:g} x trip" for factor in FACTORS) + " |",
-             "|---|---|" + "---|" * len(FACTORS)]
-    wrong = 0
+    rows = []
+    wrong = sum(outcome != expected(job[2]) for job, outcome in zip(jobs, outcomes))
     for index in range(0, len(jobs), len(FACTORS)):
         polarity, corner = jobs[index][:2]
-        cells = []
-        for job, outcome in zip(jobs[index:index + len(FACTORS)], outcomes[index:index + len(FACTORS)]):
-            wrong += outcome != expected(job[2])
-            cells.append(outcome)
-        lines.append(f"| {corner} | {polarity} | " + " | ".join(cells) + " |")
-    text = f"Variant {chosen}, trips from {options.results}\n\n" + "\n".join(lines) + "\n"
+        rows.append([corner, polarity] + outcomes[index:index + len(FACTORS)])
+    header = ["Corner", "Polarity"] + [f"{factor:g} x trip" for factor in FACTORS]
+    text = f"Variant {chosen}, trips from {options.results}\n\n" + run.table(header, rows) + "\n"
     (root / "results.md").write_text(text)
     print(text)
     print(f"{wrong} transients on the wrong side of their trip")
