@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, our own layout checks and the detector bit) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, our own layout checks, the detector bit and its trip bench) and the rules that the parts still to be built must follow.
 
 Technology
 ----------
@@ -264,6 +264,17 @@ Every transistor sits in its own ring, drawn by the same tile as the latch: a p+
 Signals run on Metal2 columns from each gate and drain up or down to Metal3 tracks between the rows (OUT, VA, VG and VX left of the latch, OUT, OUTB and Q right of it), and RST on a track below the VSS rail. The generator refuses two Metal2 columns of different nets that overlap in height less than 0.45 um apart, which keeps Metal2 and Via2 spacing with a margin. RC sits above the rows. VX comes down from its end stack on Metal4, VDDK from its start head to the VDDK rail on Metal2, and its ring reaches the VSS rail on Metal2 left of the rows. The pins (VDDK, VDD and VSS on the Metal1 rails, RST and Q on Metal3) are labelled in the top cell. The cell is 4226 um2, and RC takes 2747 um2 of it.
 
 OUT carries 8.95 fF of wiring capacitance in the extracted bit against 4.49 fF in the extracted latch alone, so the bit adds 4.5 fF of wiring plus MR's drain and the gates of MPB1 and MNB1 (0.38 um2), about 7 fF in all, below the 10 fF that the latch takes. A set bit whose supply collapses to 0 V or to -1.2 V and returns (1 ns fall, 10 ns at the bottom, 10 ns rise) comes back set at all seven corners, on the schematic and on the extracted cell (studies/bit, collapse).
+
+Trip bench
+~~~~~~~~~~
+
+``benches/bit_trip.sp`` is the bench that signoff runs on the extracted bit, at the five corners and for 30 mismatch samples at tt. It is the core of the converter's thresholds bench. One source rings VDD and VDDK together with the reference stimulus. RST is high from t = 0 and released 2 us before the ring, and Q is read at the ring start, 15 us after it, and 2 us after a closing 1 us RST pulse. Per polarity the bench bisects Va in log amplitude from 0.6 to 1.6 times the typical trip in ``benches/bit_typical.sp``, 7 steps in one ngspice run with alterparam and reset, and simulates a bracket end only when all 7 steps went one way. A bit set at the lower end prints half that end, and a bit clear at the upper end twice it. The bench prints trip_pos and trip_neg (the centre of the last interval, which is 0.77 % wide), both ends of each interval, each deviation from the typical, and codes_wrong, which counts a bit set at the ring start or after the clearing pulse and a late read between the levels.
+
+PSP gives ngspice no useful truncation error and a sine source adds no breakpoints, so the bench forces the step with a pulse source whose edges put a breakpoint every 0.8 ns over the first two periods of the ring (38.4 ns), with tmax 500 ns elsewhere. A transient then takes 343 time points. Against marks every 0.2 ns this moves the trip by at most 0.07 % at the five corners, and without marks the positive trip is lost (studies/bit, runs steps and steps_fine). Tests run the bench on an ideal stand-in whose trip follows by hand from the peak of the ring (0.8803 of Va on the first lobe, 0.6774 half a period later), including bits just past both bracket ends.
+
+In ``signoff run`` the extracted bit trips within -14.3 % and +10.3 % of the typical 1.1985 V (positive) and 1.5499 V (negative), and mismatch gives a mean and 3 sigma within -2.3 % and +1.8 % at tt. These figures stand on stretch rows of our own (keep_bit_spread_pos and _neg at +-15 %, keep_bit_mismatch_pos and _neg at +-4 %, keep_bit_codes at 0), which gate nothing, because the specification's own rows on the converter stay the gate. A plain sweep of 20 amplitudes at a uniform 0.1 ns step agrees with the bench's intervals at tt, and the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners.
+
+The bench runs 14 transients on the bit in about 3 s on one thread. Four bits on one ring take about 1 s a transient, so a converter thresholds run of 56 transients comes to about 57 s for the bits alone and 69 s to 81 s with a start-up cell of 10 to 20 MOS, over the 60 s bar. The KLU solver and alter on the source in place of alterparam and reset bring it to 43 s to 61 s, and the converter's bench takes them only after the same step and mismatch runs. studies/bit/README.md gives the tables and names each run.
 
 Kit LVS deck
 ------------

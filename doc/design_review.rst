@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks and our own layout checks (guard rings, LU.b and wide-metal spacing). Their runs cover none of these rows, so no row is covered by a test yet, R9 to R12 included. Each row names the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -28,7 +28,7 @@ Findings
      - A wide NMOS on VX, which sits at VDDk with 2.6 V of overdrive, pushes Vtrip to 4 V to 6 V and T4 to 35 V to 105 V.
      - high
      - A wide PMOS against a weak long-channel NMOS, and MPD sized against the latch PMOS at VDDk + Vtrip (the architecture, section The bit).
-     - Later: keep_bit's thresholds bench at five corners, printing Vtrip and the MPD current ratio at trip, not built yet.
+     - The trip: keep_bit's trip bench (benches/bit_trip.sp) on the extracted bit at five corners, within -14.3 % and +10.3 % of 1.1985 V (positive) and 1.5499 V (negative), in the signoff run of studies/bit, section Trip bench. The MPD current ratio is not printed by the bench. The trip study gives it at the rail peak of the trip, 32 to 54 at seven corners (studies/bit, run schematic).
    * - R3, start-up cell on the raw rail
      - A negative hit near bit 2's threshold takes raw VDD to -0.7 V, the cell's hold node empties through the p+ junctions in a raw-VDD n-well, and the restarted hold lets MR clear the code just written.
      - high
@@ -43,27 +43,27 @@ Findings
      - About 60 transients a run at 1.2 s to 1.6 s each make 35 runs take 22 to 35 minutes on 2 cores, and faults that re-ran Monte Carlo added about 50 minutes.
      - medium
      - The code read-back uses the bisection transients, each fault names one row, and a thresholds run must take at most 60 s on the extracted keep_bit before the converter is built.
-     - Later: the timing of one extracted keep_bit transient with keep_bit, then a recorded whole signoff run with keep_converter, not built yet.
+     - The timing of the extracted keep_bit: 14 transients in about 3 s on one thread, and four bits on one ring at about 1 s a transient (studies/bit, run timing_final). The estimate for a converter run, 69 s to 81 s with a start-up cell, misses the 60 s bar (keep:study:keep_bit_timing). Later: a recorded whole signoff run with keep_converter, not built yet.
    * - R6, bisection resolution
      - Six halvings gave 1.56 % intervals that could not reproduce a typical within 1 %, and a 24-point sweep landed inside the last interval only about 9 % of the time.
      - medium
      - Seven log steps from 0.6 to 1.6 times typical with both interval ends printed, the typical check after signoff on this run's tt brackets with one interval of tolerance, and a sweep check that accepts any overlapping grid interval.
-     - Later: the tests of the typical check and the sweep check, with cases one interval and one grid step off in each direction, when the corners are closed, not built yet.
+     - keep_bit's trip bench prints both ends of 0.77 % intervals, and the amplitude sweep of studies/bit (sweep.py) accepts any grid interval that overlaps the bench's, with tests a hair off on each side (run sweep). Later: the typical check and the converter's sweep check, with cases one interval and one grid step off in each direction, when the corners are closed, not built yet.
    * - R7, fault outside the bracket
      - A shorted RF3 puts T3 at about 0.22 of its typical, below the bracket, and the failed measure voids the run, which signoff counts as no catch.
      - medium
      - Both bracket ends are tested first. A bit set at the lower end prints half that end, and a bit clear at the upper end prints twice it.
-     - Later: the narrowed pull-down and shorted filter resistor faults, each failing its one named row, with keep_converter, not built yet.
+     - The bench's bracket ends: tests/test_bit_trip.py runs the bench on an ideal stand-in with trips just past and far past both ends, in both polarities, and each prints half or twice its end. Later: the narrowed pull-down and shorted filter resistor faults, each failing its one named row, with keep_converter, not built yet.
    * - R8, no starting state in the thresholds bench
      - With RST low each latch has three DC solutions at the operating point, and a sample that starts set reads set at each bisection step.
      - medium
      - CLEAR is high at t = 0 and released 2 us before the ring.
-     - Later: keep_bit's thresholds bench, not built yet. Note that the plan's codes_wrong reads only after the ring, so a bit that starts set shows in the spread rows until the read at the start of the ring (S3) is added.
+     - keep_bit's trip bench, which holds RST high from t = 0 and releases it 2 us before the ring, and counts a bit set at the ring start in codes_wrong (0 at five corners and in 30 samples, signoff run of studies/bit). tests/test_bit_trip.py plants a bit that starts set and one left set after the clearing pulse, and both are counted.
    * - R9, CI time with the reads and the re-arm ring
      - Testing both bracket ends before the 7 steps makes 72 transients a run. At 1.2 s each the 35 runs take 25 minutes on 2 cores, the whole run reaches 62 to 73 minutes, and a 1 ms powerup ramp at a 0.1 ns step is about 10 million steps.
      - high
      - A bracket end is simulated only when all 7 steps went the same way (56 transients). The fine step is forced only over the ring, and ramps and tails run at ramp/200 or 20 ns.
-     - Later: the timed keep_bit bench (work order 4, a whole thresholds run and the 1 ms powerup on the extracted keep_bit), then a recorded whole signoff run in each step that changes the benches, not built yet.
+     - The timed keep_bit bench (studies/bit, runs steps_fine and timing_final). The fine step is forced only over the ring, 0.8 ns marks for 38.4 ns with tmax 500 ns, within 0.07 % of 0.2 ns marks. A 1 ms power-up of four bits with the ring takes 494 time points and about 1 s at tmax = ramp / 200. The 56-transient estimate misses the bar with a start-up cell (keep:study:keep_bit_timing). Later: a recorded whole signoff run in each step that changes the benches.
    * - R10, start-up rail droop below VPOR
      - A 1.5 pF rail fed through 600 kohm at bcs and drawing 1.5 uA at 125 C sits 0.9 V below VDD. At ff_hot_low with a -10 % step that is 1.77 V, below a 2.0 V VPOR, so RST fires and MR clears every set bit.
      - high
@@ -73,7 +73,7 @@ Findings
      - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
      - medium
      - The planted MPD is 0.3/6 um, about 15 times below a minimum device in W/L, so it loses to MP3 near the peak of VDD1. The drawn MPD stays as the design needs it.
-     - Later: one run of keep_bit's bench with MPD at 0.3/6 um (work order 4), then the [[fault]] on spread_bit1_pos with keep_converter (work order 5), not built yet.
+     - keep_bit's trip bench on the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners, past 25 % and inside the bracket (studies/bit, run narrowed). Later: the [[fault]] on spread_bit1_pos with keep_converter (work order 5), not built yet.
    * - R12, start-up hold between 10 us and 30 us
      - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
      - medium

@@ -102,3 +102,34 @@ def number(name, text, log):
     if not math.isfinite(value):
         raise SpiceError(f"value of '{name}' is not finite: '{text}' (see {log})")
     return value
+
+
+# Benches run outside signoff
+
+def bench_parts(text):
+    """(title, circuit lines, control lines) of a bench deck with one .control block and a final .end."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith((".", "*")):
+        raise SpiceError("bench must begin with a title line")
+    lowered = [line.strip().lower() for line in lines]
+    for keyword in (".control", ".endc", ".end"):
+        if lowered.count(keyword) != 1:
+            raise SpiceError(f"bench must hold exactly one '{keyword}' line, found {lowered.count(keyword)}")
+    start, stop, end = lowered.index(".control"), lowered.index(".endc"), lowered.index(".end")
+    if not start < stop < end or any(lowered[end + 1:]):
+        raise SpiceError("bench must run title, circuit, .control ... .endc, .end in that order")
+    return lines[0], lines[1:start], lines[start + 1:stop]
+
+
+def replace_line(lines, name, new):
+    """lines with the one line whose first word is name replaced by new."""
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
+    if len(found) != 1:
+        raise SpiceError(f"bench must hold exactly one '{name}' line, found {len(found)}")
+    return lines[:found[0]] + [new] + lines[found[0] + 1:]
+
+
+def bench_deck(title, header, circuit, control, root):
+    """Stand-alone deck: header lines (models, supply, cells) ahead of the bench, with $ROOT set to root."""
+    body = [title, *header, *circuit, ".control", "set num_threads=1", *control, ".endc", ".end"]
+    return "\n".join(line.replace("$ROOT", str(root)) for line in body) + "\n"

@@ -143,6 +143,115 @@ Run `extracted` repeats the trip table on keep_bit as drawn with F, extracted by
 
 In the extracted netlist OUT has 8.95 fF of wiring capacitance, against 4.49 fF in the extracted keep_latch alone. With MR's drain and the 0.38 um2 of buffer gate added, OUT carries about 7 fF beyond the latch, under the 10 fF that the latch study allows. The hot corners at -1.2 V are the closest case, as in the latch study. The schematic margins to 0 V agree with the bare latch's within 0.01 V (0.39 V against 0.39 V at tt, 0.22 V against 0.21 V at ff_hot), while at -1.2 V the bit does better than the bare latch (0.06 V against -0.05 V at ff_hot).
 
+## Trip bench
+
+benches/bit_trip.sp is the bench that signoff runs on the extracted keep_bit at the five corners and for 30 mismatch samples at tt. One source rings VDD and VDDK together with eq. (1), in series with the supply. RST is high from t = 0 and falls at 1 us, 2 us before the ring starts at 3 us. Q is read at the ring start (must be clear), 15 us after it (set above 0.8 V0, clear below 0.2 V0), and 2 us after a 1 us RST pulse (must be clear). Each wrong read, and a late read between the two levels, counts in codes_wrong.
+
+Per polarity the bench bisects Va in log amplitude from 0.6 to 1.6 times the committed typical trip (benches/bit_typical.sp), 7 steps in one ngspice run with alterparam and reset, so the last interval is 0.77 % wide. A bracket end is simulated only when all 7 steps went one way. A bit set at the lower end prints half that end, and a bit clear at the upper end twice it, with both interval ends equal to that figure. The bench prints trip_pos and trip_neg (the geometric centre of the last interval), their ends (_lo, _hi), their deviations from the committed typical (_dev, in per cent), codes_wrong, and the count of transients and time points.
+
+The typical file holds the centres of the bench's own tt run, 1.1985 V and 1.5499 V. Rerun with those values, the bench at tt gives intervals of 1.1924 to 1.2016 V and 1.5420 to 1.5539 V, which hold them, and a deviation of -0.13 % in both polarities.
+
+tests/test_bit_trip.py runs the bench on an ideal stand-in for the bit (tests/cases/bit_trip_ideal.spice), which sets as soon as VDDK passes the supply by a set level. Its trip is then the level over the peak of sin(wt) exp(-Da t), 0.8803 on the first lobe of a positive ring and 0.6774 on the first rise of a negative one, half a period later. At level 1 V and 2 V both bench intervals hold 1/0.8803 and 1/0.6774 times the level within 0.5 %, the sampling error of the step marks on an instantaneous peak. The tests also cover bits just inside and past both bracket ends in both polarities, a bit set before the ring, a bit left set after the clearing pulse, an output stuck between the levels, and a missing cell, a missing typical and a garbled typical, which must fail. One case stays as a listed miss: ngspice reads a typical of 1.2.3 as 1.2. The committed file is held to plain numbers by the same tests.
+
+### Step control
+
+PSP gives ngspice no useful truncation error, so the step must be forced over the ring. A sine source adds no breakpoints, so a pulse source with a count of pulses puts a breakpoint on each of its edges. After a breakpoint ngspice restarts at a tenth of the gap and doubles, so marks every 0.8 ns give four steps per mark, about 0.2 ns on average. Outside the marks the step runs up to tmax. With no marks (tmax 20 ns) the positive trip reads above the bracket and codes go wrong (run `steps`, 7 steps):
+
+| Setting | Marks every (ns) | Marked window (ns) | tmax (ns) | Points per transient | tt pos (V) | tt neg (V) | Against 0.1 ns marks |
+|---|---|---|---|---|---|---|---|
+| none | | | 20 | 1116 | 3.84 (above) | 1.50 | apart at all three corners, 2 to 4 codes wrong |
+| mark_1.6 | 1.6 | 300.8 | 20 | 1948 | 1.1970 | 1.5480 | same path at tt, ff_hot, ss_cold_high |
+| mark_0.8 | 0.8 | 300.8 | 20 | 2772 | 1.1970 | 1.5480 | same path |
+| mark_0.4 | 0.4 | 300.8 | 20 | 4427 | 1.1970 | 1.5480 | same path |
+| mark_0.1 | 0.1 | 300 | 20 | 14284 | 1.1970 | 1.5480 | reference |
+
+A 7-step path hides shifts below one interval, so run `steps_fine` repeats the settings with 12 steps (0.024 % intervals) at the five corners. The shift is the change of the centre against marks every 0.2 ns, over both polarities and five corners:
+
+| Setting | Marks every (ns) | Marked window (ns) | tmax (ns) | Points per transient | Shift (%) |
+|---|---|---|---|---|---|
+| mark_0.8_short_tmax_100 | 0.8 | 150.4 | 100 | 1107 | +0.02 to +0.05 |
+| mark_0.8_60ns_tmax_500 | 0.8 | 60.8 | 500 | 461 | +0.02 to +0.07 |
+| mark_0.8_40ns_tmax_500 | 0.8 | 38.4 | 500 | 341 | +0.02 to +0.07 |
+| mark_1.2_60ns_tmax_500 | 1.2 | 57.6 | 500 | 340 | +0.10 to +0.14 |
+| mark_1.6_60ns_tmax_500 | 1.6 | 57.6 | 500 | 285 | +0.12 to +0.19 |
+
+The shift grows with the square of the mark spacing and does not depend on the window once it holds the first two periods. Inside the bracket a bit can only set on the first rise of the ring above the supply, because the next rise is 0.59 times lower and 1.6 x 0.59 is below 1. The bench takes marks every 0.8 ns over 38.4 ns and tmax 500 ns. Its shift of at most 0.07 % plus half an interval (0.385 %) stays within the 0.5 % that the spread budget gives the bisection, while marks every 1.2 ns would not. The sweep below, at a uniform 0.1 ns, checks the same choice another way.
+
+### Trips after extraction
+
+Run `signoff run` on this version (41 s on the whole, all checks), from the run logs of build/signoff/converter/spec/bit_trip. Each interval is 0.77 % wide.
+
+| Corner | Trip pos (V) | Interval pos (V) | Deviation pos (%) | Trip neg (V) | Interval neg (V) | Deviation neg (%) | Codes wrong |
+|---|---|---|---|---|---|---|---|
+| tt | 1.1970 | 1.1924 to 1.2016 | -0.1 | 1.5480 | 1.5420 to 1.5539 | -0.1 | 0 |
+| ss_cold | 1.3123 | 1.3073 to 1.3173 | +9.5 | 1.7101 | 1.7036 to 1.7167 | +10.3 | 0 |
+| ff_hot | 1.0269 | 1.0230 to 1.0309 | -14.3 | 1.3280 | 1.3229 to 1.3331 | -14.3 | 0 |
+| ss_cold_high | 1.3123 | 1.3073 to 1.3173 | +9.5 | 1.6971 | 1.6906 to 1.7036 | +9.5 | 0 |
+| ff_hot_low | 1.0269 | 1.0230 to 1.0309 | -14.3 | 1.3280 | 1.3229 to 1.3331 | -14.3 | 0 |
+
+Both deviations are quantised by the grid, so pos and neg often show the same figure. The trips agree with run `extracted` above (uniform 0.1 ns, 10 steps, read 500 ns after the ring) within half an interval, for example 1.1963 V against 1.1970 V positive at tt and 1.7049 V against 1.7101 V negative at ss_cold. The supply of the corner moves the trip by one interval at most.
+
+### Monte Carlo
+
+The same `signoff run` ran the bench on 30 mismatch samples at tt (the kit's mismatch sections, seeds 1 to 30). The deviation from the typical is:
+
+| Polarity | Mean (%) | Sigma (%) | Least (%) | Greatest (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
+|---|---|---|---|---|---|---|
+| pos | -0.28 | 0.68 | -1.64 | +1.42 | -2.31 | +1.76 |
+| neg | -0.30 | 0.62 | -1.64 | +0.64 | -2.18 | +1.57 |
+
+Mean and sigma here are taken over the 30 printed deviations with n - 1, and they give signoff's own 3-sigma figures to the digit. Sigma is close to the 0.77 % interval, so the figure is coarse, but both ends stay within the 4 % that the spread budget gives mismatch. codes_wrong was 0 in every sample.
+
+### Second simulation: amplitude sweep
+
+`sweep.py` runs its own deck on the same extracted cell at tt: the ring and RST as in the bench, a uniform step of 0.1 ns, and a read 500 ns after the ring starts. It tries 20 log-spaced amplitudes from 0.6 to 1.6 times the typical, per polarity. The bit must change from clear to set exactly once, and the grid interval of the change must overlap the bench's last interval. The script first checks that the bench log comes from a run at the same corner on the same cell. Its tests fail a bench interval a hair beside the grid interval on either side, intervals scaled by 2, and swapped polarities. In run `sweep` both polarities pass:
+
+| Polarity | Grid interval (V) | Bench interval (V) |
+|---|---|---|
+| pos | 1.1444 to 1.2050 | 1.1924 to 1.2016 |
+| neg | 1.4799 to 1.5583 | 1.5420 to 1.5539 |
+
+### Narrowed pull-down
+
+`narrowed.py` runs the committed bench on the schematic bit, once as drawn and once with MPD narrowed to 0.3/6 um, against the typical of the extracted bit. The narrowed MPD reads +31.6 to +45.4 %, past the specification's 25 % at all five corners, and stays inside the bracket (run `narrowed`). The drawn schematic bit reads 2.4 % below the extracted one at tt.
+
+| Corner | Drawn pos (V) | Deviation (%) | MPD 0.3/6 pos (V) | Deviation (%) |
+|---|---|---|---|---|
+| tt | 1.1698 | -2.4 | 1.6642 | +38.9 |
+| ss_cold | 1.2923 | +7.8 | 1.7160 | +43.2 |
+| ff_hot | 0.9959 | -16.9 | 1.6016 | +33.6 |
+| ss_cold_high | 1.2825 | +7.0 | 1.7425 | +45.4 |
+| ff_hot_low | 1.0036 | -16.3 | 1.5772 | +31.6 |
+
+### Timing
+
+`timing.py` times the bench and a stand-in for the converter at tt, one ngspice run at a time on one thread, on a quiet machine (load 0.5 to 0.8, run `timing_final`). The stand-in holds four extracted keep_bit on the same ring (48 MOS), the first driving the output that the bench reads.
+
+| Run | Wall (s) | Transients | Points per transient | Seconds per transient |
+|---|---|---|---|---|
+| bit_trip on keep_bit | 2.7 and 3.6 | 14 | 343 | 0.20 and 0.26 |
+| bit_trip on four bits | 13.6 and 15.1 | 14 | 343 | 0.97 and 1.08 |
+| four bits, KLU solver | 11.8 | 14 | 346 | 0.84 |
+| four bits, KLU and alter on the source | 10.8 | 14 | 346 | 0.77 |
+| one transient, one bit, all set | 0.26 wall, 0.16 analysis | 1 | 349 | |
+| one transient, four bits, all set | 0.92 wall, 0.71 analysis | 1 | 349 | |
+| 1 ms power-up of four bits, tmax 5 us, ring marked | 1.1 | 1 | 494 | |
+| the same at tmax 20 ns | 87.1 | 1 | 52757 | |
+
+A converter thresholds run is 56 transients. Scaled by the MOS count from the four-bit bench, it comes to 57 s for the four bits alone and to 69 s and 81 s with a start-up cell of 10 or 20 MOS. The 60 s bar on one thread is therefore not met once the start-up cell is counted. The KLU solver with the amplitude set by alter on the source, in place of alterparam and reset, brings the same estimate to 43, 52 and 61 s. Both changes must first pass the step study at the five corners and the mismatch samples before the converter's bench takes them, and the estimate holds only as far as the run time follows the MOS count. In this run the four-bit bench took 4.6 times as long as the one-bit bench, a little more than the count of MOS. The 1 ms power-up with the ring marked and tmax at ramp / 200 takes about a second, and every bit read right in it.
+
+### Budgets
+
+The bench's figures stand on rows of our own in signoff/converter.toml with cell = "keep_bit", marked stretch because they are design budgets tighter than the specification. All hold in the `signoff run` above:
+
+| Row | Budget | Worst | Holds |
+|---|---|---|---|
+| keep_bit_spread_pos | within +-15 % at five corners | -14.3 % (ff_hot, ff_hot_low) | yes |
+| keep_bit_spread_neg | within +-15 % at five corners | -14.3 % (ff_hot, ff_hot_low) | yes |
+| keep_bit_mismatch_pos | mean +-3 sigma within +-4 %, 30 samples at tt | -2.3 % | yes |
+| keep_bit_mismatch_neg | mean +-3 sigma within +-4 %, 30 samples at tt | -2.2 % | yes |
+| keep_bit_codes | codes_wrong 0 at five corners | 0 | yes |
+
 ## Runs
 
 | Run | Command | Time |
@@ -152,5 +261,11 @@ In the extracted netlist OUT has 8.95 fF of wiring capacitance, against 4.49 fF 
 | `confirm` | `build/venv/bin/python studies/bit/confirm.py` | 24 transients, 9 s |
 | `collapse` | `build/venv/bin/python studies/bit/collapse.py` | 28 transients, 8 to 19 s each, 128 s with 3 in parallel |
 | `tmax_25ps_check`, `sweep_D_tt_neg` | scripts not kept | the step and sweep checks under Bench |
+| `steps` | `build/venv/bin/python studies/bit/steps.py --name steps --reference mark_0.1 --settings none,mark_1.6,mark_0.8,mark_0.4,mark_0.2,mark_0.1 --corners tt,ff_hot,ss_cold_high --parallel 3` | 18 bench runs, 188 s |
+| `steps_fine` | `build/venv/bin/python studies/bit/steps.py --name steps_fine --reference mark_0.2 --bisection-steps 12 --settings mark_0.2,mark_0.8_short_tmax_100,mark_0.8_60ns_tmax_500,mark_1.2_60ns_tmax_500,mark_0.8_40ns_tmax_500,mark_1.6_60ns_tmax_500 --corners tt,ff_hot,ss_cold_high,ss_cold,ff_hot_low --parallel 5` | 30 bench runs, 127 s |
+| `signoff run` | `signoff run signoff/converter.toml` (bench bit_trip at five corners and 30 samples) | 41 s for the whole run |
+| `sweep` | `build/venv/bin/python studies/bit/sweep.py --parallel 4`, after `signoff sim signoff/converter.toml bit_trip --corner tt --samples 0` | 40 transients, 13.6 s each, 138 s |
+| `narrowed` | `build/venv/bin/python studies/bit/narrowed.py --parallel 4` | 10 bench runs, 13 s |
+| `timing_final` | `build/venv/bin/python studies/bit/timing.py --name timing_final --parallel 1` | 149 s |
 
 The run folders under runs/ are not committed. The runs were made on the version of keep/bit.py and keep/bit_layout.py that this README comes with. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.
