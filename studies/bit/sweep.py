@@ -13,7 +13,7 @@ from pathlib import Path
 
 from keep import spice
 
-from run import CORNERS, PARALLEL, StudyError, run_all, split, table
+from run import CORNERS, PARALLEL, StudyError, mean, run_all, split, table
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -314,12 +314,6 @@ def write_report(root, options, polarities, typical, runs, comparisons, wall, lo
 def span(values):
     low, high = min(values), max(values)
     return f"{low:.0f}" if low == high else f"{low:.0f} to {high:.0f}"
-
-
-def mean(values):
-    if not values:
-        raise StudyError("no transient ran")
-    return sum(values) / len(values)
 
 
 def main(arguments=None):
