@@ -1,10 +1,15 @@
 """gdstk cells drawn in integer nanometres on the kit's grid."""
 
 from dataclasses import dataclass
+from datetime import datetime
 
 import gdstk
 
 from keep.tech import tech
+
+
+# the GDS library date, fixed so that two builds of the same source are equal byte for byte
+GDS_DATE = datetime(2000, 1, 1)
 
 
 class LayoutError(ValueError):
@@ -106,4 +111,4 @@ class Layout:
     def write(self, path):
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell, *self.cell.dependencies(True))
-        library.write_gds(str(path))
+        library.write_gds(str(path), timestamp=GDS_DATE)

@@ -1,3 +1,5 @@
+import struct
+
 import pytest
 
 from keep.layout import Box, Layout, LayoutError
@@ -23,3 +25,17 @@ def test_pin_has_shape_and_text(tmp_path):
     assert labels == [("VDD", 8, 25)]
     layout.write(tmp_path / "cell.gds")
     assert (tmp_path / "cell.gds").stat().st_size > 0
+
+
+def test_gds_date_is_fixed(tmp_path):
+    layout = Layout("cell")
+    layout.rect("Metal1", Box(0, 0, 400, 200))
+    layout.write(tmp_path / "one.gds")
+    layout.write(tmp_path / "two.gds")
+    data = (tmp_path / "one.gds").read_bytes()
+    assert data == (tmp_path / "two.gds").read_bytes()
+    # HEADER, then BGNLIB: modified and accessed dates, six 2-byte fields each
+    length, record = struct.unpack(">HH", data[6:10])
+    assert (length, record) == (28, 0x0102)
+    # gdstk counts the year from 1900
+    assert struct.unpack(">12h", data[10:34]) == (100, 1, 1, 0, 0, 0) * 2
