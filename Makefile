@@ -37,23 +37,23 @@ signoff: all
 
 # the kit's own LVS deck on every cell; a cell passes only on the deck's PASS outcome line
 kit-lvs: all
-	$(VENV_PYTHON) -m keep.kit_lvs --gds build/gds --run build/kit_lvs
+	$(VENV_PYTHON) -m keep.checks.kit_lvs --gds build/gds --run build/kit_lvs
 
 # every device of every cell against the kit's SG13_dev PCell drawn with the same parameters
 pcell-compare: all
-	$(VENV_PYTHON) -m keep.pcell_compare --gds build/gds --run build/pcell_compare
+	$(VENV_PYTHON) -m keep.checks.pcell_compare --gds build/gds --run build/pcell_compare
 
 # our own layout checks on every built layout; the listed cells must hold a latch
 LATCH_HOLDERS = keep_latch keep_bit
 
 guard-ring: all
-	$(VENV_PYTHON) -m keep.guard_ring --gds build/gds $(addprefix --holding ,$(LATCH_HOLDERS))
+	$(VENV_PYTHON) -m keep.checks.guard_ring --gds build/gds $(addprefix --holding ,$(LATCH_HOLDERS))
 
 latchup: all
-	$(VENV_PYTHON) -m keep.latchup --gds build/gds
+	$(VENV_PYTHON) -m keep.checks.latchup --gds build/gds
 
 wide-metal: all
-	$(VENV_PYTHON) -m keep.wide_metal --gds build/gds
+	$(VENV_PYTHON) -m keep.checks.wide_metal --gds build/gds
 
 layout-checks: guard-ring latchup wide-metal
 

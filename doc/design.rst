@@ -5,6 +5,35 @@ KEEP draws every cell of the converter with gdstk and writes its SPICE netlist f
 
 This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, our own layout checks, the detector bit and its trip bench) and the rules that the parts still to be built must follow.
 
+Package layout
+--------------
+
+The package is split by what a module does, as gLayout (pdk, primitives, components, routing) and gdsfactory (technology, components, routing) split theirs. The folder names are those of the second review's plan: a block is a circuit of the converter, which reads better here than gdsfactory's "components".
+
+.. list-table::
+   :header-rows: 1
+
+   * - Folder
+     - Modules
+     - What a module there does
+   * - keep/
+     - tech, layout, circuit, build, demo
+     - the kit's layers and rules, layout cells, circuits and their netlists, the build of every listed cell
+   * - keep/primitives/
+     - mos, resistor, capacitor, rings, route
+     - draws one kind of kit device, a guard ring or a via stack
+   * - keep/blocks/
+     - latch, rc, bit, bit_layout
+     - a circuit of the converter, built from primitives (later the filters, the start-up cell and the converter)
+   * - keep/checks/
+     - gds, guard_ring, latchup, wide_metal, kit_lvs, kit_pcells, pcell_compare
+     - judges built layouts and netlists, and draws nothing of the product
+   * - keep/sim/
+     - spice, hand
+     - writes and runs ngspice decks (later the stimuli)
+
+tech, layout and circuit import nothing from the folders, and demo and build place primitives and blocks. A primitive imports from keep/ and other primitives, a block also from the primitives, a check from keep/ (build included) and other checks, and sim from keep/. The checks run as ``python -m keep.checks.guard_ring`` and so on, which the Makefile's targets call.
+
 Technology
 ----------
 
@@ -48,7 +77,7 @@ The generator's output is tested for closure with KLayout's region operations. T
 Latch pair
 ----------
 
-The latch of the bit is INV2 (VA to OUT) and INV3 (OUT to VA) on the bit's filtered rail, drawn by ``keep/latch.py`` as the cell ``keep_latch`` with ports VA, OUT, VDD and VSS. The set state is OUT high and VA low. MPD sets it by pulling VA low, and MR clears it by pulling OUT low.
+The latch of the bit is INV2 (VA to OUT) and INV3 (OUT to VA) on the bit's filtered rail, drawn by ``keep/blocks/latch.py`` as the cell ``keep_latch`` with ports VA, OUT, VDD and VSS. The set state is OUT high and VA low. MPD sets it by pulling VA low, and MR clears it by pulling OUT low.
 
 .. list-table::
    :header-rows: 1
@@ -184,7 +213,7 @@ The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2
 Detector bit
 ------------
 
-``keep_bit`` (``keep/bit.py``, floorplan in ``keep/bit_layout.py``) is the detector of one bit. RX charges VX from the bit's filtered rail VDDK through CX, so VX sits at the mean of VDDK. INV1 compares the two. When VDDK rises above VX by more than the trip level, MP1 pulls VG up against the pull-down, MPD pulls VA low and the latch sets. MR clears the latch while RST is high, and a two-inverter buffer on the global VDD drives Q from OUT, so a load on the pin never reaches the latch.
+``keep_bit`` (``keep/blocks/bit.py``, floorplan in ``keep/blocks/bit_layout.py``) is the detector of one bit. RX charges VX from the bit's filtered rail VDDK through CX, so VX sits at the mean of VDDK. INV1 compares the two. When VDDK rises above VX by more than the trip level, MP1 pulls VG up against the pull-down, MPD pulls VA low and the latch sets. MR clears the latch while RST is high, and a two-inverter buffer on the global VDD drives Q from OUT, so a load on the pin never reaches the latch.
 
 .. list-table::
    :header-rows: 1
@@ -279,7 +308,7 @@ The bench runs 14 transients on the bit in about 3 s on one thread. Four bits on
 Kit LVS deck
 ------------
 
-Besides signoff's LVS, every cell is run through the kit's own KLayout deck (``run_lvs.py`` in deep mode) by ``make kit-lvs``. That deck reads kit devices only from element lines, so an ``X`` line naming ``sg13_hv_nmos`` is no device to it and the compare fails without a message. ``keep/kit_lvs.py`` therefore writes a second view of each cell from the same ``Circuit``, flat, with ``M``, ``R`` and ``C`` lines in the kit's pin order and every device named by its path (``MX1.M1``, ``RR.R1``). The forms below were tried on the 15 MOS cells with KLayout 0.30.8.
+Besides signoff's LVS, every cell is run through the kit's own KLayout deck (``run_lvs.py`` in deep mode) by ``make kit-lvs``. That deck reads kit devices only from element lines, so an ``X`` line naming ``sg13_hv_nmos`` is no device to it and the compare fails without a message. ``keep/checks/kit_lvs.py`` therefore writes a second view of each cell from the same ``Circuit``, flat, with ``M``, ``R`` and ``C`` lines in the kit's pin order and every device named by its path (``MX1.M1``, ``RR.R1``). The forms below were tried on the 15 MOS cells with KLayout 0.30.8.
 
 .. list-table::
    :header-rows: 1
@@ -319,7 +348,7 @@ Three checks of our own read the built GDS files, never the generator's objects,
 Guard rings
 ~~~~~~~~~~~
 
-Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch`` and ``keep_bit``, later also ``keep_converter``), and one that holds none fails.
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/checks/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch`` and ``keep_bit``, later also ``keep_converter``), and one that holds none fails.
 
 .. list-table::
    :header-rows: 1
@@ -350,14 +379,14 @@ The check has limits. A ring with a single contact passes as closed, and that ca
 LU.b
 ~~~~
 
-Every part of an N+ area outside a well must lie within 20 um of a substrate tie. ``make latchup`` (``keep/latchup.py``) takes N+ outside a well as Activ without pSD or nSD.block, outside NWell and PWell.block, and a tie as Activ under pSD outside those, as the kit's deck derives them. The figure is the smallest growth of the ties, on the 5 nm grid, that covers every point of the N+, found by bisection. The growth is Euclidean: each tie edge is shifted out and a 256-sided disk is placed on each convex corner. The place printed is the centre of the largest piece left uncovered one step below the figure. The kit's deck flags only an N+ polygon that lies wholly beyond 20 um, so our figure is the stricter one.
+Every part of an N+ area outside a well must lie within 20 um of a substrate tie. ``make latchup`` (``keep/checks/latchup.py``) takes N+ outside a well as Activ without pSD or nSD.block, outside NWell and PWell.block, and a tie as Activ under pSD outside those, as the kit's deck derives them. The figure is the smallest growth of the ties, on the 5 nm grid, that covers every point of the N+, found by bisection. The growth is Euclidean: each tie edge is shifted out and a 256-sided disk is placed on each convex corner. The place printed is the centre of the largest piece left uncovered one step below the figure. The kit's deck flags only an N+ polygon that lies wholly beyond 20 um, so our figure is the stricter one.
 
 The disk lies inside the circle, so the figure can read high by up to 4.5 nm at 40 um. An N+ corner 19998.9 nm from a tie corner reads as 20.005 um and fails. It can also read low by less than 1 nm, because the booleans work on the 1 nm database grid, and an N+ corner 20000.0006 nm from a tie corner reads as 20.000 um and passes. Both cases stay in the tests as listed misses. Where the ties grown by 20 um leave N+ uncovered, the growth is doubled until it covers before the bisection starts, so one far area in a large layout costs seconds rather than minutes. The hand check puts an N+ corner 9.3 um and 11.2 um off a tie corner, 14.558 um away by Pythagoras, and the check gives 14.560 um.
 
 Wide-metal spacing
 ~~~~~~~~~~~~~~~~~~
 
-``make wide-metal`` (``keep/wide_metal.py``) measures the space beside wide lines under the rules below, where "wider" and "above" are strict.
+``make wide-metal`` (``keep/checks/wide_metal.py``) measures the space beside wide lines under the rules below, where "wider" and "above" are strict.
 
 .. list-table::
    :header-rows: 1
@@ -439,7 +468,7 @@ The wide-metal rules found one wide line with a neighbour inside twice the rule,
 Planted faults
 ~~~~~~~~~~~~~~
 
-Two faults in signoff's ``faults`` check guard the rings. Each is a patch to the ring tile of ``keep/rings.py`` in tests/faults/ that signoff applies to a copy of the project before ``make all``. Both change the ring named keep_latch_mn2_ring, so they reach keep_bit through the latch it places.
+Two faults in signoff's ``faults`` check guard the rings. Each is a patch to the ring tile of ``keep/primitives/rings.py`` in tests/faults/ that signoff applies to a copy of the project before ``make all``. Both change the ring named keep_latch_mn2_ring, so they reach keep_bit through the latch it places.
 
 .. list-table::
    :header-rows: 1

@@ -4,11 +4,11 @@ import argparse
 from pathlib import Path
 
 from keep import demo
-from keep.bit import Bit
-from keep.capacitor import MimArray
-from keep.latch import Latch
-from keep.rc import bit_rc, divider_bit4
-from keep.resistor import Serpentine
+from keep.blocks.bit import Bit
+from keep.blocks.latch import Latch
+from keep.blocks.rc import bit_rc, divider_bit4
+from keep.primitives.capacitor import MimArray
+from keep.primitives.resistor import Serpentine
 
 COMMAND = "make netlists"
 

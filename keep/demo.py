@@ -2,8 +2,8 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.mos import MosArray
-from keep.rings import GuardRing, inner_box
+from keep.primitives.mos import MosArray
+from keep.primitives.rings import GuardRing, inner_box
 
 
 def ringed_array(name, kind, w, l, fingers, dummies, ring_width=300, kit="ihp-sg13g2"):

@@ -1,9 +1,9 @@
 import pytest
 
-from keep.bit import PORTS, SIZES, Bit
-from keep.bit_layout import COLUMN_PITCH, Wiring
+from keep.blocks.bit import PORTS, SIZES, Bit
+from keep.blocks.bit_layout import COLUMN_PITCH, Wiring
 from keep.layout import Box, Layout, LayoutError
-from keep.mos import ParameterError
+from keep.primitives.mos import ParameterError
 
 
 @pytest.fixture(scope="module")

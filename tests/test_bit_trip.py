@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from keep import spice
+from keep.sim import spice
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCH = ROOT / "benches" / "bit_trip.sp"

@@ -2,10 +2,11 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from keep import demo, guard_ring
-from keep.latch import Latch
+from keep import demo
+from keep.blocks.latch import Latch
+from keep.checks import guard_ring
 from keep.layout import Box
-from keep.rings import GuardRing
+from keep.primitives.rings import GuardRing
 from keep.tech import tech
 
 RING = "keep_latch_mn2_ring"

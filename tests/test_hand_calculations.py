@@ -3,10 +3,10 @@ import stat
 
 import pytest
 
-from keep import hand, spice
-from keep.capacitor import MimArray
 from keep.circuit import Circuit, CircuitError
-from keep.resistor import Serpentine
+from keep.primitives.capacitor import MimArray
+from keep.primitives.resistor import Serpentine
+from keep.sim import hand, spice
 
 SERPENTINES = [(0.5, 20, 10), (2, 50, 6)]
 ARRAYS = [(10, 10, 2, 2), (20, 14, 1, 3)]

@@ -4,10 +4,10 @@ import textwrap
 
 import pytest
 
-from keep import kit_lvs
 from keep.build import cells
+from keep.checks import kit_lvs
+from keep.checks.kit_lvs import EXTRACTED, PASS, DeckRun, KitLvsError, compare, extract, judge, kit_view
 from keep.circuit import Circuit, CircuitError
-from keep.kit_lvs import EXTRACTED, PASS, DeckRun, KitLvsError, compare, extract, judge, kit_view
 
 FAIL = "Comparison mode: FAIL (netlists do not match)."
 UNKNOWN = "Comparison mode: outcome unknown (layout log not found)."

@@ -2,8 +2,8 @@ import re
 
 import pytest
 
-from keep.latch import SIZES, Latch
-from keep.mos import ParameterError
+from keep.blocks.latch import SIZES, Latch
+from keep.primitives.mos import ParameterError
 
 
 def test_latch_is_cross_coupled():

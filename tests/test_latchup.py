@@ -4,7 +4,7 @@ import gdstk
 import klayout.db as db
 import pytest
 
-from keep import gds, latchup
+from keep.checks import gds, latchup
 from keep.tech import tech
 
 GRID = 5

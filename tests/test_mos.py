@@ -1,6 +1,6 @@
 import pytest
 
-from keep.mos import MosArray, ParameterError
+from keep.primitives.mos import MosArray, ParameterError
 
 # (kind, w, l): the kit's minimum sizes
 MINIMUM = {"nmos": (0.30, 0.45), "pmos": (0.30, 0.40)}

@@ -1,12 +1,12 @@
 import klayout.db as db
 import pytest
 
-from keep.capacitor import MimArray, check_parameters as check_mim
-from keep.hand import mim_capacitance, serpentine_resistance
-from keep.mos import ParameterError
-from keep.rc import RcNetwork, bit_rc, divider_bit4
-from keep.resistor import Serpentine, check_parameters as check_serpentine
-from keep.rings import closed_around
+from keep.blocks.rc import RcNetwork, bit_rc, divider_bit4
+from keep.primitives.capacitor import MimArray, check_parameters as check_mim
+from keep.primitives.mos import ParameterError
+from keep.primitives.resistor import Serpentine, check_parameters as check_serpentine
+from keep.primitives.rings import closed_around
+from keep.sim.hand import mim_capacitance, serpentine_resistance
 
 
 # serpentine range

@@ -6,11 +6,11 @@ from pathlib import Path
 
 import pytest
 
-from keep import kit_lvs
-from keep import pcell_compare as pc
 from keep.build import cells
+from keep.checks import kit_lvs
+from keep.checks import pcell_compare as pc
+from keep.checks.pcell_compare import CompareError
 from keep.circuit import Circuit
-from keep.pcell_compare import CompareError
 
 CASES = Path(__file__).parent / "cases"
 STEP = Decimal("5e-9")

@@ -1,10 +1,10 @@
 import klayout.db as db
 import pytest
 
-from keep.latch import Latch
+from keep.blocks.latch import Latch
 from keep.layout import Box
-from keep.mos import ParameterError
-from keep.rings import GuardRing, closed_around
+from keep.primitives.mos import ParameterError
+from keep.primitives.rings import GuardRing, closed_around
 
 INNER = Box(0, 0, 4000, 3000)
 

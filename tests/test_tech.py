@@ -1,6 +1,6 @@
 import pytest
 
-from keep.mos import MosArray
+from keep.primitives.mos import MosArray
 from keep.tech import Tech, TechError, tech
 
 

@@ -3,9 +3,9 @@ import json
 import klayout.db as db
 import pytest
 
-from keep import gds, wide_metal
+from keep.checks import gds, wide_metal
+from keep.checks.wide_metal import RULES, check, main
 from keep.tech import kit_root, tech
-from keep.wide_metal import RULES, check, main
 
 GRID = 5
 CASES = [(rule, layer) for rule in RULES for layer in rule.names]

@@ -12,8 +12,8 @@ HERE = Path(__file__).resolve().parent
 ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
-from keep import spice  # noqa: E402
-from keep.bit import Bit  # noqa: E402
+from keep.blocks.bit import Bit  # noqa: E402
+from keep.sim import spice  # noqa: E402
 from run import CLEAR_SHARE, CORNERS, SET_SHARE, table  # noqa: E402
 
 # bottom voltage, fall, dwell and rise, as in the latch study's fast cases

@@ -2,7 +2,7 @@
 
 from pathlib import Path
 
-from keep import spice
+from keep.sim import spice
 
 import run
 

@@ -6,8 +6,8 @@ import json
 import sys
 import time
 
-from keep import spice
-from keep.bit import Bit
+from keep.blocks.bit import Bit
+from keep.sim import spice
 
 import deck
 import run

@@ -10,8 +10,8 @@ import time
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
-from keep import spice
-from keep.bit import Bit
+from keep.blocks.bit import Bit
+from keep.sim import spice
 
 HERE = Path(__file__).resolve().parent
 COMMAND = "studies/bit/run.py"
@@ -557,7 +557,7 @@ def weak_table(weak, typical):
 def write_report(root, name, options, sources, corners, polarities, results, trips, ratio_results,
                  chosen, reason, weak, timings, wall):
     command = " ".join([COMMAND] + sys.argv[1:])
-    netlist = f"cell {options.subckt} of {options.netlist}" if options.netlist else "schematic from keep/bit.py"
+    netlist = f"cell {options.subckt} of {options.netlist}" if options.netlist else "schematic from keep/blocks/bit.py"
     sections = [f"# keep_bit trip levels, run {name}", "",
                 f"Command `{command}` on the {netlist}. {len(timings)} transients took {mean(timings):.2f} s each "
                 f"on average and {max(timings):.2f} s at most, and the run took {wall:.0f} s with "

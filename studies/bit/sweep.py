@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from keep import spice
+from keep.sim import spice
 
 from run import CORNERS, PARALLEL, StudyError, mean, run_all, split, table
 

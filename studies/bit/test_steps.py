@@ -3,7 +3,7 @@ import pytest
 import deck
 import narrowed
 import steps
-from keep import spice
+from keep.sim import spice
 from run import StudyError
 
 

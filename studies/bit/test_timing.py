@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from keep import spice
+from keep.sim import spice
 
 import deck
 import timing

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from keep import spice
+from keep.sim import spice
 
 import deck
 import run

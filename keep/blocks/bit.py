@@ -2,11 +2,11 @@
 
 from functools import cached_property
 
+from keep.blocks.latch import Latch
+from keep.blocks.rc import bit_rc
 from keep.circuit import Circuit
-from keep.latch import Latch
-from keep.mos import MosArray, ParameterError
-from keep.rc import bit_rc
-from keep.resistor import Serpentine
+from keep.primitives.mos import MosArray, ParameterError
+from keep.primitives.resistor import Serpentine
 
 # (w per finger, l, fingers) in um. MP1 is INV1's PMOS on VDDK. MPD must beat the
 # latch's MP3 when the rail peaks, and MR must beat MP2 while MPD still holds VA low.
@@ -85,5 +85,5 @@ class Bit:
 
     @cached_property
     def layout(self):
-        from keep.bit_layout import draw
+        from keep.blocks.bit_layout import draw
         return draw(self)

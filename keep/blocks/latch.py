@@ -2,8 +2,8 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap, square
-from keep.mos import MosArray, ParameterError
-from keep.rings import inner_box, ringed_tile
+from keep.primitives.mos import MosArray, ParameterError
+from keep.primitives.rings import inner_box, ringed_tile
 from keep.tech import tech
 
 # Skewed so that a supply that collapses and recovers brings the latch back set

@@ -1,9 +1,9 @@
 """Floorplan and wiring of keep_bit."""
 
 from keep.layout import Box, Layout, LayoutError, snap, square
-from keep.resistor import Serpentine
-from keep.rings import inner_box, ringed_tile
-from keep.route import via_stack
+from keep.primitives.resistor import Serpentine
+from keep.primitives.rings import inner_box, ringed_tile
+from keep.primitives.route import via_stack
 
 RING_WIDTH = 300
 TILE_GAP = 600

@@ -2,8 +2,8 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.mos import ParameterError, _to_nm, check_length
-from keep.rings import GuardRing
+from keep.primitives.mos import ParameterError, _to_nm, check_length
+from keep.primitives.rings import GuardRing
 from keep.tech import tech
 
 

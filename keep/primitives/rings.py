@@ -4,7 +4,7 @@ import klayout.db as db
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap, square
-from keep.mos import ParameterError
+from keep.primitives.mos import ParameterError
 from keep.tech import tech
 
 KINDS = ("ptap", "nwell")

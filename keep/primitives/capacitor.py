@@ -2,7 +2,7 @@
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout, snap
-from keep.mos import ParameterError, _to_nm, check_length
+from keep.primitives.mos import ParameterError, _to_nm, check_length
 from keep.tech import tech
 
 # the kit's cmim PCell keeps its Vmim cuts two TopVia1 spaces apart

@@ -13,8 +13,8 @@ from dataclasses import dataclass
 from decimal import Decimal, InvalidOperation
 from pathlib import Path
 
-from keep import kit_lvs
 from keep.build import cells
+from keep.checks import kit_lvs
 from keep.circuit import MODELS, spice_length
 
 KIT = "ihp-sg13g2"

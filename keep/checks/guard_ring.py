@@ -6,7 +6,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from keep import gds
+from keep.checks import gds
 from keep.tech import tech
 
 LATCH_CELL = "keep_latch"

@@ -2,8 +2,8 @@
 
 import math
 
-from keep import spice
 from keep.circuit import Instance
+from keep.sim import spice
 
 # rppd at res_typ (cornerRES.lib and the rppd subcircuit in resistors_mod.lib)
 RPPD_SHEET = 260.0  # ohm/sq
@@ -21,7 +21,7 @@ RESISTANCE_TOLERANCE = 0.001
 CAPACITANCE_TOLERANCE = 0.001
 
 FREQUENCY = 1e6
-COMMAND = "keep.hand"
+COMMAND = "keep.sim.hand"
 
 
 class MismatchError(AssertionError):

@@ -1,12 +1,12 @@
 """RC networks: a serpentine and cmim arrays in one p+ ring."""
 
-from keep.capacitor import MimArray
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.mos import ParameterError
-from keep.resistor import Serpentine
-from keep.rings import GuardRing
-from keep.route import pad_size, via_stack
+from keep.primitives.capacitor import MimArray
+from keep.primitives.mos import ParameterError
+from keep.primitives.resistor import Serpentine
+from keep.primitives.rings import GuardRing
+from keep.primitives.route import pad_size, via_stack
 from keep.tech import tech
 
 RING_WIDTH = 300

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from keep import gds
+from keep.checks import gds
 from keep.tech import tech
 
 KIT = "ihp-sg13g2"

@@ -1,0 +1,1 @@
+"""Circuits built from the primitives: the latch, the RC networks and the detector bit."""

@@ -1,0 +1,1 @@
+"""ngspice decks and runs, and the hand calculations held against them."""

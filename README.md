@@ -30,7 +30,11 @@ The project needs, on the machine:
 
 | Path | Contents |
 |---|---|
-| keep/ | tech layers and rules, circuit description and netlist writer, MOS arrays, guard rings, latch pair, serpentine resistors, MIM arrays, RC networks, the detector bit, the kit LVS and PCell checks, our own layout checks, the ngspice runner and hand calculations |
+| keep/ | tech layers and rules, layout cells, circuit description and netlist writer, the build of every listed cell, the demo arrays |
+| keep/primitives/ | MOS arrays, serpentine resistors, MIM arrays, guard rings, via stacks |
+| keep/blocks/ | latch pair, RC networks, the detector bit and its floorplan |
+| keep/checks/ | our own layout checks (guard rings, latch-up, wide metal), GDS reading, the kit LVS and PCell checks |
+| keep/sim/ | the ngspice runner and bench writer, hand calculations |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
 | studies/ | runs outside CI, each with its own README; pytest also runs the tests of their scripts |

@@ -268,4 +268,4 @@ The bench's figures stand on rows of our own in signoff/converter.toml with cell
 | `narrowed` | `build/venv/bin/python studies/bit/narrowed.py --parallel 4` | 10 bench runs, 13 s |
 | `timing_final` | `build/venv/bin/python studies/bit/timing.py --name timing_final --parallel 1` | 149 s |
 
-The run folders under runs/ are not committed. The runs were made on the version of keep/bit.py and keep/bit_layout.py that this README comes with. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.
+The run folders under runs/ are not committed. The runs were made on the version of keep/blocks/bit.py and keep/blocks/bit_layout.py that this README comes with. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.

@@ -11,7 +11,7 @@ The latch of `keep_bit` is two thick-oxide inverters on the bit's filtered rail 
 | INV3 PMOS (xinv3_pmos) | sg13_hv_pmos | 0.30 | 1 | 3.00 |
 | INV3 NMOS (xinv3_nmos) | sg13_hv_nmos | 1.00 | 1 | 0.45 |
 
-The PMOS bulks are on VDD and the NMOS bulks on VSS. All sizes are on the 5 nm grid and at or above the kit minimums. The sizes are those of `SIZES` in `keep/latch.py`, which draws the layout. `latch.cir` repeats them as parameters for the schematic decks, and a test in tests/test_latch.py fails when the two differ.
+The PMOS bulks are on VDD and the NMOS bulks on VSS. All sizes are on the 5 nm grid and at or above the kit minimums. The sizes are those of `SIZES` in `keep/blocks/latch.py`, which draws the layout. `latch.cir` repeats them as parameters for the schematic decks, and a test in tests/test_latch.py fails when the two differ.
 
 ## Why the set state wins
 
@@ -144,7 +144,7 @@ OUT should therefore carry no more than about 10 fF to VSS beyond the latch itse
 
 ### Extracted layout
 
-`extracted.py` runs `signoff extract` on `keep_latch` as drawn by `keep/latch.py` (Magic's flat netlist with its wiring capacitance) and repeats the power-up, collapse and step benches on it at the same seven corners. Every case ends as in the schematic runs.
+`extracted.py` runs `signoff extract` on `keep_latch` as drawn by `keep/blocks/latch.py` (Magic's flat netlist with its wiring capacitance) and repeats the power-up, collapse and step benches on it at the same seven corners. Every case ends as in the schematic runs.
 
 | Corner | Power-up, all four ramps | To 0 V, fast | To -1.2 V, fast | To 0 V, slow | Steps from clear and from set |
 |---|---|---|---|---|---|
