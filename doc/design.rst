@@ -67,6 +67,8 @@ All limits are read from the kit's PCell technology file, and a value past one i
 
 The netlist gives the kit's total width, so an array of two 1 um fingers is written ``w=2u ng=2``. The device has no ``m``.
 
+An array has no tap of its own, so it is always placed in a ring: ``rings.ringed_tile`` inside a block, or ``demo.ringed_array`` for a cell of its own, which is what a user gets. ``MosArray``'s layout refuses to be written alone, with an error that names the cell. Written alone, a two-finger NMOS and PMOS array (1/0.45 and 1/0.4 um, one dummy a side) each failed signoff's lvs (port B open, the body on an untied substrate or a floating well) and drc (LU.b and LU.a) in the probe run, signoff's drc and lvs on a scratch copy of the project with these cells listed, not kept.
+
 Guard rings
 -----------
 
@@ -138,7 +140,7 @@ Each device sits in its own ring. The NMOS tiles have p+ rings on VSS and the PM
 Serpentine resistors
 --------------------
 
-A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, one contact bar across each head 0.2 um from the body, Metal1 0.05 um past the ends of the bar. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything, 0.2 um beyond the poly at the sides and 0.18 um past the heads. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. A serpentine on its own carries a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, and inside an RC network the network's ring serves.
+A serpentine is a row of straight ``rppd`` segments side by side, each with a contact head at both ends, joined on Metal1 alternately at the top and at the bottom. LVS then sees resistors in series and no bend rule applies, so the netlist gives every segment the drawn w and l (``XR1 A N1 VSS rppd w=0.5u l=38.5u``). The heads follow the kit's PCell: GatPoly heads 0.43 um long, one contact bar across each head 0.2 um from the body, Metal1 0.05 um past the ends of the bar. One SalBlock covers every body and ends exactly at the 0.2 um contact spacing, and one pSD and EXTBlock box covers everything, 0.2 um beyond the poly at the sides and 0.18 um past the heads. Segments sit 0.18 um apart (``rppd_minPS``). The body terminal is VSS. ``Serpentine`` always draws a p+ ring on VSS, kept 0.31 um (``EXTB_c``) outside the implant, which ties the body and carries the VSS label, so every cell it writes stands alone. Inside an RC network the network's ring serves, and the network takes the serpentine without a ring from ``Serpentine._unringed``, which is not public. That layout refuses to be written as a cell of its own, because nothing in it ties VSS: at the second review two such serpentines (1.075/76.775 um with 6 segments, 0.64/43.46 um with 1) failed signoff's lvs and pex and the kit's LVS deck, while 12 ringed ones passed. The first of those sizes is a test in tests/test_passives.py, ringed and unringed, and in the same probe run it passed signoff's drc and lvs with its ring (6 devices and 3 ports match).
 
 .. list-table::
    :header-rows: 1

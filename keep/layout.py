@@ -65,6 +65,8 @@ class Layout:
         self.name = name
         self.pins = {}
         self.children = []
+        # why this cell may only be placed inside another, or None when it stands alone
+        self.placed_only = None
 
     def _check_grid(self, *values):
         for value in values:
@@ -109,6 +111,8 @@ class Layout:
         return Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000))
 
     def write(self, path):
+        if self.placed_only:
+            raise LayoutError(f"{self.name} is not written as a cell of its own: {self.placed_only}")
         library = gdstk.Library(unit=1e-6, precision=1e-9)
         library.add(self.cell, *self.cell.dependencies(True))
         library.write_gds(str(path), timestamp=GDS_DATE)

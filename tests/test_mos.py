@@ -1,5 +1,7 @@
 import pytest
 
+from keep.demo import ringed_array
+from keep.layout import LayoutError
 from keep.primitives.mos import MosArray, ParameterError
 
 # (kind, w, l): the kit's minimum sizes
@@ -108,3 +110,16 @@ def test_garbled_size_is_refused(w, l):
 def test_fraction_of_a_finger_is_refused():
     with pytest.raises(ParameterError, match="fingers = 1.5"):
         MosArray("nmos", 0.3, 0.45, 1.5, 0)
+
+
+# an array written alone leaves its bulk untied: signoff's lvs and the kit's LU.a and LU.b fail on it
+@pytest.mark.parametrize("kind, l", [("nmos", 0.45), ("pmos", 0.4)])
+def test_array_is_not_written_alone(tmp_path, kind, l):
+    array = MosArray(kind, 1.0, l, 2, 1, name=f"keep_{kind}_alone")
+    with pytest.raises(LayoutError, match=f"keep_{kind}_alone is not written as a cell of its own: "
+                                          "the array has no tap to tie its bulk B"):
+        array.layout.write(tmp_path / "alone.gds")
+    assert not (tmp_path / "alone.gds").exists()
+    circuit, layout = ringed_array(f"keep_{kind}_ringed", kind, 1.0, l, 2, 1)
+    layout.write(tmp_path / "ringed.gds")
+    assert {label.text for label in layout.cell.labels} == set(circuit.ports)

@@ -2,6 +2,7 @@ import klayout.db as db
 import pytest
 
 from keep.blocks.rc import RcNetwork, bit_rc, divider_bit4
+from keep.layout import LayoutError
 from keep.primitives.capacitor import MimArray, check_parameters as check_mim
 from keep.primitives.mos import ParameterError
 from keep.primitives.resistor import Serpentine, check_parameters as check_serpentine
@@ -59,6 +60,35 @@ def test_serpentine_heads_keep_the_salicide_spacing():
 def test_serpentine_ring_is_closed_around_the_implant():
     cell = Serpentine(0.5, 10.0, 3)
     assert closed_around(cell.ring.layout.shapes("Activ"), cell.outline.grow(310))
+
+
+# the first serpentine of the second review's draw, which failed drawn without its ring
+
+def test_serpentine_has_no_unringed_form():
+    with pytest.raises(TypeError, match="ring"):
+        Serpentine(1.075, 76.775, 6, ring=False)
+
+
+def test_serpentine_ties_vss_in_its_own_top_cell():
+    cell = Serpentine(1.075, 76.775, 6)
+    assert {label.text for label in cell.layout.cell.labels} == set(cell.circuit.ports) == {"A", "B", "VSS"}
+    assert closed_around(cell.ring.layout.shapes("Activ"), cell.outline.grow(310))
+
+
+def test_unringed_serpentine_is_not_written_alone(tmp_path):
+    part = Serpentine._unringed(1.075, 76.775, 6, name="keep_review_r")
+    assert part.ring is None
+    with pytest.raises(LayoutError, match="keep_review_r is not written as a cell of its own: "
+                                          "the serpentine has no ring to tie its VSS port"):
+        part.layout.write(tmp_path / "part.gds")
+    assert not (tmp_path / "part.gds").exists()
+
+
+def test_rc_network_writes_its_serpentine_inside_its_ring(tmp_path):
+    network = divider_bit4()
+    assert network.resistor.layout.placed_only
+    network.layout.write(tmp_path / "divider.gds")
+    assert (tmp_path / "divider.gds").stat().st_size > 0
 
 
 # cmim range

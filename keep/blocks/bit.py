@@ -66,7 +66,7 @@ class Bit:
         if kind == "nmos":
             self.pull_down_cell = MosArray("nmos", *size, dummies=0, name=f"{name}_pd", kit=kit)
         else:
-            self.pull_down_cell = Serpentine(*size, ring=True, name=f"{name}_pd", kit=kit)
+            self.pull_down_cell = Serpentine(*size, name=f"{name}_pd", kit=kit)
         self.latch = Latch(kit=kit)
         self.rc = bit_rc(kit=kit)
         self.circuit = self._circuit()

@@ -29,7 +29,7 @@ class RcNetwork:
         for label, _, bottom in capacitors:
             if bottom not in (self.start, "VSS"):
                 raise ParameterError(f"{name}: bottom plate of {label} must be on {self.start} or VSS, not {bottom}")
-        self.resistor = Serpentine(*resistor, ring=False, name=f"{name}_r", kit=kit)
+        self.resistor = Serpentine._unringed(*resistor, name=f"{name}_r", kit=kit)
         self.capacitors = [(label, MimArray(*size, name=f"{name}_{label.lower()}", kit=kit), bottom)
                            for label, size, bottom in capacitors]
         self.circuit = self._circuit()

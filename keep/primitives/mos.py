@@ -104,6 +104,7 @@ class MosArray:
     Sources are even diffusions and run down to a Metal1 bar; drains run up to another.
     The gates join in a poly bar below the row, whose tail passes under the source bar
     to the gate contact. Each dummy island has gate, source and drain on the bulk net.
+    No tap ties the bulk, so the array is placed in a ring and never written alone.
     """
 
     def __init__(self, kind, w, l, fingers, dummies=1, name=None, kit="ihp-sg13g2"):
@@ -114,6 +115,8 @@ class MosArray:
         self.rules = MosRules.of(kit)
         self.circuit = self._circuit()
         self.layout = self._draw()
+        self.layout.placed_only = ("the array has no tap to tie its bulk B; place it in a ring "
+                                   "(rings.ringed_tile, or demo.ringed_array for a cell of its own)")
 
     @staticmethod
     def default_name(kind, w, l, fingers, dummies):

@@ -25,10 +25,25 @@ class Serpentine:
 
     Heads are joined on Metal1, alternately at the top and the bottom, so LVS sees
     resistors in series and no bend rule applies. One salicide block, pSD and
-    EXTBlock cover every body. The optional p+ ring ties the body net VSS.
+    EXTBlock cover every body. A p+ ring on VSS ties the body net, so the cell
+    stands alone.
     """
 
-    def __init__(self, w, length, segments, ring=True, name=None, kit="ihp-sg13g2"):
+    def __init__(self, w, length, segments, name=None, kit="ihp-sg13g2"):
+        self._make(w, length, segments, name, kit, ring=True)
+
+    @classmethod
+    def _unringed(cls, w, length, segments, name=None, kit="ihp-sg13g2"):
+        """The serpentine without its ring, for a cell of ours that draws one ring around it and more.
+
+        Nothing in it ties VSS, so its layout refuses to be written on its own.
+        """
+        serpentine = cls.__new__(cls)
+        serpentine._make(w, length, segments, name, kit, ring=False)
+        serpentine.layout.placed_only = "the serpentine has no ring to tie its VSS port; place it inside a p+ ring"
+        return serpentine
+
+    def _make(self, w, length, segments, name, kit, ring):
         self.w_nm, self.length_nm = check_parameters(w, length, segments, kit)
         self.w, self.length, self.segments, self.kit = w, length, segments, kit
         self.name = name or f"keep_rppd_w{self.w_nm}_l{self.length_nm}_s{segments}"
@@ -36,6 +51,7 @@ class Serpentine:
         self.space = max(t.nm("rppd_minPS"), t.nm("Gat_b"))
         self.pitch = self.w_nm + self.space
         self.circuit = self._circuit()
+        self.ring = None
         self.layout = self._draw(t, ring)
 
     def _circuit(self):
