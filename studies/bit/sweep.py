@@ -13,7 +13,7 @@ from pathlib import Path
 
 from keep.sim import spice
 
-from run import CORNERS, PARALLEL, StudyError, mean, run_all, split, table
+from run import CORNERS, DAMPING, FREQUENCY, PARALLEL, POLARITIES, StudyError, mean, run_all, split, table
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -24,11 +24,8 @@ BENCH_RUNS = ROOT / "build" / "signoff" / "converter.sim.bit_trip" / "spec" / "b
 
 CELL = "keep_bit"
 PORTS = ["VDDK", "VDD", "VSS", "RST", "Q"]
-SIGNS = {"pos": 1.0, "neg": -1.0}
 
-# ring of eq. (1) on VDD and VDDK together, after RST has let go
-FREQUENCY = 50e6
-DAMPING = 2.62e7
+# ring of eq. (1) on VDD and VDDK together, after RST has let go, at the trip study's frequency and damping
 RING_START = 3e-6
 RESET_FALL = 1e-6
 RESET_EDGE = 10e-9
@@ -77,7 +74,7 @@ def read_typical(path):
             raise StudyError(f"{path}: {name} is given twice")
         found[name] = number(text, f"{name} in {path}")
     typical = {}
-    for polarity in SIGNS:
+    for polarity in POLARITIES:
         name = f"trip_{polarity}_typical"
         if name not in found:
             raise StudyError(f"{path}: no .csparam {name}")
@@ -98,7 +95,7 @@ def read_bench(path):
         if match:
             printed.setdefault(match.group(1), []).append(match.group(2))
     bench = {}
-    for polarity in SIGNS:
+    for polarity in POLARITIES:
         figures = {}
         for key, suffix in (("trip", ""), ("lo", "_lo"), ("hi", "_hi")):
             name = f"trip_{polarity}{suffix}"
@@ -327,7 +324,7 @@ def main(arguments=None):
     parser.add_argument("--parallel", type=int, default=PARALLEL)
     options = parser.parse_args(arguments)
 
-    polarities = split(options.polarities, SIGNS, "polarity")
+    polarities = split(options.polarities, POLARITIES, "polarity")
     if not 1 <= options.parallel <= PARALLEL:
         parser.error(f"--parallel must be 1 to {PARALLEL}")
     if not re.fullmatch(r"[\w.-]+", options.name) or options.name in (".", ".."):
@@ -356,7 +353,7 @@ def main(arguments=None):
     loads = [os.getloadavg()[0]]
     started = time.perf_counter()
     outcomes = run_all([lambda polarity=polarity, index=index: transient(
-        options.corner, SIGNS[polarity] * grid[polarity][index],
+        options.corner, POLARITIES[polarity] * grid[polarity][index],
         root / polarity / f"{index:02d}_{grid[polarity][index]:.4f}V") for polarity, index in keys], options.parallel)
     wall = time.perf_counter() - started
     loads.append(os.getloadavg()[0])
