@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, our own layout checks, the detector bit and its trip bench) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench) and the rules that the parts still to be built must follow.
 
 Package layout
 --------------
@@ -24,13 +24,13 @@ The package is split by what a module does, as gLayout (pdk, primitives, compone
      - draws one kind of kit device, a guard ring or a via stack
    * - keep/blocks/
      - latch, rc, bit, bit_layout
-     - a circuit of the converter, built from primitives (later the filters, the start-up cell and the converter)
+     - a circuit of the converter, built from primitives (later the start-up cell and the converter)
    * - keep/checks/
      - gds, guard_ring, latchup, wide_metal, kit_lvs, kit_pcells, pcell_compare
      - judges built layouts and netlists, and draws nothing of the product
    * - keep/sim/
-     - spice, hand
-     - writes and runs ngspice decks (later the stimuli)
+     - spice, hand, threshold
+     - writes and runs ngspice decks, and holds the hand calculations (later the stimuli)
 
 tech, layout and circuit import nothing from the folders, and demo and build place primitives and blocks. A primitive imports from keep/ and other primitives, a block also from the primitives, a check from keep/ (build included) and other checks, and sim from keep/. The checks run as ``python -m keep.checks.guard_ring`` and so on, which the Makefile's targets call.
 
@@ -204,13 +204,135 @@ An RC network is a serpentine from a start port to an end port and one or more M
      - RX, 26 segments of 0.5/38.5 um, 512.0 kohm
      - CX, 2 x 2 units of 18.2/18.2 um, 2.00 pF to VSS
      - RX CX = 1.02 us
-   * - keep_divider_bit4
-     - VDD, VDDK, VSS
-     - RF4, 10 segments of 0.5/38.5 um, 196.9 kohm
-     - C1 one unit (0.50 pF) to VDD, C2 2 x 2 units (2.00 pF) to VSS
-     - tauF4 = 0.49 us, a4 = 0.200
 
-The values are the hand formulas above at ``res_typ`` and ``cap_typ``. C1 and C2 are built from the same unit, so a4 is a ratio of unit counts and the corners of ``cap_cmim`` leave it alone. With tauF4 = 0.49 us the low-pass term (1 - a4) / (a4 omega tauF4) is 2.6 %, under the 5 % that the filter design allows. keep_rc_bit is the RX and CX that keep_bit places.
+The values are the hand formulas above at ``res_typ`` and ``cap_typ``. keep_rc_bit is the RX and CX that keep_bit places. The filter cells below are RC networks too, with a second capacitor on the start port.
+
+Filter cells
+------------
+
+Bit k draws its rail VDDK from VDD through the filter ``keep_filterk`` (``filter_network(k)`` in keep/blocks/rc.py): RFk in parallel with C1k from VDD to VDDK, and C2k from VDDK to VSS. Every top plate sits on VDDK, and the bottom plates go to VDD (C1k) or VSS (C2k). At the ring frequency RFk carries under 1 % of the current, so VDDK follows VDD by ak = C1k / (C1k + C2k + Cpk), and the low-pass branch adds (1 - ak) / (ak omega tauFk) to the first lobe, with tauFk = RFk (C1k + C2k + Cpk). The ladder is ak = 0.9 / 1.65^(k - 1).
+
+Cpk is the capacitance from VDDK to VSS that the drawn filter and the bit add. It was taken from the extracted cells at tt, as C1k / ak - C1k - C2k with ak from ``benches/filter_ratio.sp`` (each extracted filter loaded by an extracted keep_bit, AC at 50 MHz) and C1k and C2k by the hand formula. C2k was then cut by Cpk: ``mim_side`` gives the unit side that makes C1k (1 - ak) / ak - Cpk, and tests/test_filters.py holds each C2k unit to it. Two passes were needed, because the filter's own wiring moves a little with C2k. Bit 1 was sized with the 48.9 fF of the first pass, and the 0.4 fF less that its cell now reads moves a1 by 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - RFk
+     - C1k (to VDD)
+     - C2k (to VSS)
+     - Cpk (fF)
+     - ak
+     - tauFk (ns)
+     - tauF term
+   * - 1
+     - 137.8 kohm, 7 x 0.5/38.5 um
+     - 2 x 3 units of 18.2 um, 2.999 pF
+     - 1 unit of 13.715 um, 0.284 pF
+     - 48.5
+     - 0.9001
+     - 459
+     - 0.08 %
+   * - 2
+     - 137.8 kohm, 7 x 0.5/38.5 um
+     - 2 x 2 units of 18.2 um, 1.999 pF
+     - 2 x 2 units of 16.36 um, 1.616 pF
+     - 49.8
+     - 0.5454
+     - 505
+     - 0.53 %
+   * - 3
+     - 137.8 kohm, 7 x 0.5/38.5 um
+     - 1 x 3 units of 18.2 um, 1.499 pF
+     - 2 x 3 units of 18.15 um, 2.982 pF
+     - 54.4
+     - 0.3305
+     - 625
+     - 1.03 %
+   * - 4
+     - 137.8 kohm, 7 x 0.5/38.5 um
+     - 1 x 2 units of 18.2 um, 1.000 pF
+     - 2 x 4 units of 18.05 um, 3.933 pF
+     - 56.1
+     - 0.2004
+     - 688
+     - 1.85 %
+
+The figures are from the sizing run of studies/filter (``studies/filter/sizing.py``, signoff sim of the filter_ratio bench on the cells of this version). ak and tauFk include Cpk. The tauF term stays under the 2.5 % that we aim at, and RFk lies in the plan's range of 100 to 250 kohm. tauF4 is 0.69 us, so the start-up cell's hold of 5 tauF4 is 3.4 us at tt.
+
+About 20 to 25 fF of Cpk is the bit (the bench's ``bit_loadk`` figures, 0.35 to 0.74 % of ak at tt) and the rest the filter's serpentine and VDDK wiring. The bit's part grows by about half at ff_hot, while the MIM falls by 10 % with ``cap_bcs``, so Cpk weighs more there. The first sizing, with 1.5 to 3 pF in each filter, read ak 0.9 to 1.1 % low at ff_hot (a2 -1.14 %, a4 -1.01 %). The capacitors were then grown to 3.3 to 5 pF, which brings the worst corner to -0.62 %. Cpk is 17 % of C2 in bit 1 and under 3.1 % in the others, so bit 1 depends most on it.
+
+Extracted ratios
+~~~~~~~~~~~~~~~~
+
+signoff runs the filter_ratio bench on the extracted cells at every corner, and rows of our own hold each ak within 1 % of its target and each adjacent ratio between 1.60 and 1.70. They are stretch rows, printed and gating nothing. The table is from the sizing run of studies/filter; ss_cold_high and ff_hot_low read as ss_cold and ff_hot to 0.01 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - a1
+     - a2
+     - a3
+     - a4
+     - a1/a2
+     - a2/a3
+     - a3/a4
+   * - tt
+     - 0.9001 (+0.01 %)
+     - 0.5454 (-0.01 %)
+     - 0.3305 (-0.01 %)
+     - 0.2004 (+0.01 %)
+     - 1.6503
+     - 1.6501
+     - 1.6496
+   * - ss_cold
+     - 0.9014 (+0.15 %)
+     - 0.5461 (+0.13 %)
+     - 0.3309 (+0.10 %)
+     - 0.2006 (+0.11 %)
+     - 1.6505
+     - 1.6504
+     - 1.6498
+   * - ff_hot
+     - 0.8944 (-0.62 %)
+     - 0.5422 (-0.61 %)
+     - 0.3288 (-0.53 %)
+     - 0.1993 (-0.51 %)
+     - 1.6498
+     - 1.6488
+     - 1.6495
+
+Layout
+~~~~~~
+
+Each filter is one RC network in its own p+ ring on VSS. The serpentine lies under the MIM plates, because no rule of the kit's deck relates MIM or its Metal5 plate to the layers of an rppd, and signoff's drc and the kit's LVS deck pass with it there. The end head then leaves on Metal2 over the serpentine to a via stack left of the plates, so the serpentine needs an odd number of segments to keep its end head at the top, away from the Metal2 of the start route. The generator refuses an even count under the plates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area, serpentine under the plates (um2)
+     - Area, serpentine beside them (um2)
+     - Saved
+   * - keep_filter1
+     - 3450
+     - 3712
+     - 7.1 %
+   * - keep_filter2
+     - 3485
+     - 3748
+     - 7.0 %
+   * - keep_filter3
+     - 5290
+     - 5552
+     - 4.7 %
+   * - keep_filter4
+     - 5270
+     - 5532
+     - 4.7 %
+
+The first column is signoff's area figure for the cells as built. The second is the bounding box of the same filter drawn with ``under=False``, which is not a signoff cell. The serpentine is only 4.8 um wide, so the saving is small.
 
 Detector bit
 ------------
@@ -568,9 +690,18 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
    * - keep_rc_bit
      - RX and CX of the bit
      - 2747.1
-   * - keep_divider_bit4
+   * - keep_filter1
+     - RF1, C1 and C2 of bit 1
+     - 3450.2
+   * - keep_filter2
+     - RF2, C1 and C2 of bit 2
+     - 3485.5
+   * - keep_filter3
+     - RF3, C1 and C2 of bit 3
+     - 5289.8
+   * - keep_filter4
      - RF4, C1 and C2 of bit 4
-     - 3174.0
+     - 5270.1
    * - keep_bit
      - the detector bit
      - 4226.0
@@ -578,7 +709,7 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
 Parts to be built
 -----------------
 
-The rules below come from the second review of the plan (the design review, rows S1 to S3). They bind the start-up cell, the filter networks and the benches when those are built.
+The rules below come from the second review of the plan (the design review, rows S1 to S3). They bind the start-up cell and the benches when those are built; the filter cells above follow them.
 
 Start-up cell
 ~~~~~~~~~~~~~
@@ -592,7 +723,7 @@ Filter networks and the rail clamp
 
 The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and the trip of keep_bit, Va = 1.17 V positive at tt (Detector bit).
 
-Each adjacent ratio equals r and the span equals r^3, so the ratio and span rows hold for any r from 1.59 to 2.5, whatever a1 is. We take r = 1.65 because its span of 4.49 leaves 12 % above the limit of 4. That margin covers the 3-sigma mismatch of two thresholds (4 % each, about 6 % on their ratio), the tauF term (2 %) and the capacitor ratio with parasitics (1 %), and the adjacent ratio stays 18 % above its limit of 1.4. a1 = 0.9 is the highest share in the plan's range that still leaves bit 1 a network. With a3 = 0.33 and a4 = 0.20 the rule on (1 - ak) / (ak omega tauFk) asks for only about 0.13 us on bit 3 and 0.26 us on bit 4, so the plan's tauF values keep a margin of about 2.
+Each adjacent ratio equals r and the span equals r^3, so the ratio and span rows hold for any r from 1.59 to 2.5, whatever a1 is. We take r = 1.65 because its span of 4.49 leaves 12 % above the limit of 4. That margin covers the 3-sigma mismatch of two thresholds (4 % each, about 6 % on their ratio), the tauF term (2 %) and the capacitor ratio with parasitics (1 %), and the adjacent ratio stays 18 % above its limit of 1.4. a1 = 0.9 is the highest share in the plan's range that still leaves bit 1 a network. With a3 = 0.33 and a4 = 0.20 the rule on (1 - ak) / (ak omega tauFk) asks for only about 0.13 us on bit 3 and 0.26 us on bit 4, so the plan's tauF values keep a margin of about 2. The filter cells aim at half the plan's 5 % and take tauFk from 0.46 to 0.69 us (section Filter cells).
 
 A lower trip would lower all thresholds, but it spreads more. In the trip study the fall at the hot corners stays between 0.15 and 0.2 V with an rppd pull-down, so the spread in per cent grows as the trip falls. keep_bit takes the lowest trip whose spread stays within the 15 % that the spread budget gives Vtrip, 1.17 V positive and 1.51 V negative at tt, within -14.8 % and +10.5 % on the schematic and -14.2 % and +10.5 % after extraction.
 

@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -117,7 +117,7 @@ Findings
      - Holds for the plan (hand check below). No row sees it because the benches drive VDD from an ideal source.
 
        The ladder is lowered as far as the ratio and span rows allow, the datasheet gives a minimum clamp voltage per bit, and all codes are checked once with that clamp (the design, section Filter networks and the rail clamp). Bits 3 and 4 still cannot set behind an 8 V clamp. Not built yet, and pending.
-     - Later: the ladder with the filter cells and keep_converter, the clamped check once outside CI with the stimulus study, and the clamp table in the datasheet, not built yet.
+     - The ladder: the filter cells, ak within 0.62 % of 0.9 / 1.65^(k - 1) at every corner after extraction (the design, section Filter cells). Later: the clamped check once outside CI with the stimulus study, with keep_converter, and the clamp table in the datasheet, not built yet.
    * - S3, wrong codes that are thermometer codes
      - At ss_cold a ring of 0.9 T4 sets bits 1 to 3 and a later lobe or a spurious RST clears some of them, leaving 0011 or 0000, which codes_wrong accepts as thermometer codes.
      - medium
@@ -125,6 +125,11 @@ Findings
 
        Each code is compared with the code expected from that run's bisected thresholds. Each differing bit counts, and so does a bit left after a final CLEAR. The code is also read at the start of the ring, and the coarse sweep runs at all five corners (the design, section Benches). Not built yet, and pending.
      - Later: codes_wrong in the thresholds bench with keep_converter, and the five-corner sweep when the corners are closed, not built yet.
+   * - Cpk, parasitic load on each VDDk (correction after the first primitives landed)
+     - Cpk was budgeted at about 2 % of ak. At a1 = 0.9 the C2 of bit 1 is small, and a few tenths of a picofarad on VDD1 would pull a1 down by several per cent.
+     - medium
+     - Measured on the extracted filters loaded by extracted bits at tt: 48.5, 49.8, 54.4 and 56.1 fF for bits 1 to 4, of which about 20 to 25 fF is the bit. That is 17.1 %, 3.1 %, 1.8 % and 1.4 % of C21 to C24. Each C2k was cut by its Cpk, so ak sits within 0.02 % of its target at tt. Cpk grows at ff_hot while the MIM falls by 10 %, and the first sizing read ak up to 1.14 % low there, so every filter was grown to 3.3 to 5 pF (the design, section Filter cells).
+     - The filter_ratio bench on the extracted cells in every signoff run, held by stretch rows within 1 % at all five corners. Worst -0.62 % (a1 at ff_hot) and adjacent ratios 1.649 to 1.651, in the sizing run of studies/filter.
 
 Hand check of S2
 ----------------

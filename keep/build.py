@@ -6,7 +6,7 @@ from pathlib import Path
 from keep import demo
 from keep.blocks.bit import Bit
 from keep.blocks.latch import Latch
-from keep.blocks.rc import bit_rc, divider_bit4
+from keep.blocks.rc import FILTERS, bit_rc, filter_network
 from keep.primitives.capacitor import MimArray
 from keep.primitives.resistor import Serpentine
 
@@ -65,7 +65,8 @@ def cells():
     for name, size in MIM_ARRAYS.items():
         makers[name] = lambda name=name, size=size: parts(MimArray(*size, name=name))
     makers["keep_rc_bit"] = lambda: parts(bit_rc())
-    makers["keep_divider_bit4"] = lambda: parts(divider_bit4())
+    for bit in FILTERS:
+        makers[f"keep_filter{bit}"] = lambda bit=bit: parts(filter_network(bit))
     makers["keep_bit"] = lambda: parts(Bit())
     return makers
 

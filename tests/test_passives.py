@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from keep.blocks.rc import RcNetwork, bit_rc, divider_bit4
+from keep.blocks.rc import RcNetwork, bit_rc, filter_network
 from keep.layout import LayoutError
 from keep.primitives.capacitor import MimArray, check_parameters as check_mim
 from keep.primitives.mos import ParameterError
@@ -85,10 +85,10 @@ def test_unringed_serpentine_is_not_written_alone(tmp_path):
 
 
 def test_rc_network_writes_its_serpentine_inside_its_ring(tmp_path):
-    network = divider_bit4()
+    network = filter_network(4)
     assert network.resistor.layout.placed_only
-    network.layout.write(tmp_path / "divider.gds")
-    assert (tmp_path / "divider.gds").stat().st_size > 0
+    network.layout.write(tmp_path / "filter.gds")
+    assert (tmp_path / "filter.gds").stat().st_size > 0
 
 
 # cmim range
@@ -161,18 +161,6 @@ def test_bit_rc_time_constant_is_near_1_us():
     nets = {instance.name: instance.nets for instance in cell.circuit.instances}
     assert nets["R"] == {"A": "VDDK", "B": "VX", "VSS": "VSS"}
     assert nets["CX"] == {"PLUS": "VX", "MINUS": "VSS"}
-
-
-def test_divider_bit4_ratio_and_time_constant():
-    cell = divider_bit4()
-    nets = {instance.name: instance.nets for instance in cell.circuit.instances}
-    assert nets["C1"] == {"PLUS": "VDDK", "MINUS": "VDD"}
-    assert nets["C2"] == {"PLUS": "VDDK", "MINUS": "VSS"}
-    values = {label: array.capacitance for label, array, _ in cell.capacitors}
-    ratio = values["C1"] / (values["C1"] + values["C2"])
-    assert ratio == pytest.approx(0.2, abs=1e-9)
-    resistance = serpentine_resistance(cell.resistor.w, cell.resistor.length, cell.resistor.segments)
-    assert resistance * (values["C1"] + values["C2"]) == pytest.approx(0.5e-6, rel=0.02)
 
 
 def test_rc_network_refuses_a_bottom_plate_on_its_end_node():

@@ -1,8 +1,10 @@
-"""RC networks: a serpentine and cmim arrays in one p+ ring."""
+"""RC networks: a serpentine and cmim arrays in one p+ ring, and the four filter cells of the converter."""
+
+import math
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.primitives.capacitor import MimArray
+from keep.primitives.capacitor import MimArray, unit_capacitance
 from keep.primitives.mos import ParameterError
 from keep.primitives.resistor import Serpentine
 from keep.primitives.rings import GuardRing
@@ -21,14 +23,17 @@ class RcNetwork:
     parasitic capacitance of the Metal5 plate to the substrate never loads it.
     """
 
-    def __init__(self, name, ports, resistor, capacitors, kit="ihp-sg13g2"):
-        self.name, self.kit = name, kit
+    def __init__(self, name, ports, resistor, capacitors, kit="ihp-sg13g2", under=False):
+        self.name, self.kit, self.under = name, kit, under
         self.start, self.end = ports
         if not capacitors:
             raise ParameterError(f"{name}: an RC network needs at least one capacitor")
         for label, _, bottom in capacitors:
             if bottom not in (self.start, "VSS"):
                 raise ParameterError(f"{name}: bottom plate of {label} must be on {self.start} or VSS, not {bottom}")
+        if under and resistor[2] % 2 == 0:
+            raise ParameterError(f"{name}: a serpentine under the plates needs an odd number of segments, so that "
+                                 f"its end head sits at the top, away from the start route; {resistor[2]} is even")
         self.resistor = Serpentine._unringed(*resistor, name=f"{name}_r", kit=kit)
         self.capacitors = [(label, MimArray(*size, name=f"{name}_{label.lower()}", kit=kit), bottom)
                            for label, size, bottom in capacitors]
@@ -51,21 +56,32 @@ class RcNetwork:
         metal_space = t.nm("Mn_b")
         top_pad = pad_size("TopMetal1", t.nm("TV1_a"), t)
 
-        # end node: Metal1 from the last head to a stack up to the top plates
-        stack_x = resistor.outline.x1 + GAP + top_pad // 2
-        stack_y = (end_pad.y0 + end_pad.y1) // 2
-        layout.rect("Metal1", Box(end_pad.x0, end_pad.y0, stack_x, end_pad.y1))
-        end_stack = via_stack(layout, stack_x, stack_y, "Metal1", "TopMetal1")
+        if self.under:
+            # end node: Metal2 from the top head, over the serpentine, to a stack left of it
+            stack_x = resistor.outline.x0 - GAP - top_pad // 2
+            stack_y = (end_pad.y0 + end_pad.y1) // 2
+            head = via_stack(layout, (end_pad.x0 + end_pad.x1) // 2, stack_y, "Metal1", "Metal2")["Metal2"]
+            end_stack = via_stack(layout, stack_x, stack_y, "Metal2", "TopMetal1")
+            layout.rect("Metal2", Box(end_stack["Metal2"].x0, head.y0, head.x1, head.y1))
+            # capacitors from the serpentine's left edge, over it
+            x = resistor.outline.x0
+        else:
+            # end node: Metal1 from the last head to a stack up to the top plates
+            stack_x = resistor.outline.x1 + GAP + top_pad // 2
+            stack_y = (end_pad.y0 + end_pad.y1) // 2
+            layout.rect("Metal1", Box(end_pad.x0, end_pad.y0, stack_x, end_pad.y1))
+            end_stack = via_stack(layout, stack_x, stack_y, "Metal1", "TopMetal1")
+            # capacitors side by side, right of the stack
+            x = end_stack["TopMetal1"].x1 + GAP
         self.end_stack, self.start_pad = end_stack, start_pad
 
-        # capacitors side by side, right of the stack
-        x = end_stack["TopMetal1"].x1 + GAP
         plates = []
         for label, array, bottom in self.capacitors:
             offset_x = x - array.bottom.x0
             layout.place(array.layout, offset_x, 0)
             plates.append((array.bottom.shift(offset_x, 0), array.top.shift(offset_x, 0), bottom))
             x = array.bottom.shift(offset_x, 0).x1 + metal_space + GAP
+        x = max(x, resistor.outline.x1 + GAP)
 
         # TopMetal1 band from the stack across every top plate, as tall as the lowest plate
         tops = [top for _, top, _ in plates]
@@ -78,7 +94,9 @@ class RcNetwork:
 
         # start node under the start head, on Metal2 below everything
         low = min(box.y0 for box in [resistor.outline, sheet] + [bottom for bottom, _, _ in plates]) - GAP
-        ring_inner = Box(resistor.outline.x0 - GAP, low - GAP, x, max(sheet.y1, resistor.outline.y1) + GAP)
+        left = min(resistor.outline.x0, end_stack["TopMetal1"].x0) - GAP
+        top_edge = max(sheet.y1, resistor.outline.y1, end_stack["TopMetal1"].y1) + GAP
+        ring_inner = Box(left, low - GAP, x, top_edge)
         for bottom, _, net in plates:
             if net == self.start:
                 self._start_route(layout, start_pad, bottom, low)
@@ -117,10 +135,76 @@ def bit_rc(name="keep_rc_bit", kit="ihp-sg13g2"):
     return RcNetwork(name, ("VDDK", "VX"), (0.5, 38.5, 26), [("CX", (18.2, 18.2, 2, 2), "VSS")], kit)
 
 
-def divider_bit4(name="keep_divider_bit4", kit="ihp-sg13g2"):
-    """Compensated divider of bit 4: RF4 parallel with C1 from VDD to VDDK, C2 to VSS.
+# Filter cells. Bit k draws VDDk from VDD through RFk in parallel with C1k, with C2k
+# from VDDk to VSS, so ak = C1k / (C1k + C2k + Cpk) and tauFk = RFk (C1k + C2k + Cpk).
+LADDER_FIRST = 0.9
+LADDER_RATIO = 1.65
+RING_FREQUENCY = 50e6  # Hz, the reference stimulus
+TAU_TERM_AIM = 0.025  # (1 - ak) / (ak omega tauFk), half of the plan's 5 %
+FILTER_RESISTANCE = (100e3, 250e3)  # ohm, the plan's range for RFk
 
-    C1 is one unit and C2 four equal units, so a4 = 0.2, and RF4 (C1 + C2) is 0.5 us.
+# Cpk in F, from VDDk to VSS, added by the drawn filter and the extracted keep_bit at tt:
+# C1k / ak - C1k - C2k with ak from benches/filter_ratio.sp (studies/filter/sizing.py).
+# These are the figures C2k was sized from; the cells as now drawn read within 0.4 fF of them.
+PARASITIC = {1: 48.9e-15, 2: 49.8e-15, 3: 54.4e-15, 4: 56.1e-15}
+
+# RFk (w, segment length, segments) and the units (w, l, rows, columns) of C1k and C2k;
+# each C2k unit is mim_side() of the ladder with PARASITIC (tests/test_filters.py holds them to it)
+FILTERS = {
+    1: ((0.5, 38.5, 7), (18.2, 18.2, 2, 3), (13.715, 13.715, 1, 1)),
+    2: ((0.5, 38.5, 7), (18.2, 18.2, 2, 2), (16.36, 16.36, 2, 2)),
+    3: ((0.5, 38.5, 7), (18.2, 18.2, 1, 3), (18.15, 18.15, 2, 3)),
+    4: ((0.5, 38.5, 7), (18.2, 18.2, 1, 2), (18.05, 18.05, 2, 4)),
+}
+
+
+def ladder(bit):
+    """Target attenuation of bit k: 0.9 / 1.65^(k - 1)."""
+    if bit not in FILTERS:
+        raise ParameterError(f"bit {bit!r} has no filter; the filters are {sorted(FILTERS)}")
+    return LADDER_FIRST / LADDER_RATIO ** (bit - 1)
+
+
+def tau_term(attenuation, tau):
+    """(1 - a) / (a omega tau): what the low-pass branch adds to the first lobe, per unit of a."""
+    if not 0 < attenuation <= 1 or not tau > 0:
+        raise ParameterError(f"attenuation {attenuation!r} must lie in (0, 1] and tau {tau!r} must be positive")
+    return (1 - attenuation) / (attenuation * 2 * math.pi * RING_FREQUENCY * tau)
+
+
+def mim_side(capacitance, units, kit="ihp-sg13g2"):
+    """Side in um, on the 5 nm grid, of units square cap_cmim that together make capacitance F."""
+    if not capacitance > 0 or not isinstance(units, int) or units < 1:
+        raise ParameterError(f"{units!r} units of {capacitance!r} F: both must be positive")
+    # C(s) = A s^2 + 4 P s in F with s in um; read A and P back from two sides
+    one, two = unit_capacitance(1.0, 1.0, kit), unit_capacitance(2.0, 2.0, kit)
+    area = (two - 2 * one) / 2
+    perimeter = (one - area) / 4
+    side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance / units)) / (2 * area)
+    return round(round(side / 0.005) * 0.005, 3)
+
+
+def filter_values(bit, parasitic=None):
+    """Hand values of filter k at res_typ and cap_typ: C1, C2, Cp, RF, ak and tauF."""
+    from keep.sim.hand import serpentine_resistance
+    ladder(bit)
+    resistor, first, second = FILTERS[bit]
+    c1 = first[2] * first[3] * unit_capacitance(first[0], first[1])
+    c2 = second[2] * second[3] * unit_capacitance(second[0], second[1])
+    cp = PARASITIC[bit] if parasitic is None else parasitic
+    rf = serpentine_resistance(*resistor)
+    attenuation = c1 / (c1 + c2 + cp)
+    tau = rf * (c1 + c2 + cp)
+    return {"c1": c1, "c2": c2, "cp": cp, "rf": rf, "a": attenuation, "tau": tau}
+
+
+def filter_network(bit, name=None, under=True, kit="ihp-sg13g2"):
+    """Filter of bit k: RFk parallel with C1k from VDD to VDDK, C2k from VDDK to VSS, in one p+ ring.
+
+    With under, the serpentine lies below the MIM plates; the kit's deck has no rule
+    between a MIM or its Metal5 plate and the layers of an rppd.
     """
-    return RcNetwork(name, ("VDD", "VDDK"), (0.5, 38.5, 10),
-                     [("C1", (18.2, 18.2, 1, 1), "VDD"), ("C2", (18.2, 18.2, 2, 2), "VSS")], kit)
+    ladder(bit)
+    resistor, first, second = FILTERS[bit]
+    return RcNetwork(name or f"keep_filter{bit}", ("VDD", "VDDK"), resistor,
+                     [("C1", first, "VDD"), ("C2", second, "VSS")], under=under, kit=kit)

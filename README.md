@@ -32,7 +32,7 @@ The project needs, on the machine:
 |---|---|
 | keep/ | tech layers and rules, layout cells, circuit description and netlist writer, the build of every listed cell, the demo arrays |
 | keep/primitives/ | MOS arrays, serpentine resistors, MIM arrays, guard rings, via stacks |
-| keep/blocks/ | latch pair, RC networks, the detector bit and its floorplan |
+| keep/blocks/ | latch pair, RC networks and the four filter cells, the detector bit and its floorplan |
 | keep/checks/ | our own layout checks (guard rings, latch-up, wide metal), GDS reading, the kit LVS and PCell checks |
 | keep/sim/ | the ngspice runner and bench writer, hand calculations |
 | netlist/ | generated SPICE of every listed cell |
