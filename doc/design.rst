@@ -334,6 +334,87 @@ Each filter is one RC network in its own p+ ring on VSS. The serpentine lies und
 
 The first column is signoff's area figure for the cells as built. The second is the bounding box of the same filter drawn with ``under=False``, which is not a signoff cell. The serpentine is only 4.8 um wide, so the saving is small.
 
+Threshold hand calculation
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plan's formula gives the threshold of bit k as Tk = Vtrip x peak(1) / peak(ak), where peak(a) is the largest positive excursion of VDDK - VX per volt of Va on the reference stimulus (50 MHz, D = 2.62e7 /s, phase zero), VDDK = a v + (1 - a) LP_tauF(v) and VX = LP_tauX(VDDK). Vtrip is the bit's own trip with VDDK on VDD, that is the typical trips of ``benches/bit_typical.sp``, so peak(1) carries the droop that RX CX gives the bit alone. ``keep/sim/threshold.py`` writes the response in closed form: the forced part H(s) exp(s t) with s = -D + j omega, plus the residues at the poles -1/tauF and -1/tauX, read on a 2 ps grid over three periods. A positive ring trips on its first lobe. A negative ring trips on its second lobe, half a period later, and there the low-pass term lowers the peak, so it raises Tk ak above Vtrip.
+
+The formula is compared, for each filter and both polarities, with an ngspice run of the filter's schematic (``filter_network(k)``) loaded by RX and CX only (``bit_rc()``), at res_typ and cap_typ, on the reference stimulus at Va = +1 V and -1 V from V0 = 3.3 V with a 20 ps step. The hand inputs are those of the schematic: C1k, C2k and RFk by the hand formulas, and as Cpk only the body capacitance of the rppd bars in the kit's model, which the RF and RX lines load VDDK with at 50 MHz. That is why a1 reads 0.9048 here against 0.9001 in the extracted cells. The two must agree within 0.8 %. The formula leaves out the current that RX draws from VDDK and takes the body capacitance of the rppd lines as a lumped estimate, and the two together put ngspice +0.01 % to +0.38 % above it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - a
+     - tauF (ns)
+     - Peak +, hand
+     - Peak +, ngspice
+     - Peak -, hand
+     - Peak -, ngspice
+   * - 1
+     - 0.9048
+     - 456.8
+     - 0.79466
+     - 0.79477 (+0.014 %)
+     - 0.61527
+     - 0.61758 (+0.376 %)
+   * - 2
+     - 0.5477
+     - 503.1
+     - 0.48313
+     - 0.48333 (+0.041 %)
+     - 0.36986
+     - 0.37116 (+0.351 %)
+   * - 3
+     - 0.3316
+     - 623.1
+     - 0.29395
+     - 0.29422 (+0.093 %)
+     - 0.22214
+     - 0.22280 (+0.295 %)
+   * - 4
+     - 0.2007
+     - 686.4
+     - 0.17929
+     - 0.17951 (+0.119 %)
+     - 0.13270
+     - 0.13306 (+0.271 %)
+
+tests/test_threshold.py holds each of the eight peaks to ngspice and plants three errors in the hand peak against the same ngspice runs. A factor of 2 and C1k and C2k swapped fail at every bit and polarity. A low-pass term of the wrong sign fails at bits 2 to 4, but at bit 1 it moves the peak by 0.15 %, inside the tolerance, because at a1 = 0.9 the term is under 0.1 % of the peak. That case stays in as a listed miss on signoff/pending (keep:check:threshold_sign_bit1). The closed form is also held within 1e-6 to a Runge-Kutta integration of the same two low-passes, with tauF apart from tauX and equal to it.
+
+With the sized filters (ak and tauFk of the table in Filter cells, with the Cpk of the extracted cells) and the typical trips of keep_bit, the formula gives the converter's thresholds at tt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - ak
+     - tauFk (ns)
+     - Tk positive (V)
+     - Tk negative (V)
+   * - 1
+     - 0.9000
+     - 459
+     - 1.331
+     - 1.724
+   * - 2
+     - 0.5454
+     - 505
+     - 2.186
+     - 2.865
+   * - 3
+     - 0.3305
+     - 625
+     - 3.590
+     - 4.766
+   * - 4
+     - 0.2004
+     - 688
+     - 5.876
+     - 7.965
+
+Both tables are printed by ``python -m keep.sim.threshold --run FOLDER`` on this version (the threshold run of 2026-12-24). The thresholds bench on keep_converter, not built yet, will bisect the same figures on the extracted converter.
+
 Detector bit
 ------------
 

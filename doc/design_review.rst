@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - With tauF4 at 100 ns the first lobe's net area passes RF4 at gain 1 and pulls bit 4's positive-to-negative ratio down to 0.44 at tt, below the limit of 0.5.
      - high
      - tauFk is sized so that the low-pass term stays below 5 %, the threshold formula includes that term, and the RST hold grows to at least 10 us (the architecture, section Filter networks).
-     - Later: the posneg, ratio and span rows at five corners, with the filter cells and keep_converter, not built yet. The formula's unit test against an ngspice run of the divider alone, not built yet.
+     - The formula with its low-pass term: keep/sim/threshold.py against an ngspice run of each filter loaded by RX and CX, within 0.8 % in both polarities (the design, section Threshold hand calculation); a wrong sign of the term is caught at bits 2 to 4 only, a listed miss at bit 1. The tauF term of the drawn filters, 0.08 % to 1.85 % (the design, section Filter cells). Later: the posneg, ratio and span rows at five corners and the 10 us RST hold, with keep_startup and keep_converter, not built yet.
    * - R2, INV1 skewed the wrong way
      - A wide NMOS on VX, which sits at VDDk with 2.6 V of overdrive, pushes Vtrip to 4 V to 6 V and T4 to 35 V to 105 V.
      - high

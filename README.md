@@ -34,7 +34,7 @@ The project needs, on the machine:
 | keep/primitives/ | MOS arrays, serpentine resistors, MIM arrays, guard rings, via stacks |
 | keep/blocks/ | latch pair, RC networks and the four filter cells, the detector bit and its floorplan |
 | keep/checks/ | our own layout checks (guard rings, latch-up, wide metal), GDS reading, the kit LVS and PCell checks |
-| keep/sim/ | the ngspice runner and bench writer, hand calculations |
+| keep/sim/ | the ngspice runner and bench writer, hand calculations, the threshold hand calculation |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
 | studies/ | runs outside CI, each with its own README; pytest also runs the tests of their scripts |
