@@ -2,10 +2,11 @@ import pytest
 from klayout import db
 
 from keep.blocks import rc
-from keep.blocks.rc import (FILTER_RESISTANCE, FILTERS, PARASITIC, TAU_TERM_AIM, RcNetwork, filter_network,
-                            filter_values, ladder, mim_side, tau_term)
+from keep.blocks.rc import (FILTER_RESISTANCE, FILTERS, PARASITIC, TAU_TERM_AIM, RcNetwork, filter_network, ladder,
+                            mim_side, tau_term)
 from keep.primitives.capacitor import unit_capacitance
 from keep.primitives.mos import ParameterError
+from keep.sim.threshold import filter_values
 
 
 def region(boxes):

@@ -225,7 +225,7 @@ def doubled(bit, polarity):
 
 def swapped(bit, polarity):
     inputs = threshold.filter_inputs(bit)
-    values = rc.filter_values(bit, parasitic=inputs["parasitic"])
+    values = threshold.filter_values(bit, parasitic=inputs["parasitic"])
     return computed_peak(bit, polarity, values["c2"] / (values["c1"] + values["c2"] + values["cp"]))
 
 
@@ -276,7 +276,7 @@ def test_converter_thresholds_follow_the_ladder():
     rows = [line.split("|")[1:-1] for line in threshold.converter_table(trips).splitlines()[2:]]
     assert [int(row[0]) for row in rows] == BITS
     for bit, row in zip(BITS, rows):
-        values = rc.filter_values(bit)
+        values = threshold.filter_values(bit)
         attenuation, tau = values["a"], values["tau"]
         term = (1 - attenuation) / (attenuation * OMEGA * tau)
         positive, negative = (threshold.threshold(trips[polarity], attenuation, tau, TAU_X, polarity)

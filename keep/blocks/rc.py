@@ -4,7 +4,7 @@ import math
 
 from keep.circuit import Circuit
 from keep.layout import Box, Layout
-from keep.primitives.capacitor import MimArray, unit_capacitance
+from keep.primitives.capacitor import MimArray
 from keep.primitives.mos import ParameterError
 from keep.primitives.resistor import Serpentine
 from keep.primitives.rings import GuardRing
@@ -176,26 +176,12 @@ def mim_side(capacitance, units, kit="ihp-sg13g2"):
     """Side in um, on the 5 nm grid, of units square cap_cmim that together make capacitance F."""
     if not capacitance > 0 or not isinstance(units, int) or units < 1:
         raise ParameterError(f"{units!r} units of {capacitance!r} F: both must be positive")
-    # C(s) = A s^2 + 4 P s in F with s in um; read A and P back from two sides
-    one, two = unit_capacitance(1.0, 1.0, kit), unit_capacitance(2.0, 2.0, kit)
-    area = (two - 2 * one) / 2
-    perimeter = (one - area) / 4
+    # C(s) = A s^2 + 4 P s in F with s in um, the terms of unit_capacitance
+    t = tech(kit)
+    area = t.quantity("cmim_caspec") * 1e-12
+    perimeter = t.quantity("cmim_cpspec") * 1e-6
     side = (-4 * perimeter + math.sqrt(16 * perimeter ** 2 + 4 * area * capacitance / units)) / (2 * area)
     return round(round(side / 0.005) * 0.005, 3)
-
-
-def filter_values(bit, parasitic=None):
-    """Hand values of filter k at res_typ and cap_typ: C1, C2, Cp, RF, ak and tauF."""
-    from keep.sim.hand import serpentine_resistance
-    ladder(bit)
-    resistor, first, second = FILTERS[bit]
-    c1 = first[2] * first[3] * unit_capacitance(first[0], first[1])
-    c2 = second[2] * second[3] * unit_capacitance(second[0], second[1])
-    cp = PARASITIC[bit] if parasitic is None else parasitic
-    rf = serpentine_resistance(*resistor)
-    attenuation = c1 / (c1 + c2 + cp)
-    tau = rf * (c1 + c2 + cp)
-    return {"c1": c1, "c2": c2, "cp": cp, "rf": rf, "a": attenuation, "tau": tau}
 
 
 def filter_network(bit, name=None, under=True, kit="ihp-sg13g2"):

@@ -9,6 +9,7 @@ from pathlib import Path
 
 from keep.blocks import rc
 from keep.circuit import Instance
+from keep.primitives.capacitor import unit_capacitance
 from keep.sim import hand, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -159,6 +160,19 @@ def bit_values():
     return {"rx": resistance, "cx": capacitance, "body": body, "tau": resistance * capacitance}
 
 
+def filter_values(bit, parasitic=None):
+    """Hand values of filter k at res_typ and cap_typ: C1, C2, Cp, RF, ak and tauF."""
+    rc.ladder(bit)
+    resistor, first, second = rc.FILTERS[bit]
+    c1 = first[2] * first[3] * unit_capacitance(first[0], first[1])
+    c2 = second[2] * second[3] * unit_capacitance(second[0], second[1])
+    cp = rc.PARASITIC[bit] if parasitic is None else parasitic
+    rf = hand.serpentine_resistance(*resistor)
+    attenuation = c1 / (c1 + c2 + cp)
+    tau = rf * (c1 + c2 + cp)
+    return {"c1": c1, "c2": c2, "cp": cp, "rf": rf, "a": attenuation, "tau": tau}
+
+
 def filter_inputs(bit):
     """a, tauF and tauX of filter k loaded by RX and CX, as the schematic stands.
 
@@ -167,7 +181,7 @@ def filter_inputs(bit):
     on a through the swing at its VDD end, so a is found by iteration.
     """
     bit_rc = bit_values()
-    plain = rc.filter_values(bit, parasitic=0.0)
+    plain = filter_values(bit, parasitic=0.0)
     w, length, segments = rc.FILTERS[bit][0]
     filter_body = body_capacitance(w, length, segments)
     rx_share = line_capacitance(bit_rc["rx"], bit_rc["body"], 0.0)
@@ -175,7 +189,7 @@ def filter_inputs(bit):
     values = plain
     for _ in range(50):
         parasitic = rx_share + line_capacitance(plain["rf"], filter_body, 1 / values["a"])
-        updated = rc.filter_values(bit, parasitic=parasitic)
+        updated = filter_values(bit, parasitic=parasitic)
         if abs(updated["a"] - values["a"]) < 1e-12:
             break
         values = updated
@@ -198,7 +212,7 @@ def read_typical(path=TYPICAL):
             continue
         match = pattern.match(text)
         if not match:
-            raise ThresholdError(f"{path}:{number}: cannot read {text!r} as '.csparam name = value'")
+            raise ThresholdError(f"{path}:{number}: cannot read line {text!r} as '.csparam name = value'")
         name, value = match.group(1).lower(), match.group(2)
         if name in found:
             raise ThresholdError(f"{path}:{number}: {name} is given a second time")
@@ -295,7 +309,7 @@ def converter_table(trips):
     tau_x = bit_values()["tau"]
     lines = ["| bit | ak | tauFk (ns) | Tk positive (V) | Tk negative (V) |", "|---|---|---|---|---|"]
     for bit in sorted(rc.FILTERS):
-        values = rc.filter_values(bit)
+        values = filter_values(bit)
         levels = [threshold(trips[polarity], values["a"], values["tau"], tau_x, polarity) for polarity in POLARITIES]
         lines.append(f"| {bit} | {values['a']:.4f} | {values['tau'] * 1e9:.0f} | {levels[0]:.3f} | {levels[1]:.3f} |")
     return "\n".join(lines)

@@ -11,7 +11,7 @@ import sys
 import time
 from pathlib import Path
 
-from keep.sim import spice
+from keep.sim import spice, threshold
 
 from run import CORNERS, DAMPING, FREQUENCY, PARALLEL, POLARITIES, StudyError, mean, run_all, split, table
 
@@ -41,7 +41,6 @@ SET_SHARE, CLEAR_SHARE = 0.8, 0.2
 
 VALUES = ["steps", "time_end", "q_start", "q_end"]
 BENCH_LINE = re.compile(r"^\s*(trip_(?:pos|neg)(?:_lo|_hi)?)\s*=\s*(.*?)\s*$")
-CSPARAM = re.compile(r"^\.csparam\s+(\w+)\s*=\s*(\S+)\s*$", re.IGNORECASE)
 
 
 # Inputs
@@ -57,31 +56,12 @@ def number(text, what):
 
 
 def read_typical(path):
-    """{'pos': V, 'neg': V} from the .csparam lines of the committed typical file."""
-    path = Path(path)
-    if not path.is_file():
-        raise StudyError(f"typical file {path} not found")
-    found = {}
-    for line in path.read_text().splitlines():
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        match = CSPARAM.match(stripped)
-        if not match:
-            raise StudyError(f"{path}: cannot read line {stripped!r}")
-        name, text = match.groups()
-        if name in found:
-            raise StudyError(f"{path}: {name} is given twice")
-        found[name] = number(text, f"{name} in {path}")
-    typical = {}
-    for polarity in POLARITIES:
-        name = f"trip_{polarity}_typical"
-        if name not in found:
-            raise StudyError(f"{path}: no .csparam {name}")
-        if found[name] <= 0:
-            raise StudyError(f"{path}: {name} = {found[name]:g} must be positive")
-        typical[polarity] = found[name]
-    return typical
+    """{'pos': V, 'neg': V}: the typical trips as keep.sim.threshold reads them."""
+    try:
+        trips = threshold.read_typical(path)
+    except threshold.ThresholdError as error:
+        raise StudyError(str(error)) from None
+    return {polarity: trips[sign] for polarity, sign in POLARITIES.items()}
 
 
 def read_bench(path):

@@ -9,7 +9,8 @@ import subprocess
 import sys
 from pathlib import Path
 
-from keep.blocks.rc import FILTERS, filter_network, filter_values, ladder, mim_side, tau_term
+from keep.blocks.rc import FILTERS, filter_network, ladder, mim_side, tau_term
+from keep.sim.threshold import filter_values
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/converter.toml"

@@ -1,6 +1,7 @@
 import pytest
 
-from keep.blocks.rc import filter_values, ladder
+from keep.blocks.rc import ladder
+from keep.sim.threshold import filter_values
 import sizing as run
 
 HEADER = "row,where,value,unit,netlist\n"
