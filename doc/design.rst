@@ -543,7 +543,7 @@ PCell comparison
 
 The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The two runs number unnamed nets apart (a net called $6 in one can be $7 in the other, and which of two nets labelled B gets B$1 can change), so a joined MOS is found from its fingers by the names without that number, and where that leaves several alike, they pair in order of width. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
 
-Every device of the 26 cells matched its twin, and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
+Every device of the 29 cells matched its twin (the clean-clone CI run of this version, 0 failed), and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
 
 Layout checks
 -------------
@@ -632,7 +632,7 @@ The wide part of a layer is the metal shrunk and grown again by half the width, 
 Results
 ~~~~~~~
 
-The figures below come from ``make check`` on this version of the generators and checks, where all 26 cells passed all three checks. The guard-ring check found two latches, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 17 others print "no N+ area outside a well".
+The figures below come from ``make check`` on this version of the generators and checks, where all 29 cells passed all three checks (the clean-clone CI run of this version). The guard-ring check found two latches, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 20 others print "no N+ area outside a well".
 
 .. list-table::
    :header-rows: 1
