@@ -9,7 +9,6 @@ from pathlib import Path
 
 from keep.blocks import rc
 from keep.circuit import Instance
-from keep.primitives.capacitor import unit_capacitance
 from keep.sim import hand, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -164,8 +163,8 @@ def filter_values(bit, parasitic=None):
     """Hand values of filter k at res_typ and cap_typ: C1, C2, Cp, RF, ak and tauF."""
     rc.ladder(bit)
     resistor, first, second = rc.FILTERS[bit]
-    c1 = first[2] * first[3] * unit_capacitance(first[0], first[1])
-    c2 = second[2] * second[3] * unit_capacitance(second[0], second[1])
+    c1 = hand.mim_capacitance(first[0], first[1], first[2] * first[3])
+    c2 = hand.mim_capacitance(second[0], second[1], second[2] * second[3])
     cp = rc.PARASITIC[bit] if parasitic is None else parasitic
     rf = hand.serpentine_resistance(*resistor)
     attenuation = c1 / (c1 + c2 + cp)
