@@ -30,7 +30,7 @@ The package is split by what a module does, as gLayout (pdk, primitives, compone
      - judges built layouts and netlists, and draws nothing of the product
    * - keep/sim/
      - spice, hand, threshold
-     - writes and runs ngspice decks, and holds the hand calculations (later the stimuli)
+     - the corners, deck writing and bench editing, one ngspice job in its own folder and jobs in parallel, for signoff-free runs and the studies alike, and the hand calculations (later the stimuli)
 
 tech, layout and circuit import nothing from the folders, and demo and build place primitives and blocks. A primitive imports from keep/ and other primitives, a block also from the primitives, a check from keep/ (build included) and other checks, and sim from keep/. The checks run as ``python -m keep.checks.guard_ring`` and so on, which the Makefile's targets call.
 
@@ -495,7 +495,7 @@ Layout
 
 Every transistor sits in its own ring, drawn by the same tile as the latch: a p+ ring on VSS for each NMOS, an n-well ring on VDDK for MP1 and one on VDD for each buffer PMOS. The pull-down serpentine keeps its own p+ ring, and RX and CX sit in the ring of ``keep_rc_bit``. The NMOS devices stand in a row on a Metal1 VSS rail, with the pull-down column at the left. MP1, the latch's PMOS and the buffer's PMOS stand in a row above, under a VDDK rail and a VDD rail. The latch is placed so that its own OUT and VA lines on Metal3 lie level with the bit's tracks, and the bit extends them.
 
-Signals run on Metal2 columns from each gate and drain up or down to Metal3 tracks between the rows (OUT, VA, VG and VX left of the latch, OUT, OUTB and Q right of it), and RST on a track below the VSS rail. The generator refuses two Metal2 columns of different nets that overlap in height less than 0.45 um apart, which keeps Metal2 and Via2 spacing with a margin. RC sits above the rows. VX comes down from its end stack on Metal4, VDDK from its start head to the VDDK rail on Metal2, and its ring reaches the VSS rail on Metal2 left of the rows. The pins (VDDK, VDD and VSS on the Metal1 rails, RST and Q on Metal3) are labelled in the top cell. The cell is 4226 um2, and RC takes 2747 um2 of it.
+Signals run on Metal2 columns from each gate and drain up or down to Metal3 tracks between the rows (OUT, VA, VG and VX left of the latch, OUT, OUTB and Q right of it), and RST on a track below the VSS rail. Two columns of different nets that overlap in height must lie at least 0.45 um apart, which keeps Metal2 and Via2 spacing with a margin. MP1 and each buffer PMOS move right from their first place in 100 nm steps until their columns clear those of the NMOS row below. Two columns of one net closer than that are joined on Metal2 over their common height, and the second Via2 is left out where it would sit within the via spacing of the first. A clash that is still left is refused with an error that names both device pins and the size to change. A ring that ends short of its rail joins it across its whole width where the slit between them would be narrower than the Metal1 space. The three size sets of tests/cases/bit_sizes.toml, drawn at random and refused by the earlier form of these rules, now build and pass signoff's drc, lvs and pex from the probe configuration beside them (tests/test_bit_sizes.py). Without the ring join, signoff's drc found a Metal1 notch (M1.b) in rbit_07. With these rules the buffer PMOS of keep_bit sit 0.4 um further left than before, and the trips are unchanged (section Trip bench). RC sits above the rows. VX comes down from its end stack on Metal4, VDDK from its start head to the VDDK rail on Metal2, and its ring reaches the VSS rail on Metal2 left of the rows. The pins (VDDK, VDD and VSS on the Metal1 rails, RST and Q on Metal3) are labelled in the top cell. The cell is 4226 um2, and RC takes 2747 um2 of it.
 
 OUT carries 8.95 fF of wiring capacitance in the extracted bit against 4.49 fF in the extracted latch alone, so the bit adds 4.5 fF of wiring plus MR's drain and the gates of MPB1 and MNB1 (0.38 um2), about 7 fF in all, below the 10 fF that the latch takes. A set bit whose supply collapses to 0 V or to -1.2 V and returns (1 ns fall, 10 ns at the bottom, 10 ns rise) comes back set at all seven corners, on the schematic and on the extracted cell (studies/bit, collapse).
 
@@ -506,7 +506,7 @@ Trip bench
 
 PSP gives ngspice no useful truncation error and a sine source adds no breakpoints, so the bench forces the step with a pulse source whose edges put a breakpoint every 0.8 ns over the first two periods of the ring (38.4 ns), with tmax 500 ns elsewhere. A transient then takes 343 time points. Against marks every 0.2 ns this moves the trip by at most 0.07 % at the five corners, and without marks the positive trip is lost (studies/bit, runs steps and steps_fine). Tests run the bench on an ideal stand-in whose trip follows by hand from the peak of the ring (0.8803 of Va on the first lobe, 0.6774 half a period later), including bits just past both bracket ends.
 
-In ``signoff run`` the extracted bit trips within -14.3 % and +10.3 % of the typical 1.1985 V (positive) and 1.5499 V (negative), and mismatch gives a mean and 3 sigma within -2.3 % and +1.8 % at tt. These figures stand on stretch rows of our own (keep_bit_spread_pos and _neg at +-15 %, keep_bit_mismatch_pos and _neg at +-4 %, keep_bit_codes at 0), which gate nothing, because the specification's own rows on the converter stay the gate. A plain sweep of 20 amplitudes at a uniform 0.1 ns step agrees with the bench's intervals at tt, and the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners.
+In ``signoff run`` the extracted bit trips within -14.3 % and +10.3 % of the typical 1.1985 V (positive) and 1.5499 V (negative), and mismatch gives a mean and 3 sigma within -2.7 % and +2.0 % at tt. Before the buffer PMOS moved (section Layout), the same rows read -2.3 % and +1.8 %. The extraction now lists the same devices in another order, so the fixed seeds give each device other mismatch draws; the corner trips did not move. These figures stand on stretch rows of our own (keep_bit_spread_pos and _neg at +-15 %, keep_bit_mismatch_pos and _neg at +-4 %, keep_bit_codes at 0), which gate nothing, because the specification's own rows on the converter stay the gate. A plain sweep of 20 amplitudes at a uniform 0.1 ns step agrees with the bench's intervals at tt, and the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners.
 
 The bench runs 14 transients on the bit in about 3 s on one thread. Four bits on one ring take about 1 s a transient, so a converter thresholds run of 56 transients comes to about 57 s for the bits alone and 69 s to 81 s with a start-up cell of 10 to 20 MOS, over the 60 s bar. The KLU solver and alter on the source in place of alterparam and reset bring it to 43 s to 61 s, and the converter's bench takes them only after the same step and mismatch runs. studies/bit/README.md gives the tables and names each run.
 
@@ -802,13 +802,13 @@ RST must fall within 30 us of VDD reaching its final value, at each corner and o
 Filter networks and the rail clamp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and the trip of keep_bit, Va = 1.17 V positive at tt (Detector bit).
+The datasheet requires the chip's rail clamp to limit VDD. A clamp that holds VDD at Vc passes a ring only up to Va = (Vc - V0) / 0.88, because the reference stimulus peaks at 0.88 Va on its first lobe, and a bit whose threshold lies above that cannot set. We therefore place the ladder as low as the rows allow, with r = 1.65, a1 = 0.9 and the trip of keep_bit, Va = 1.1985 V positive at tt after extraction (Detector bit).
 
 Each adjacent ratio equals r and the span equals r^3, so the ratio and span rows hold for any r from 1.59 to 2.5, whatever a1 is. We take r = 1.65 because its span of 4.49 leaves 12 % above the limit of 4. That margin covers the 3-sigma mismatch of two thresholds (4 % each, about 6 % on their ratio), the tauF term (2 %) and the capacitor ratio with parasitics (1 %), and the adjacent ratio stays 18 % above its limit of 1.4. a1 = 0.9 is the highest share in the plan's range that still leaves bit 1 a network. With a3 = 0.33 and a4 = 0.20 the rule on (1 - ak) / (ak omega tauFk) asks for only about 0.13 us on bit 3 and 0.26 us on bit 4, so the plan's tauF values keep a margin of about 2. The filter cells aim at half the plan's 5 % and take tauFk from 0.46 to 0.69 us (section Filter cells).
 
 A lower trip would lower all thresholds, but it spreads more. In the trip study the fall at the hot corners stays between 0.15 and 0.2 V with an rppd pull-down, so the spread in per cent grows as the trip falls. keep_bit takes the lowest trip whose spread stays within the 15 % that the spread budget gives Vtrip, 1.17 V positive and 1.51 V negative at tt, within -14.8 % and +10.5 % on the schematic and -14.2 % and +10.5 % after extraction.
 
-The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk, with Tk = 1.168 V / ak from the study's positive trip at tt (run schematic of studies/bit). This is the rail peak at ss_cold_high, where the thresholds are highest and the supply is 3.63 V, with the threshold at the top of its 25 % window. A clamp below a bit's figure can keep that bit from setting.
+The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk, with Tk the positive threshold at tt of the threshold hand calculation on the sized filters, from the extracted bit's typical 1.1985 V (section Threshold hand calculation, ``python -m keep.sim.threshold --run``). This is the rail peak at ss_cold_high, where the thresholds are highest and the supply is 3.63 V, with the threshold at the top of its 25 % window. A clamp below a bit's figure can keep that bit from setting. An earlier form of this table took Tk = 1.168 V / ak from the schematic trip of the trip study, and gave the same clamp voltages except 7.5 V for bit 3.
 
 .. list-table::
    :header-rows: 1
@@ -820,23 +820,23 @@ The minimum clamp voltage of bit k is 3.63 V + 0.88 x 1.25 Tk, with Tk = 1.168 V
      - Minimum clamp voltage (V)
    * - 1
      - 0.900
-     - 1.30
-     - 4.4
+     - 1.33
+     - 4.5
      - 5.1
    * - 2
      - 0.545
-     - 2.14
+     - 2.19
      - 5.2
      - 6.0
    * - 3
      - 0.331
-     - 3.53
-     - 6.4
-     - 7.5
+     - 3.59
+     - 6.5
+     - 7.6
    * - 4
      - 0.200
-     - 5.84
-     - 8.4
+     - 5.88
+     - 8.5
      - 10.1
 
 A chip whose clamp sits below the bit 4 figure records at most the code of the highest bit that its clamp allows, and the datasheet must give this table.

@@ -116,7 +116,7 @@ Findings
      - high
      - Holds for the plan (hand check below). No row sees it because the benches drive VDD from an ideal source.
 
-       The ladder is lowered as far as the ratio and span rows allow, the datasheet gives a minimum clamp voltage per bit, and all codes are checked once with that clamp (the design, section Filter networks and the rail clamp). Bits 3 and 4 still cannot set behind an 8 V clamp. Not built yet, and pending.
+       The ladder is lowered as far as the ratio and span rows allow, the datasheet gives a minimum clamp voltage per bit, and all codes are checked once with that clamp (the design, section Filter networks and the rail clamp). With the prototype's trip, the earlier figure, bits 3 and 4 still could not set behind an 8 V clamp. With the landed bit (1.1985 V) bit 3 needs a clamp of at least 7.6 V and bit 4 one of 10.1 V, so behind 8 V only bit 4 stays out of reach (the design, section Filter networks and the rail clamp). Not built yet, and pending.
      - The ladder: the filter cells, ak within 0.62 % of 0.9 / 1.65^(k - 1) at every corner after extraction (the design, section Filter cells). Later: the clamped check once outside CI with the stimulus study, with keep_converter, and the clamp table in the datasheet, not built yet.
    * - S3, wrong codes that are thermometer codes
      - At ss_cold a ring of 0.9 T4 sets bits 1 to 3 and a later lobe or a spurious RST clears some of them, leaving 0011 or 0000, which codes_wrong accepts as thermometer codes.
@@ -134,7 +134,7 @@ Findings
 Hand check of S2
 ----------------
 
-The threshold of bit k is Tk = Vtrip / ak with ak = a1 / r^(k-1). The reference stimulus peaks at 0.88 Va on its first lobe, so the raw rail peaks at 3.3 V + 0.88 Va, and a clamp at Vc passes Va only up to (Vc - 3.3 V) / 0.88. The table uses the plan's r = 1.85.
+The threshold of bit k is Tk = Vtrip / ak with ak = a1 / r^(k-1). The reference stimulus peaks at 0.88 Va on its first lobe, so the raw rail peaks at 3.3 V + 0.88 Va, and a clamp at Vc passes Va only up to (Vc - 3.3 V) / 0.88. The first three rows are the record of the review, with the plan's r = 1.85 and the prototype's trip of 2.23 V, the earlier figure. The last row is the landed design: keep_bit's positive typical trip after extraction, 1.1985 V (benches/bit_typical.sp, held at five corners by the signoff run of studies/bit, section Trip bench), with r = 1.65.
 
 .. list-table::
    :header-rows: 1
@@ -167,5 +167,12 @@ The threshold of bit k is Tk = Vtrip / ak with ak = a1 / r^(k-1). The reference 
      - 5.70
      - 10.6
      - 12.6
+   * - 1.1985 (landed)
+     - 0.9
+     - 1.33
+     - 2.20
+     - 3.63
+     - 5.98
+     - 8.6
 
-The prototype's trip gives 17.1 V to 24.0 V at the bit 4 threshold. The budget's figure of about 12 V appears only at the lowest trip that the plan aims at, together with its highest a1. A clamp at 8 V passes Va up to 5.3 V, which lies between T2 and T3 of the first row.
+The prototype's trip gives 17.1 V to 24.0 V at the bit 4 threshold. The budget's figure of about 12 V appears only at the lowest trip that the plan aims at, together with its highest a1. A clamp at 8 V passes Va up to 5.3 V, which lies between T2 and T3 of the first row. The landed bit with r = 1.65 puts T4 at 5.98 V by this rule and the rail at 8.6 V. The threshold hand calculation on the sized filters, which adds the low-pass term, gives 5.88 V (the design, section Threshold hand calculation, ``python -m keep.sim.threshold --run``), and the minimum clamp voltage per bit is in the design, section Filter networks and the rail clamp.

@@ -1,7 +1,7 @@
 import pytest
 
 from keep.blocks.bit import PORTS, SIZES, Bit
-from keep.blocks.bit_layout import COLUMN_PITCH, Wiring
+from keep.blocks.bit_layout import COLUMN_PITCH, RAIL, Wiring, strap_end
 from keep.layout import Box, Layout, LayoutError
 from keep.primitives.mos import ParameterError
 
@@ -93,19 +93,54 @@ def test_nmos_pull_down_layout_is_drawn():
 
 
 @pytest.mark.parametrize("offset, fails", [(COLUMN_PITCH - 5, True), (COLUMN_PITCH, False)])
-def test_metal2_columns_keep_their_pitch(offset, fails):
+def test_metal2_columns_of_two_nets_keep_their_pitch(offset, fails):
     wiring = Wiring(Layout("keep_test_wiring"))
-    wiring.column("VA", Box(0, 0, 190, 190), 2000)
+    wiring.column("VA", Box(0, 0, 190, 190), 2000, "MPD drain")
     via = Box(offset, 500, offset + 190, 690)
     if fails:
-        with pytest.raises(LayoutError, match="Metal2 column of VG at x = .* runs beside VA"):
-            wiring.column("VG", via, 3000)
+        with pytest.raises(LayoutError, match=f"Metal2 column of VG from MP1 drain at x = {offset + 95} nm runs "
+                                              f"{offset} nm beside VA from MPD drain at x = 95 nm, under the "
+                                              f"{COLUMN_PITCH} nm pitch; change the finger width or count of "
+                                              "MP1 or MPD"):
+            wiring.column("VG", via, 3000, "MP1 drain")
     else:
-        wiring.column("VG", via, 3000)
+        wiring.column("VG", via, 3000, "MP1 drain")
+
+
+def test_refusal_within_one_device_asks_for_a_longer_gate():
+    wiring = Wiring(Layout("keep_test_wiring"), {"MNB1": (1.0, 0.45, 1)})
+    wiring.column("OUT", Box(0, 0, 190, 190), 2000, "MNB1 gate")
+    with pytest.raises(LayoutError, match=r"from MNB1 drain .* beside OUT from MNB1 gate .*; lengthen MNB1 "
+                                          r"\(l = 0.45 um\)"):
+        wiring.column("OUTB", Box(300, 500, 490, 690), 3000, "MNB1 drain")
 
 
 def test_metal2_columns_may_share_a_place_at_different_heights():
     wiring = Wiring(Layout("keep_test_wiring"))
-    wiring.column("VA", Box(0, 0, 190, 190), 1000)
-    wiring.column("VG", Box(0, 5000, 190, 5190), 3000)
+    wiring.column("VA", Box(0, 0, 190, 190), 1000, "MPD drain")
+    wiring.column("VG", Box(0, 5000, 190, 5190), 3000, "MP1 drain")
     assert len(wiring.columns) == 2
+
+
+def metal2_and_via2(layout):
+    return len(list(layout.shapes("Metal2"))), len(list(layout.shapes("Via2")))
+
+
+@pytest.mark.parametrize("offset, vias", [(405, 1), (410, 2)])
+def test_metal2_columns_of_one_net_are_joined(offset, vias):
+    layout = Layout("keep_test_wiring")
+    wiring = Wiring(layout)
+    wiring.column("VG", Box(0, 0, 190, 190), 2000, "MPD gate")
+    wiring.column("VG", Box(offset, 4000, offset + 190, 4190), 2000, "MP1 drain")
+    metal2, via2 = metal2_and_via2(layout)
+    # two columns and a join across their common height; a Via2 too close to the first is left out
+    assert (metal2, via2) == (3, vias)
+    join = list(layout.shapes("Metal2"))[-1]
+    assert (join.x0, join.x1) == (-100 + 95, offset + 95 + 100)
+    assert (join.y0, join.y1) == (2000 - 95 - 50, 2000 + 95 + 50)
+
+
+@pytest.mark.parametrize("slit, end", [(175, 5000), (180, RAIL), (0, 5000), (2000, RAIL)])
+def test_ring_joins_its_rail_across_a_slit_under_the_metal1_space(slit, end):
+    # M1.b is 180 nm
+    assert strap_end(Box(0, 0, 5000, 3000), slit, 180) == end

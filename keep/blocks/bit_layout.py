@@ -1,8 +1,11 @@
 """Floorplan and wiring of keep_bit."""
 
+from typing import NamedTuple
+
+from keep.blocks.bit import NETS
 from keep.layout import Box, Layout, LayoutError, snap, square
 from keep.primitives.resistor import Serpentine
-from keep.primitives.rings import inner_box, ringed_tile
+from keep.primitives.rings import inner_box, ringed_tile, tile_vias
 from keep.primitives.route import via_stack
 
 RING_WIDTH = 300
@@ -18,33 +21,81 @@ RC_GAP = 2500
 COLUMN_PITCH = 450
 
 
-class Wiring:
-    """Metal2 columns from Via1 to Metal3 tracks, checked against each other as they are drawn."""
+class Column(NamedTuple):
+    """A Metal2 column: its net, the device pin it leaves from, its x and its y span, and its track."""
+    net: str
+    owner: str
+    x: int
+    low: int
+    high: int
+    track_y: int
 
-    def __init__(self, layout):
+    def beside(self, other):
+        """True when the two columns are closer than the pitch and overlap in height."""
+        return abs(other.x - self.x) < COLUMN_PITCH and self.low < other.high and other.low < self.high
+
+
+def clashes(planned, placed):
+    """Pairs (planned, placed) of different nets that run beside each other."""
+    return [(new, old) for new in planned for old in placed if new.net != old.net and new.beside(old)]
+
+
+class Wiring:
+    """Metal2 columns from Via1 to Metal3 tracks, checked against each other as they are drawn.
+
+    Two columns of one net that run beside each other are joined on Metal2 over
+    their common height. Two columns of different nets are refused, naming both
+    device pins and the size to change; the floorplan moves tiles clear first.
+    """
+
+    def __init__(self, layout, sizes=None):
         self.layout = layout
         self.tech = layout.tech
+        self.sizes = sizes or {}
         self.columns = []
         self.spans = {}
 
-    def column(self, net, via, track_y):
-        """Metal2 from a Via1 to the track at track_y, with Via2 on the track."""
+    def plan(self, net, via, track_y, owner):
+        """The column from a Via1 to the track at track_y, not drawn."""
+        cut = self.tech.nm("Vn_a")
+        end = self.tech.nm("Mn_c1")
+        x = (via.x0 + via.x1) // 2
+        return Column(net, owner, x, min(via.y0, track_y - cut // 2) - end, max(via.y1, track_y + cut // 2) + end,
+                      track_y)
+
+    def refusal(self, new, old):
+        devices = [column.owner.split()[0] for column in (new, old)]
+        if devices[0] == devices[1]:
+            size = self.sizes.get(devices[0])
+            given = f" (l = {size[1]} um)" if size else ""
+            advice = f"lengthen {devices[0]}{given}, which moves its gate and drain apart"
+        else:
+            advice = f"change the finger width or count of {devices[0]} or {devices[1]}"
+        return (f"{self.layout.name}: Metal2 column of {new.net} from {new.owner} at x = {new.x} nm runs "
+                f"{abs(new.x - old.x)} nm beside {old.net} from {old.owner} at x = {old.x} nm, under the "
+                f"{COLUMN_PITCH} nm pitch; {advice}")
+
+    def column(self, net, via, track_y, owner):
+        """Metal2 from a Via1 to the track at track_y, with Via2 on the track; owner names the device pin."""
         t = self.tech
         half = t.nm("Mn_a") // 2
-        end = t.nm("Mn_c1")
         cut = t.nm("Vn_a")
-        x = (via.x0 + via.x1) // 2
-        low = min(via.y0, track_y - cut // 2) - end
-        high = max(via.y1, track_y + cut // 2) + end
-        for other_net, other_x, other_low, other_high in self.columns:
-            if abs(other_x - x) < COLUMN_PITCH and low < other_high and other_low < high:
-                raise LayoutError(f"{self.layout.name}: Metal2 column of {net} at x = {x} nm runs beside "
-                                  f"{other_net} at x = {other_x} nm")
-        self.columns.append((net, x, low, high))
-        self.layout.rect("Metal2", Box(x - half, low, x + half, high))
-        self.layout.rect("Via2", square(x, track_y, cut, self.layout.grid))
-        self.reach(net, track_y, x)
-        return x
+        new = self.plan(net, via, track_y, owner)
+        found = clashes([new], self.columns)
+        if found:
+            raise LayoutError(self.refusal(*found[0]))
+        joined = [old for old in self.columns if old.beside(new)]
+        self.columns.append(new)
+        self.layout.rect("Metal2", Box(new.x - half, new.low, new.x + half, new.high))
+        # a column of the same net alongside: Metal2 across their common height
+        for old in joined:
+            self.layout.rect("Metal2", Box(min(old.x, new.x) - half, max(old.low, new.low),
+                                           max(old.x, new.x) + half, min(old.high, new.high)))
+        # a Via2 too close to a joined one's is left out; the join carries the net to it
+        if not any(old.track_y == track_y and abs(old.x - new.x) < cut + t.nm("Vn_b") for old in joined):
+            self.layout.rect("Via2", square(new.x, track_y, cut, self.layout.grid))
+        self.reach(net, track_y, new.x)
+        return new.x
 
     def reach(self, net, track_y, x):
         """Widen the span of net's track at track_y to cover x."""
@@ -60,6 +111,12 @@ class Wiring:
         for (net, y), (low, high) in self.spans.items():
             boxes[net, y] = self.layout.rect("Metal3", Box(low - reach, y - half, high + reach, y + half))
         return boxes
+
+
+def strap_end(ring, slit, space):
+    """Right end of the Metal1 strap from a ring to its rail: RAIL wide at the ring's left, or the ring's
+    whole width where the slit between ring and rail would be narrower than the Metal1 space."""
+    return ring.x1 if slit < space else ring.x0 + RAIL
 
 
 def draw(bit):
@@ -125,10 +182,32 @@ def draw(bit):
                + [latch.gap_low - min(box.y0 for box in latch_nmos)])
     latch_left = min(box.x0 for box in latch_nmos + latch_pmos)
 
-    # MP1 above the second column, ring bottom level with the latch's PMOS rings
+    # Metal2 columns rise from the NMOS row and fall from the PMOS row to these tracks
+    wiring = Wiring(layout, bit.sizes)
+    track = {net: base + offset for net, offset in TRACKS.items()}
     pmos_bottom = base + ROW_GAP
+
+    def rising(device):
+        """The gate and drain columns of a placed NMOS tile that rise to their tracks."""
+        return [wiring.plan(NETS[device][pin], tiles[device][name], track[NETS[device][pin]], f"{device} {name}")
+                for pin, name in (("G", "gate"), ("D", "drain")) if NETS[device][pin] in track]
+
+    def slide(device, x, below):
+        """Ring left of a PMOS tile at x or, moved right in 100 nm steps, where its columns clear those below."""
+        array = bit.arrays[device]
+        outline = ring_outline(array)
+        while True:
+            vias = tile_vias(array, x - outline.x0, pmos_bottom - outline.y0, step, bit.kit)
+            ours = [wiring.plan(NETS[device][pin], via, track[NETS[device][pin]], f"{device} {name}")
+                    for (pin, name), via in zip((("G", "gate"), ("D", "drain")), vias)]
+            if not clashes(ours, below):
+                return x
+            x += 100
+
+    # MP1 above the second column, ring bottom level with the latch's PMOS rings
     mp1_outline = ring_outline(bit.arrays["MP1"])
-    mp1 = tile("MP1", bit.arrays["MP1"], column - mp1_outline.x0, pmos_bottom - mp1_outline.y0, "VDDK")
+    mp1_x = slide("MP1", column, rising("MPD") + rising("MR"))
+    mp1 = tile("MP1", bit.arrays["MP1"], mp1_x - mp1_outline.x0, pmos_bottom - mp1_outline.y0, "VDDK")
     latch_x = max(left_nmos_right, mp1["outer"].x1) + COLUMN_GAP - latch_left
     latch_y = base - latch.gap_low
     layout.place(latch.layout, latch_x, latch_y)
@@ -143,18 +222,11 @@ def draw(bit):
 
     # each PMOS slides right until its columns clear those of the NMOS below
     x = latch_right + COLUMN_GAP
+    buffer_below = rising("MNB1") + rising("MNB2")
     for device, below in (("MPB1", "MNB1"), ("MPB2", "MNB2")):
         array = bit.arrays[device]
         outline = ring_outline(array)
-        x = max(x, tiles[below]["outer"].x0)
-        while True:
-            gate, drain = (array.layout.pins[pin][0][1].shift(x - outline.x0, 0) for pin in ("G", "D"))
-            ours = [(gate.x0 + gate.x1) // 2, (drain.x0 + drain.x1) // 2]
-            theirs = [(tiles[name][pin].x0 + tiles[name][pin].x1) // 2
-                      for name in ("MNB1", "MNB2") for pin in ("gate", "drain")]
-            if all(abs(a - b) >= 2 * COLUMN_PITCH for a in ours for b in theirs):
-                break
-            x += 100
+        x = slide(device, max(x, tiles[below]["outer"].x0), buffer_below)
         placed = tile(device, array, x - outline.x0, pmos_bottom - outline.y0, "VDD")
         x = placed["outer"].x1 + TILE_GAP
     layout.rect("NWell", tiles["MPB1"]["outer"].union(tiles["MPB2"]["outer"]).grow(t.nm("NW_e")))
@@ -168,16 +240,19 @@ def draw(bit):
     high = max(box.y1 for box in vddk_rings + vdd_rings)
     left = pull_down_box.x0
     right = max(box.x1 for box in nmos_rings + vdd_rings)
+    space = t.nm("M1_b")
     vss_rail = layout.rect("Metal1", Box(left, low - RAIL, right, low + RING_WIDTH))
     for box in nmos_rings:
         if box.y0 > low:
-            layout.rect("Metal1", Box(box.x0, low, box.x0 + RAIL, box.y0 + RING_WIDTH))
+            layout.rect("Metal1", Box(box.x0, low, strap_end(box, box.y0 - (low + RING_WIDTH), space),
+                                      box.y0 + RING_WIDTH))
     rails = {}
     for net, rings in (("VDDK", vddk_rings), ("VDD", vdd_rings)):
         rails[net] = Box(min(box.x0 for box in rings), high - RING_WIDTH, max(box.x1 for box in rings), high + RAIL)
         for box in rings:
             if box.y1 < high:
-                layout.rect("Metal1", Box(box.x0, box.y1 - RING_WIDTH, box.x0 + RAIL, high))
+                layout.rect("Metal1", Box(box.x0, box.y1 - RING_WIDTH, strap_end(box, (high - RING_WIDTH) - box.y1,
+                                                                                 space), high))
 
     # RC network above the rails, right of the pull-down column
     rc = bit.rc
@@ -206,20 +281,18 @@ def draw(bit):
     layout.rect("Metal2", Box(vss_x - half, bottom["Metal2"].y0, vss_x + half, top["Metal2"].y1))
 
     # signal columns and tracks
-    wiring = Wiring(layout)
-    track = {net: base + offset for net, offset in TRACKS.items()}
     rst_y = low - RAIL - 600
     if isinstance(pull_down, Serpentine):
-        wiring.column("VG", pull_down_via, track["VG"])
+        wiring.column("VG", pull_down_via, track["VG"], "PD end")
     else:
-        wiring.column("VG", pull_down_tile["drain"], track["VG"])
-        wiring.column("VX", pull_down_tile["gate"], track["VX"])
-    wiring.column("VG", tiles["MPD"]["gate"], track["VG"])
-    wiring.column("VA", tiles["MPD"]["drain"], track["VA"])
-    wiring.column("OUT", tiles["MR"]["drain"], track["OUT"])
-    wiring.column("RST", tiles["MR"]["gate"], rst_y)
-    wiring.column("VX", tiles["MP1"]["gate"], track["VX"])
-    wiring.column("VG", tiles["MP1"]["drain"], track["VG"])
+        wiring.column("VG", pull_down_tile["drain"], track["VG"], "PD drain")
+        wiring.column("VX", pull_down_tile["gate"], track["VX"], "PD gate")
+    wiring.column("VG", tiles["MPD"]["gate"], track["VG"], "MPD gate")
+    wiring.column("VA", tiles["MPD"]["drain"], track["VA"], "MPD drain")
+    wiring.column("OUT", tiles["MR"]["drain"], track["OUT"], "MR drain")
+    wiring.column("RST", tiles["MR"]["gate"], rst_y, "MR gate")
+    wiring.column("VX", tiles["MP1"]["gate"], track["VX"], "MP1 gate")
+    wiring.column("VG", tiles["MP1"]["drain"], track["VG"], "MP1 drain")
 
     # OUT and VA join the latch's own lines
     lines = {net: box.shift(latch_x, latch_y) for net, box in latch.lines.items()}
@@ -239,11 +312,11 @@ def draw(bit):
 
     # buffer; OUT runs on over the latch's own line
     for device in ("MNB1", "MPB1"):
-        wiring.column("OUT", tiles[device]["gate"], track["OUT"])
-        wiring.column("OUTB", tiles[device]["drain"], track["OUTB"])
+        wiring.column("OUT", tiles[device]["gate"], track["OUT"], f"{device} gate")
+        wiring.column("OUTB", tiles[device]["drain"], track["OUTB"], f"{device} drain")
     for device in ("MNB2", "MPB2"):
-        wiring.column("OUTB", tiles[device]["gate"], track["OUTB"])
-        wiring.column("Q", tiles[device]["drain"], track["Q"])
+        wiring.column("OUTB", tiles[device]["gate"], track["OUTB"], f"{device} gate")
+        wiring.column("Q", tiles[device]["drain"], track["Q"], f"{device} drain")
     wiring.reach("Q", track["Q"], right + 200)
     boxes = wiring.draw_tracks()
 

@@ -104,6 +104,17 @@ def closed_around(boxes, inner, band=150):
     return False
 
 
+def tile_vias(array, x, y, step, kit="ihp-sg13g2"):
+    """Via1 on the gate pad's left end and on the last drain column of an array placed at (x, y)."""
+    t = tech(kit)
+    gate = array.layout.pins["G"][0][1].shift(x, y)
+    drain = array.layout.pins["D"][0][1].shift(x, y)
+    via = t.nm("V1_a")
+    gate_via = square(gate.x0 + t.nm("V1_c1") + via // 2, (gate.y0 + gate.y1) // 2, via, step)
+    drain_via = square(drain.x1 - t.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via, step)
+    return gate_via, drain_via
+
+
 def ringed_tile(layout, array, x, y, net, name, width=300, kit="ihp-sg13g2"):
     """Place a MOS array in its own ring at (x, y), tie its source to the ring, and put Via1 on gate and drain.
 
@@ -118,14 +129,9 @@ def ringed_tile(layout, array, x, y, net, name, width=300, kit="ihp-sg13g2"):
     source = array.layout.pins["S"][0][1].shift(x, y)
     step = layout.grid
     layout.rect("Metal1", Box(ring.inner.x0 + x - step, source.y0, source.x0 + step, source.y1))
-    gate = array.layout.pins["G"][0][1].shift(x, y)
     drain = array.layout.pins["D"][0][1].shift(x, y)
-    via = t.nm("V1_a")
     enclosure = t.nm("V1_c1")
-
-    # gate via at the pad's left end, drain via on the last drain column
-    gate_via = square(gate.x0 + enclosure + via // 2, (gate.y0 + gate.y1) // 2, via, step)
-    drain_via = square(drain.x1 - t.nm("Cnt_a") // 2, (drain.y0 + drain.y1) // 2, via, step)
+    gate_via, drain_via = tile_vias(array, x, y, step, kit)
     layout.rect("Metal1", Box(drain_via.x0 - enclosure, drain.y0, drain_via.x1 + enclosure, drain.y1))
     for box in (gate_via, drain_via):
         layout.rect("Via1", box)

@@ -4,8 +4,6 @@
 import argparse
 import subprocess
 import sys
-import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -14,7 +12,8 @@ sys.path.insert(0, str(ROOT))
 
 from keep.blocks.bit import Bit  # noqa: E402
 from keep.sim import spice  # noqa: E402
-from run import CLEAR_SHARE, CORNERS, SET_SHARE, table  # noqa: E402
+from keep.sim.spice import CORNERS  # noqa: E402
+from run import CLEAR_SHARE, SET_SHARE, table  # noqa: E402
 
 # bottom voltage, fall, dwell and rise, as in the latch study's fast cases
 CASES = {"zero": (0.0, 1e-9, 10e-9, 10e-9), "negative": (-1.2, 1e-9, 10e-9, 10e-9)}
@@ -70,12 +69,9 @@ def state(values, supply):
 
 def simulate(job):
     view, netlist, corner, case, folder = job
-    mos, supply, temperature, res, cap = CORNERS[corner]
-    text = spice.deck(f"keep_bit {view} collapse {case} at {corner}", body(netlist, supply, case),
-                      control(case), sections=(mos, res, cap), temperature=temperature)
-    started = time.monotonic()
-    values = spice.run(text, folder, NAMES)
-    return values, time.monotonic() - started
+    text = spice.corner_deck(f"keep_bit {view} collapse {case} at {corner}",
+                             body(netlist, CORNERS[corner].supply, case), control(case), corner)
+    return spice.timed_run(text, folder, NAMES)
 
 
 def main():
@@ -97,8 +93,8 @@ def main():
 
     jobs = [(view, netlist.resolve(), corner, case, root / view / f"{corner}_{case}")
             for view, netlist in views.items() for corner in CORNERS for case in CASES]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        outcomes = dict(zip(((view, corner, case) for view, _, corner, case, _ in jobs), pool.map(simulate, jobs)))
+    results = spice.run_all([lambda job=job: simulate(job) for job in jobs], WORKERS)
+    outcomes = dict(zip(((view, corner, case) for view, _, corner, case, _ in jobs), results))
 
     rows = []
     failed = 0
@@ -106,10 +102,10 @@ def main():
         for corner in CORNERS:
             cells = []
             for case in CASES:
-                values, seconds = outcomes[view, corner, case]
-                result = state(values, CORNERS[corner][1])
+                values = outcomes[view, corner, case]
+                result = state(values, CORNERS[corner].supply)
                 failed += result != "set"
-                cells.append(f"{result} ({values['margin']:.2f} V, {seconds:.0f} s)")
+                cells.append(f"{result} ({values['margin']:.2f} V, {values['seconds']:.0f} s)")
             rows.append([view, corner] + cells)
     text = table(["View", "Corner"] + [f"To {CASES[case][0]:g} V" for case in CASES], rows) + "\n"
     (root / "results.md").write_text(text)

@@ -4,8 +4,9 @@
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+from keep.sim import spice
 
 import run
 
@@ -55,8 +56,7 @@ def main(arguments=None):
         folder = root / corner / polarity / f"x{factor:.2f}"
         return bench.transient(source, corner, amplitude, folder)[0]
 
-    with ThreadPoolExecutor(run.PARALLEL) as pool:
-        outcomes = list(pool.map(simulate, jobs))
+    outcomes = spice.run_all([lambda job=job: simulate(job) for job in jobs], run.PARALLEL)
 
     rows = []
     wrong = sum(outcome != expected(job[2]) for job, outcome in zip(jobs, outcomes))

@@ -9,7 +9,6 @@ import time
 from keep.blocks.bit import Bit
 from keep.sim import spice
 
-import deck
 import run
 
 COMMAND = "studies/bit/narrowed.py"
@@ -29,10 +28,7 @@ def netlist(version):
 
 def simulate(text, path, corner, folder):
     title, circuit, control = spice.bench_parts(text)
-    try:
-        return spice.run(deck.deck(path, corner, circuit, control, title), folder, FIGURES)
-    except spice.SpiceError as error:
-        raise run.StudyError(f"{error} (run folder {folder})") from None
+    return spice.run(run.bench_deck(path, corner, circuit, control, title), folder, FIGURES)
 
 
 def fails_spread(values):
@@ -54,11 +50,11 @@ def main(arguments=None):
     for version in VERSIONS:
         paths[version] = (root / f"keep_bit_{version}.spice").resolve()
         paths[version].write_text(netlist(version))
-    text = deck.read_bench()
+    text = run.read_bench()
 
     jobs = [(version, corner) for version in VERSIONS for corner in CORNERS]
     start = time.perf_counter()
-    outcomes = run.run_all([lambda job=job: simulate(text, paths[job[0]], job[1], root / job[0] / job[1])
+    outcomes = spice.run_all([lambda job=job: simulate(text, paths[job[0]], job[1], root / job[0] / job[1])
                             for job in jobs], options.parallel)
     wall = time.perf_counter() - start
     results = dict(zip(jobs, outcomes))

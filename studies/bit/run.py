@@ -7,26 +7,17 @@ import math
 import shutil
 import sys
 import time
-from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
 from pathlib import Path
 
 from keep.blocks.bit import Bit
 from keep.sim import spice
+from keep.sim.spice import CORNERS
 
 HERE = Path(__file__).resolve().parent
+ROOT = HERE.parent.parent
+BENCH = ROOT / "benches" / "bit_trip.sp"
 COMMAND = "studies/bit/run.py"
 PARALLEL = 5
-
-# MOS section, supply V0, temperature, rppd section, cmim section
-CORNERS = {
-    "tt": ("mos_tt", 3.3, 27, "res_typ", "cap_typ"),
-    "ss_cold": ("mos_ss", 2.97, -40, "res_wcs", "cap_wcs"),
-    "ff_hot": ("mos_ff", 3.63, 125, "res_bcs", "cap_bcs"),
-    "ss_cold_high": ("mos_ss", 3.63, -40, "res_wcs", "cap_wcs"),
-    "ff_hot_low": ("mos_ff", 2.97, 125, "res_bcs", "cap_bcs"),
-    "sf": ("mos_sf", 3.3, 27, "res_typ", "cap_typ"),
-    "fs": ("mos_fs", 3.3, 27, "res_typ", "cap_typ"),
-}
 WEAK_MPD_CORNERS = ["tt", "ss_cold", "ff_hot", "ss_cold_high", "ff_hot_low"]
 POLARITIES = {"pos": 1.0, "neg": -1.0}
 
@@ -79,6 +70,19 @@ class StudyError(RuntimeError):
     pass
 
 
+def read_bench(path=BENCH):
+    """Text of the trip bench, which the studies run outside signoff at a corner of their own."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"bench {path} not found")
+    return path.read_text()
+
+
+def bench_deck(netlist, corner, circuit, control, title):
+    """A bench's circuit and control at a corner, on the cell in netlist."""
+    return spice.corner_bench_deck(title, netlist, corner, circuit, control, ROOT)
+
+
 # Netlist sources
 
 # testbench net of each cell port; one source rings VDD and VDDK together
@@ -90,7 +94,7 @@ class Source:
 
     def __init__(self, label, text, subckt, out_node="out", bit=None):
         self.label, self.text, self.subckt, self.out_node, self.bit = label, text, subckt, out_node, bit
-        self.ports = subckt_ports(text, subckt)
+        self.ports = spice.subckt_ports(text, subckt)
         names = [port.upper() for port in self.ports]
         missing = [port for port in PORT_NETS if port not in names]
         unknown = [port for port in self.ports if port.upper() not in PORT_NETS]
@@ -100,33 +104,6 @@ class Source:
 
     def instance(self):
         return f"xbit {' '.join(PORT_NETS[port.upper()] for port in self.ports)} {self.subckt}"
-
-
-def subckt_ports(text, name):
-    """Ports of .subckt name, read from its line and any + continuation lines."""
-    lines = text.splitlines()
-    found = []
-    for index, line in enumerate(lines):
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == name.lower():
-            tokens = words[2:]
-            for following in lines[index + 1:]:
-                if not following.startswith("+"):
-                    break
-                tokens += following[1:].split()
-            found.append(tokens)
-    if not found:
-        raise StudyError(f"no .subckt {name} in the netlist")
-    if len(found) > 1:
-        raise StudyError(f".subckt {name} is defined {len(found)} times in the netlist")
-    ports = []
-    for token in found[0]:
-        if token.lower() == "params:" or "=" in token:
-            break
-        ports.append(token)
-    if not ports:
-        raise StudyError(f".subckt {name} has no ports")
-    return ports
 
 
 def variant_bit(variant, weak_mpd=False):
@@ -183,7 +160,7 @@ def state(values, supply, tstop, folder):
 
 
 def transient_deck(source, netlist, corner, amplitude):
-    mos, supply, temperature, res, cap = CORNERS[corner]
+    supply = CORNERS[corner].supply
     tstop = DELAY + RING
     body = "\n".join([
         OPTIONS,
@@ -209,7 +186,7 @@ def transient_deck(source, netlist, corner, amplitude):
         "print steps time_end q_end out_end ring_high ring_low",
     ]
     title = f"keep_bit trip, {source.label}, corner {corner}, Va = {amplitude:+.4f} V"
-    return spice.deck(title, body, control, sections=(mos, res, cap), temperature=temperature), tstop
+    return spice.corner_deck(title, body, control, corner), tstop
 
 
 TRANSIENT_VALUES = ["steps", "time_end", "q_start", "out_start", "q_end", "out_end", "ring_high", "ring_low"]
@@ -228,14 +205,9 @@ class Bench:
         # run folders sit at <variant>/<corner>/<polarity>/<step>, three below the netlist
         netlist = Path("..") / ".." / ".." / f"{source.subckt}.spice"
         text, tstop = transient_deck(source, netlist, corner, amplitude)
-        start = time.perf_counter()
-        try:
-            values = spice.run(text, folder, TRANSIENT_VALUES)
-        except spice.SpiceError as error:
-            raise StudyError(f"{error} (run folder {folder})") from None
-        seconds = time.perf_counter() - start
-        self.timings.append(seconds)
-        return state(values, CORNERS[corner][1], tstop, folder), dict(values, seconds=seconds)
+        values = spice.timed_run(text, folder, TRANSIENT_VALUES)
+        self.timings.append(values["seconds"])
+        return state(values, CORNERS[corner].supply, tstop, folder), values
 
     def trip(self, source, corner, polarity, folder):
         runs = []
@@ -324,7 +296,7 @@ def weak_mpd_flags(result, typical):
 # Current ratios
 
 def ratio_deck(bit, corner, peak):
-    mos, supply, temperature, res, cap = CORNERS[corner]
+    supply = CORNERS[corner].supply
     mpd, mp3 = bit.arrays["MPD"].circuit.name, bit.latch.arrays["MP3"].circuit.name
     mr, mp2 = bit.arrays["MR"].circuit.name, bit.latch.arrays["MP2"].circuit.name
     body = "\n".join([
@@ -353,7 +325,7 @@ def ratio_deck(bit, corner, peak):
         "print mpd_current mp3_current mr_current mp2_current",
     ]
     title = f"keep_bit current ratios, {bit.name}, corner {corner}"
-    return spice.deck(title, body, control, sections=(mos, res, cap), temperature=temperature)
+    return spice.corner_deck(title, body, control, corner)
 
 
 def ratios(values, folder):
@@ -364,20 +336,6 @@ def ratios(values, folder):
 
 
 # Running
-
-def run_all(tasks, parallel):
-    """Results of tasks (callables) in order; the first failure cancels what has not started."""
-    with ThreadPoolExecutor(parallel) as pool:
-        futures = [pool.submit(task) for task in tasks]
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
-        failed = [future for future in futures if future in done and future.exception()]
-        if failed:
-            for future in pending:
-                future.cancel()
-            wait(futures)
-            raise failed[0].exception()
-        return [future.result() for future in futures]
-
 
 def trip_text(results, variant, corner, polarity):
     result = results[(variant, corner, polarity)]
@@ -436,8 +394,9 @@ def main(arguments=None):
 
     # trips
     keys = [(variant, corner, polarity) for variant in sources for corner in corners for polarity in polarities]
-    outcomes = run_all([lambda key=key: bench.trip(sources[key[0]], key[1], key[2], root / key[0] / key[1] / key[2])
-                        for key in keys], options.parallel)
+    outcomes = spice.run_all([lambda key=key: bench.trip(sources[key[0]], key[1], key[2],
+                                                          root / key[0] / key[1] / key[2])
+                              for key in keys], options.parallel)
     results = dict(zip(keys, outcomes))
     # deviations and the choice use the unrounded centres
     trips = {variant: {(corner, polarity): results[(variant, corner, polarity)]["centre"]
@@ -448,7 +407,7 @@ def main(arguments=None):
     if not options.netlist:
         ratio_keys = [(variant, corner) for variant in sources for corner in corners
                       if results.get((variant, corner, "pos"), {}).get("trip") is not None]
-        ratio_results = dict(zip(ratio_keys, run_all(
+        ratio_results = dict(zip(ratio_keys, spice.run_all(
             [lambda key=key: ratio_run(sources[key[0]].bit, key[1], trips[key[0]][(key[1], "pos")],
                                        root / key[0] / key[1] / "ratios") for key in ratio_keys], options.parallel)))
 
@@ -461,7 +420,7 @@ def main(arguments=None):
             source = schematic_source(chosen, weak_mpd=True)
             bench.place(source, root / f"{chosen}_weak_mpd")
             weak_keys = WEAK_MPD_CORNERS
-            weak = dict(zip(weak_keys, run_all(
+            weak = dict(zip(weak_keys, spice.run_all(
                 [lambda corner=corner: bench.trip(source, corner, "pos", root / f"{chosen}_weak_mpd" / corner / "pos")
                  for corner in weak_keys], options.parallel)))
 
@@ -472,13 +431,9 @@ def main(arguments=None):
 
 
 def ratio_run(bit, corner, positive_trip, folder):
-    supply = CORNERS[corner][1]
-    peak = supply + PEAK_SHARE * positive_trip
-    try:
-        values = spice.run(ratio_deck(bit, corner, peak), folder,
-                           ["mpd_current", "mp3_current", "mr_current", "mp2_current"])
-    except spice.SpiceError as error:
-        raise StudyError(f"{error} (run folder {folder})") from None
+    peak = CORNERS[corner].supply + PEAK_SHARE * positive_trip
+    values = spice.run(ratio_deck(bit, corner, peak), folder, ["mpd_current", "mp3_current", "mr_current",
+                                                               "mp2_current"])
     set_ratio, clear_ratio = ratios(values, folder)
     return {"peak": peak, "set_ratio": set_ratio, "clear_ratio": clear_ratio, **values}
 
@@ -626,5 +581,5 @@ def mean(values):
 if __name__ == "__main__":
     try:
         main()
-    except StudyError as error:
+    except (StudyError, spice.SpiceError) as error:
         sys.exit(f"study stopped: {error}")

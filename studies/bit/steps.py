@@ -9,7 +9,6 @@ from pathlib import Path
 
 from keep.sim import spice
 
-import deck
 import run
 
 COMMAND = "studies/bit/steps.py"
@@ -72,19 +71,14 @@ def setting_deck(text, netlist, corner, setting, steps=None):
     control = spice.replace_line(control, "tran", f"tran 0.1n 21.5u 0 {coarse:g}n")
     if steps is not None:
         control = bisection_line(control, steps)
-    return deck.deck(netlist, corner, circuit, control, f"{title}, step setting {setting}")
+    return run.bench_deck(netlist, corner, circuit, control, f"{title}, step setting {setting}")
 
 
 def simulate(text, netlist, corner, setting, folder, steps=None):
-    start = time.perf_counter()
-    try:
-        values = spice.run(setting_deck(text, netlist, corner, setting, steps), folder, FIGURES)
-    except spice.SpiceError as error:
-        raise run.StudyError(f"{error} (run folder {folder})") from None
-    seconds = time.perf_counter() - start
+    values = spice.timed_run(setting_deck(text, netlist, corner, setting, steps), folder, FIGURES)
     if values["transients"] < 2 * (steps or 7):
         raise run.StudyError(f"only {values['transients']:g} transients in {folder}")
-    return dict(values, seconds=seconds, seconds_per_transient=seconds / values["transients"])
+    return dict(values, seconds_per_transient=values["seconds"] / values["transients"])
 
 
 def overlaps(low, high, other_low, other_high):
@@ -125,7 +119,7 @@ def report(results, comparison, corners, settings):
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", type=Path, default=deck.ROOT / "build" / "extracted" / "keep_bit.spice")
+    parser.add_argument("--netlist", type=Path, default=run.ROOT / "build" / "extracted" / "keep_bit.spice")
     parser.add_argument("--corners", default="tt,ff_hot,ss_cold_high")
     parser.add_argument("--settings", default=",".join(SETTINGS))
     parser.add_argument("--reference", default=REFERENCE, help="setting that the others are compared with")
@@ -134,7 +128,7 @@ def main(arguments=None):
     parser.add_argument("--parallel", type=int, default=run.PARALLEL)
     options = parser.parse_args(arguments)
 
-    corners = run.split(options.corners, run.CORNERS, "corner")
+    corners = run.split(options.corners, spice.CORNERS, "corner")
     settings = run.split(options.settings, SETTINGS, "setting")
     if options.reference not in settings:
         parser.error(f"--settings must include the reference {options.reference}")
@@ -147,11 +141,11 @@ def main(arguments=None):
     root.mkdir(parents=True, exist_ok=True)
     netlist = root / "keep_bit.spice"
     netlist.write_text(options.netlist.read_text())
-    text = deck.read_bench()
+    text = run.read_bench()
 
     jobs = [(setting, corner) for setting in settings for corner in corners]
     start = time.perf_counter()
-    outcomes = run.run_all([lambda job=job: simulate(text, netlist.resolve(), job[1], job[0], root / job[0] / job[1],
+    outcomes = spice.run_all([lambda job=job: simulate(text, netlist.resolve(), job[1], job[0], root / job[0] / job[1],
                                                    options.bisection_steps) for job in jobs], options.parallel)
     wall = time.perf_counter() - start
     results = dict(zip(jobs, outcomes))

@@ -3,7 +3,6 @@
 
 import argparse
 import json
-import math
 import os
 import re
 import shutil
@@ -12,8 +11,9 @@ import time
 from pathlib import Path
 
 from keep.sim import spice, threshold
+from keep.sim.spice import CORNERS
 
-from run import CORNERS, DAMPING, FREQUENCY, PARALLEL, POLARITIES, StudyError, mean, run_all, split, table
+from run import DAMPING, FREQUENCY, PARALLEL, POLARITIES, StudyError, mean, split, table
 
 HERE = Path(__file__).resolve().parent
 ROOT = HERE.parent.parent
@@ -45,16 +45,6 @@ BENCH_LINE = re.compile(r"^\s*(trip_(?:pos|neg)(?:_lo|_hi)?)\s*=\s*(.*?)\s*$")
 
 # Inputs
 
-def number(text, what):
-    try:
-        value = float(text)
-    except ValueError:
-        raise StudyError(f"{what} is {text!r}, not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{what} is {text!r}, not a finite number")
-    return value
-
-
 def read_typical(path):
     """{'pos': V, 'neg': V}: the typical trips as keep.sim.threshold reads them."""
     try:
@@ -82,7 +72,7 @@ def read_bench(path):
             found = printed.get(name, [])
             if len(found) != 1:
                 raise StudyError(f"{path}: {name} appears {len(found)} times, expected once")
-            figures[key] = number(found[0], f"{name} in {path}")
+            figures[key] = spice.number(found[0], f"{name} in {path}")
         if not 0 < figures["lo"] <= figures["trip"] <= figures["hi"]:
             raise StudyError(f"{path}: {polarity} interval {figures['lo']:g} to {figures['hi']:g} around "
                              f"{figures['trip']:g} is not ordered and positive")
@@ -143,7 +133,7 @@ def amplitudes(typical):
 
 
 def sweep_deck(corner, amplitude, netlist):
-    mos, supply, temperature, res, cap = CORNERS[corner]
+    supply = CORNERS[corner].supply
     body = "\n".join([
         OPTIONS,
         f".include {netlist}",
@@ -161,7 +151,7 @@ def sweep_deck(corner, amplitude, netlist):
         "print steps time_end q_end",
     ]
     title = f"keep_bit trip sweep, corner {corner}, Va = {amplitude:+.4f} V"
-    return spice.deck(title, body, control, sections=(mos, res, cap), temperature=temperature)
+    return spice.corner_deck(title, body, control, corner)
 
 
 def state(values, supply, folder):
@@ -179,15 +169,9 @@ def state(values, supply, folder):
 
 def transient(corner, amplitude, folder):
     # run folders sit at <polarity>/<index>_<amplitude>, two below the netlist copy
-    text = sweep_deck(corner, amplitude, Path("..") / ".." / f"{CELL}.spice")
-    start = time.perf_counter()
-    try:
-        values = spice.run(text, folder, VALUES)
-    except spice.SpiceError as error:
-        raise StudyError(f"{error} (run folder {folder})") from None
-    seconds = time.perf_counter() - start
-    outcome = state(values, CORNERS[corner][1], folder)
-    return {"va": amplitude, "state": outcome, "folder": str(folder), **values, "seconds": seconds}
+    values = spice.timed_run(sweep_deck(corner, amplitude, Path("..") / ".." / f"{CELL}.spice"), folder, VALUES)
+    outcome = state(values, CORNERS[corner].supply, folder)
+    return {"va": amplitude, "state": outcome, "folder": str(folder), **values}
 
 
 # Comparison
@@ -332,7 +316,7 @@ def main(arguments=None):
     keys = [(polarity, index) for polarity in polarities for index in range(POINTS)]
     loads = [os.getloadavg()[0]]
     started = time.perf_counter()
-    outcomes = run_all([lambda polarity=polarity, index=index: transient(
+    outcomes = spice.run_all([lambda polarity=polarity, index=index: transient(
         options.corner, POLARITIES[polarity] * grid[polarity][index],
         root / polarity / f"{index:02d}_{grid[polarity][index]:.4f}V") for polarity, index in keys], options.parallel)
     wall = time.perf_counter() - started
@@ -353,5 +337,5 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except StudyError as error:
+    except (StudyError, spice.SpiceError) as error:
         sys.exit(f"sweep stopped: {error}")

@@ -172,18 +172,10 @@ def test_clamp_voltage():
 
 # netlist ports
 
-def test_ports_are_read_from_the_subckt_line_with_continuations():
+def test_source_places_the_ports_in_subckt_order():
     text = "* extracted\n.SUBCKT keep_bit Q RST\n+ VSS vddk\n+ VDD params: w=1\nR1 Q RST 1\n.ENDS\n"
-    assert run.subckt_ports(text, "keep_bit") == ["Q", "RST", "VSS", "vddk", "VDD"]
     source = run.Source("extracted", text, "keep_bit")
     assert source.instance() == "xbit q rst vss ring ring keep_bit"
-
-
-def test_missing_or_repeated_subckt_is_an_error():
-    with pytest.raises(StudyError, match="no .subckt"):
-        run.subckt_ports(".subckt other A\n.ends\n", "keep_bit")
-    with pytest.raises(StudyError, match="2 times"):
-        run.subckt_ports(".subckt keep_bit A\n.ends\n.subckt keep_bit A\n.ends\n", "keep_bit")
 
 
 def test_unknown_or_missing_port_is_an_error():

@@ -1,9 +1,9 @@
 import pytest
 
-import deck
 import narrowed
 import steps
 from keep.sim import spice
+import run
 from run import StudyError
 
 
@@ -25,7 +25,7 @@ def test_bad_marks_fail(spacing, window):
 
 
 def test_committed_bench_matches_a_setting():
-    title, circuit, control = spice.bench_parts(deck.read_bench())
+    title, circuit, control = spice.bench_parts(run.read_bench())
     marks = [line for line in circuit if line.startswith("vmark")]
     trans = [line.split() for line in control if line.split()[:1] == ["tran"]]
     committed = [name for name, (spacing, window, coarse) in steps.SETTINGS.items()
@@ -34,7 +34,7 @@ def test_committed_bench_matches_a_setting():
 
 
 def test_setting_deck_replaces_marks_and_step(tmp_path):
-    text = steps.setting_deck(deck.read_bench(), tmp_path / "cell.spice", "tt", "mark_1.6")
+    text = steps.setting_deck(run.read_bench(), tmp_path / "cell.spice", "tt", "mark_1.6")
     assert "pulse(0 1 {ring_start} 1.6n 1.6n 1.6n 6.4n 47)" in text
     assert "tran 0.1n 21.5u 0 20n" in text
     assert "$ROOT" not in text
@@ -42,7 +42,7 @@ def test_setting_deck_replaces_marks_and_step(tmp_path):
 
 def test_unknown_setting_fails(tmp_path):
     with pytest.raises(StudyError, match="unknown setting"):
-        steps.setting_deck(deck.read_bench(), tmp_path / "cell.spice", "tt", "mark_9")
+        steps.setting_deck(run.read_bench(), tmp_path / "cell.spice", "tt", "mark_9")
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -67,7 +67,7 @@ def test_narrowed_spread_window(deviation, fails):
 
 
 def test_bisection_steps_are_set_once():
-    _, _, control = spice.bench_parts(deck.read_bench())
+    _, _, control = spice.bench_parts(run.read_bench())
     changed = steps.bisection_line(control, 12)
     assert [line for line in changed if "bisection_steps =" in line] == ["let bisection_steps = 12"]
     with pytest.raises(StudyError, match="positive whole number"):

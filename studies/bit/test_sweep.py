@@ -1,6 +1,7 @@
 import pytest
 
 import sweep
+from keep.sim.spice import SpiceError
 from run import StudyError
 
 TYPICAL = {"pos": 1.20, "neg": 1.54}
@@ -88,16 +89,16 @@ def test_bench_log_reads_both_polarities(tmp_path):
     assert sweep.read_bench(tmp_path / "run.log") == BENCH
 
 
-@pytest.mark.parametrize("change, message", [
-    (("trip_neg_hi = 1.55585\n", ""), "trip_neg_hi appears 0 times"),
-    (("trip_pos = 1.1985\n", "trip_pos = 1.1985\ntrip_pos = 1.1985\n"), "trip_pos appears 2 times"),
-    (("trip_pos_lo = 1.19391", "trip_pos_lo = 1.19.391"), "not a number"),
-    (("trip_neg = 1.5499", "trip_neg = nan"), "not a finite number"),
-    (("trip_pos_hi = 1.2031", "trip_pos_hi = 1.19"), "not ordered"),
+@pytest.mark.parametrize("change, error, message", [
+    (("trip_neg_hi = 1.55585\n", ""), StudyError, "trip_neg_hi appears 0 times"),
+    (("trip_pos = 1.1985\n", "trip_pos = 1.1985\ntrip_pos = 1.1985\n"), StudyError, "trip_pos appears 2 times"),
+    (("trip_pos_lo = 1.19391", "trip_pos_lo = 1.19.391"), SpiceError, "trip_pos_lo in .* is not a number"),
+    (("trip_neg = 1.5499", "trip_neg = nan"), SpiceError, "trip_neg in .* is not finite"),
+    (("trip_pos_hi = 1.2031", "trip_pos_hi = 1.19"), StudyError, "not ordered"),
 ])
-def test_bad_bench_log_fails(tmp_path, change, message):
+def test_bad_bench_log_fails(tmp_path, change, error, message):
     (tmp_path / "run.log").write_text(LOG.replace(*change))
-    with pytest.raises(StudyError, match=message):
+    with pytest.raises(error, match=message):
         sweep.read_bench(tmp_path / "run.log")
 
 

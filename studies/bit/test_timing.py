@@ -4,7 +4,7 @@ import pytest
 
 from keep.sim import spice
 
-import deck
+import run
 import timing
 from run import StudyError
 
@@ -14,7 +14,7 @@ NETLIST = "/cells/keep_bit.spice"
 
 @pytest.fixture(scope="module")
 def bench():
-    return deck.read_bench()
+    return run.read_bench()
 
 
 def deck_lines(text):
@@ -41,7 +41,7 @@ def test_four_bit_deck_keeps_the_step_marks_and_tran_line(bench):
     text = timing.transient_deck(bench, NETLIST, PORTS, 4, 1.08)[0]
     _, circuit, control = spice.bench_parts(bench)
     lines = deck_lines(text)
-    assert starting(lines, "vmark") == [timing.only_line(circuit, "vmark").strip()]
+    assert starting(lines, "vmark") == [spice.only_line(circuit, "vmark").strip()]
     assert starting(lines, "tran") == [" ".join(timing.bench_tran(control))]
     assert ".param va = 1.08" in lines
     assert f"stop after {timing.STEP_LIMIT}" in lines
@@ -63,20 +63,20 @@ def test_wrong_ports_fail(ports):
 
 def test_bench_without_xbit_line_fails(bench):
     text = "\n".join(line for line in bench.splitlines() if not line.startswith("xbit")) + "\n"
-    with pytest.raises(StudyError, match="exactly one 'xbit' line, found 0"):
+    with pytest.raises(spice.SpiceError, match="exactly one 'xbit' line, found 0"):
         timing.transient_deck(text, NETLIST, PORTS, 4, 1.32)
 
 
 def test_bench_with_two_xbit_lines_fails(bench):
     line = "xbit ring ring 0 rst q keep_bit"
     text = bench.replace(line, f"{line}\n{line}")
-    with pytest.raises(StudyError, match="found 2"):
+    with pytest.raises(spice.SpiceError, match="found 2"):
         timing.transient_deck(text, NETLIST, PORTS, 4, 1.32)
 
 
 def test_bench_without_va_parameter_fails(bench):
     text = bench.replace(".param va = 1", "* no va")
-    with pytest.raises(StudyError, match=r"'.param va' line, found 0"):
+    with pytest.raises(spice.SpiceError, match=r"'.param va' line, found 0"):
         timing.transient_deck(text, NETLIST, PORTS, 4, 1.32)
 
 
@@ -114,26 +114,6 @@ def test_power_up_needs_the_bench_ring_form():
 
 
 # numbers and printed values
-
-@pytest.mark.parametrize("text, value", [("21.5u", 21.5e-6), ("0.1n", 0.1e-9), ("1meg", 1e6), ("3", 3.0),
-                                         ("2.62e7", 2.62e7), ("1.20", 1.2), ("20ns", 20e-9)])
-def test_spice_number(text, value):
-    assert timing.spice_number(text) == pytest.approx(value)
-
-
-@pytest.mark.parametrize("text", ["", "u", "1..2", "abc", "{vdd}"])
-def test_garbled_spice_number_fails(text):
-    with pytest.raises(StudyError, match="not a SPICE number"):
-        timing.spice_number(text)
-
-
-def test_typical_trip_is_read_once():
-    assert timing.typical_trip("* trips\n.csparam trip_pos_typical = 1.20\n.csparam trip_neg_typical = 1.54\n") == 1.2
-    with pytest.raises(StudyError, match="found 0"):
-        timing.typical_trip(".csparam trip_neg_typical = 1.54\n")
-    with pytest.raises(StudyError, match="not a SPICE number"):
-        timing.typical_trip(".csparam trip_pos_typical = high\n")
-
 
 def test_analysis_time_is_read_from_the_log():
     log = "time_points = 4.4e+03\nTransient analysis time = 1.44436\n\nngspice-45 done\n"
@@ -211,7 +191,7 @@ def test_estimate_of_a_bad_time_fails(seconds):
 
 def test_bench_without_control_block_fails(bench):
     text = bench.replace(".control\n", "").replace(".endc\n", "")
-    with pytest.raises(StudyError, match="'.control'"):
+    with pytest.raises(spice.SpiceError, match="'.control'"):
         timing.transient_deck(text, NETLIST, PORTS, 4, 1.32)
 
 

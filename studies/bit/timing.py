@@ -11,15 +11,14 @@ import sys
 import time
 from pathlib import Path
 
-from keep.sim import spice
+from keep.sim import spice, threshold
 
-import deck
 import run
 
 COMMAND = "studies/bit/timing.py"
 CORNER = "tt"
 CELL = "keep_bit"
-TYPICAL = deck.ROOT / "benches" / "bit_typical.sp"
+TYPICAL = threshold.TYPICAL
 PARALLEL = 2
 
 BENCH_FIGURES = ["trip_pos", "trip_neg", "codes_wrong", "transients", "time_points"]
@@ -53,8 +52,6 @@ CONVERTER_TRANSIENTS = 4 * 2 * 7
 BAR = 60.0
 STARTUP_MOS = (10, 20)
 
-SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*$", re.IGNORECASE)
 ANALYSIS = re.compile(r"^\s*Transient analysis time\s*=\s*(.*?)\s*$", re.MULTILINE)
 MOS = re.compile(r"^\s*[xm]\S*\s.*\bsg13_(?:hv|lv)_[np]mos\b", re.IGNORECASE | re.MULTILINE)
 RING = re.compile(r"^vring\s+ring\s+0\s+sin\(\s*\{vdd\}\s+(.+)\)\s*$", re.IGNORECASE)
@@ -63,62 +60,11 @@ MEASURE = re.compile(r"^meas\s+tran\s+(\w+)\s+find\s+v\(q\)\s+at\s*=\s*(\S+)$", 
 
 # Bench text
 
-def spice_number(text):
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise run.StudyError(f"'{text}' is not a SPICE number")
-    return float(match.group(1)) * SUFFIXES.get((match.group(2) or "").lower(), 1.0)
-
-
-def typical_trip(text):
-    found = re.findall(r"^\s*\.csparam\s+trip_pos_typical\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
-    if len(found) != 1:
-        raise run.StudyError(f"typical trips must give trip_pos_typical exactly once, found {len(found)}")
-    value = spice_number(found[0])
-    if not 0 < value < math.inf:
-        raise run.StudyError(f"trip_pos_typical = {found[0]} must be positive")
-    return value
-
-
 def mos_count(text):
     count = len(MOS.findall(text))
     if count == 0:
         raise run.StudyError("netlist holds no sg13 MOS instance")
     return count
-
-
-def split(text):
-    try:
-        return spice.bench_parts(text)
-    except spice.SpiceError as error:
-        raise run.StudyError(str(error)) from None
-
-
-def replace(lines, prefix, new):
-    try:
-        return spice.replace_line(lines, prefix, new)
-    except spice.SpiceError as error:
-        raise run.StudyError(str(error)) from None
-
-
-def only_line(lines, prefix):
-    found = [line for line in lines if line.split()[:1] == [prefix]]
-    if len(found) != 1:
-        raise run.StudyError(f"bench must hold exactly one '{prefix}' line, found {len(found)}")
-    return found[0]
-
-
-def swap(lines, prefix, new):
-    """lines with the prefix line replaced by the list new."""
-    return "\n".join(replace(lines, prefix, "\n".join(new))).split("\n")
-
-
-def set_param(lines, name, value):
-    pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=", re.IGNORECASE)
-    found = [index for index, line in enumerate(lines) if pattern.match(line)]
-    if len(found) != 1:
-        raise run.StudyError(f"bench must hold exactly one '.param {name}' line, found {len(found)}")
-    return lines[:found[0]] + [f".param {name} = {value:.6g}"] + lines[found[0] + 1:]
 
 
 def bench_tran(control):
@@ -129,7 +75,7 @@ def bench_tran(control):
     if len(found[0]) != 5:
         raise run.StudyError(f"bench tran line '{' '.join(found[0])}' must give tstep, tstop, tstart and tmax")
     for word in found[0][1:]:
-        spice_number(word)
+        spice.scaled(word)
     return found[0]
 
 
@@ -146,7 +92,7 @@ def bench_reads(control):
         found = ", ".join(reads) or "none"
         raise run.StudyError(f"bench must read exactly {', '.join(READS)} from v(q), found {found}")
     for value in reads.values():
-        spice_number(value)
+        spice.scaled(value)
     return {name: reads[name] for name in READS}
 
 
@@ -188,11 +134,11 @@ def transient_control(tran, reads, count):
 
 def transient_deck(text, netlist, ports, count, va):
     """One transient of the bench's timeline with count bits at ringing amplitude va."""
-    title, circuit, control = split(text)
-    circuit = set_param(swap(circuit, "xbit", instances(ports, count)), "va", va)
+    title, circuit, control = spice.bench_parts(text)
+    circuit = spice.set_param(spice.replace_line(circuit, "xbit", instances(ports, count)), "va", va)
     tran, reads = bench_tran(control), bench_reads(control)
-    return deck.deck(netlist, CORNER, circuit, transient_control(tran, reads, count),
-                     f"{title}, timing, {count} bits, Va = {va:.4g} V"), spice_number(tran[2]), reads
+    return run.bench_deck(netlist, CORNER, circuit, transient_control(tran, reads, count),
+                          f"{title}, timing, {count} bits, Va = {va:.4g} V"), spice.scaled(tran[2]), reads
 
 
 def power_up_times():
@@ -210,22 +156,22 @@ def riding_ring(line):
 
 def power_up_deck(text, netlist, ports, va, tmax):
     """1 ms supply ramp with RST on the supply, then one ring and reads before and after it."""
-    title, circuit, control = split(text)
+    title, circuit, control = spice.bench_parts(text)
     times = power_up_times()
     release = times["release"]
     # The bench's comments describe its own timeline, so they are dropped here.
     circuit = [line for line in circuit if not line.lstrip().startswith("*")]
-    circuit = swap(circuit, "xbit", instances(ports, BITS))
-    circuit = set_param(set_param(circuit, "va", va), "ring_start", times["ring_start"])
-    circuit = swap(circuit, "vring", [f"vsupply supply 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
-                                      riding_ring(only_line(circuit, "vring"))])
-    circuit = replace(circuit, "vrst", f"vrst rst 0 pwl(0 0 {RAMP:.6g} {{vdd}} {release:.6g} {{vdd}} "
-                                                 f"{release + RESET_FALL:.6g} 0)")
-    only_line(circuit, "vmark")
+    circuit = spice.replace_line(circuit, "xbit", instances(ports, BITS))
+    circuit = spice.set_param(spice.set_param(circuit, "va", va), "ring_start", times["ring_start"])
+    circuit = spice.replace_line(circuit, "vring", [f"vsupply supply 0 pwl(0 0 {RAMP:.6g} {{vdd}})",
+                                                    riding_ring(spice.only_line(circuit, "vring"))])
+    circuit = spice.replace_line(circuit, "vrst", f"vrst rst 0 pwl(0 0 {RAMP:.6g} {{vdd}} {release:.6g} {{vdd}} "
+                                                  f"{release + RESET_FALL:.6g} 0)")
+    spice.only_line(circuit, "vmark")
     reads = {"q_before": f"{times['ring_start']:.6g}", "q_after": f"{times['tstop']:.6g}"}
     tran = ["tran", bench_tran(control)[1], f"{times['tstop']:.6g}", "0", f"{tmax:.6g}"]
-    return deck.deck(netlist, CORNER, circuit, transient_control(tran, reads, BITS),
-                     f"{title}, timing, power-up of {BITS} bits, tmax {tmax:.3g} s"), times["tstop"], reads
+    return run.bench_deck(netlist, CORNER, circuit, transient_control(tran, reads, BITS),
+                          f"{title}, timing, power-up of {BITS} bits, tmax {tmax:.3g} s"), times["tstop"], reads
 
 
 # Reading a run
@@ -275,12 +221,8 @@ def uptime():
 
 def simulate(text, folder, names):
     before = load()
-    start = time.perf_counter()
-    try:
-        values = spice.run(text, folder, names)
-    except spice.SpiceError as error:
-        raise run.StudyError(f"{error} (run folder {folder})") from None
-    return dict(values, seconds=time.perf_counter() - start, load_start=before, load_end=load())
+    values = spice.timed_run(text, folder, names)
+    return dict(values, load_start=before, load_end=load())
 
 
 def bench_circuit(circuit, ports, count):
@@ -289,16 +231,7 @@ def bench_circuit(circuit, ports, count):
         return circuit
     lines = instances(ports, count)
     lines[0] = " ".join("q" if word == "q1" else word for word in lines[0].split())
-    return swap(circuit, "xbit", lines)
-
-
-def param_text(lines, name):
-    pattern = re.compile(rf"^\s*\.param\s+{re.escape(name)}\s*=\s*(\S+)\s*$", re.IGNORECASE)
-    found = [match.group(1) for match in map(pattern.match, lines) if match]
-    if len(found) != 1:
-        raise run.StudyError(f"bench must hold exactly one '.param {name}' line, found {len(found)}")
-    spice_number(found[0])
-    return found[0]
+    return spice.replace_line(circuit, "xbit", lines)
 
 
 def solver_variant(circuit, control, variant):
@@ -308,25 +241,26 @@ def solver_variant(circuit, control, variant):
         return circuit, control
     if variant not in SOLVER_VARIANTS:
         raise run.StudyError(f"unknown solver variant {variant}; known are {', '.join(SOLVER_VARIANTS)}")
-    option = only_line(circuit, ".option")
-    circuit = replace(circuit, ".option", f"{option} klu")
+    option = spice.only_line(circuit, ".option")
+    circuit = spice.replace_line(circuit, ".option", f"{option} klu")
     if variant == "klu_alter":
-        words = RING.match(only_line(circuit, "vring").strip())
+        words = RING.match(spice.only_line(circuit, "vring").strip())
         if not words or len(words.group(1).split()) != 4:
             raise run.StudyError("bench ring must read 'vring ring 0 sin({vdd} {va} F {ring_start} D)'")
         frequency, _, damping = words.group(1).split()[1:]
-        start = param_text(circuit, "ring_start")
-        only_line(control, "reset")
+        start = spice.param_text(circuit, "ring_start")
+        spice.only_line(control, "reset")
         control = [line for line in control if line.split()[:1] != ["reset"]]
-        control = replace(control, "alterparam", f"alter @vring[sin] = [ $&supply $&va_now {frequency} {start} {damping} ]")
+        control = spice.replace_line(control, "alterparam",
+                                     f"alter @vring[sin] = [ $&supply $&va_now {frequency} {start} {damping} ]")
     return circuit, control
 
 
 def bench_job(text, netlist, folder, ports=None, count=1, variant=None):
-    title, circuit, control = split(text)
+    title, circuit, control = spice.bench_parts(text)
     circuit = bench_circuit(circuit, ports, count)
     circuit, control = solver_variant(circuit, control, variant)
-    values = simulate(deck.deck(netlist, CORNER, circuit, control, f"{title}, timing, {count} bits"), folder,
+    values = simulate(run.bench_deck(netlist, CORNER, circuit, control, f"{title}, timing, {count} bits"), folder,
                       BENCH_FIGURES)
     if values["transients"] < LEAST_TRANSIENTS:
         raise run.StudyError(f"only {values['transients']:g} transients in {folder}")
@@ -339,7 +273,7 @@ def single_job(built, count, expected, folder):
     values = simulate(text, folder, printed_names(reads, count))
     finished(values, tstop, folder)
     values["analysis_seconds"] = analysis_seconds((Path(folder) / "ngspice.log").read_text(), folder)
-    values["states"] = states(values, reads, count, run.CORNERS[CORNER][1])
+    values["states"] = states(values, reads, count, spice.CORNERS[CORNER].supply)
     values["right"] = all(state == expected.get(name, "clear") for name, found in values["states"].items()
                           for state in found)
     return values
@@ -479,7 +413,7 @@ def report(results, typical, bit_mos, estimates, started, ended, wall, parallel,
 
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--netlist", type=Path, default=deck.ROOT / "build" / "extracted" / "keep_bit.spice")
+    parser.add_argument("--netlist", type=Path, default=run.ROOT / "build" / "extracted" / "keep_bit.spice")
     parser.add_argument("--name", default="timing")
     parser.add_argument("--parallel", type=int, default=PARALLEL)
     options = parser.parse_args(arguments)
@@ -499,13 +433,13 @@ def main(arguments=None):
     netlist = root / f"{CELL}.spice"
     netlist.write_text(cell)
     netlist = netlist.resolve()
-    ports = run.subckt_ports(cell, CELL)
+    ports = spice.subckt_ports(cell, CELL)
     bit_mos = mos_count(cell)
-    typical = typical_trip(TYPICAL.read_text())
-    text = deck.read_bench()
+    typical = threshold.read_typical(TYPICAL)[1]
+    text = run.read_bench()
     (root / "bit_trip.sp").write_text(text)
-    _, circuit, control = split(text)
-    step_control = (only_line(circuit, "vmark").strip(), " ".join(bench_tran(control)))
+    _, circuit, control = spice.bench_parts(text)
+    step_control = (spice.only_line(circuit, "vmark").strip(), " ".join(bench_tran(control)))
 
     jobs = {}
     for index in range(BENCH_RUNS):
@@ -530,7 +464,7 @@ def main(arguments=None):
 
     started_uptime = uptime()
     start = time.perf_counter()
-    outcomes = run.run_all(list(jobs.values()), options.parallel)
+    outcomes = spice.run_all(list(jobs.values()), options.parallel)
     wall = time.perf_counter() - start
     ended_uptime = uptime()
 
@@ -571,5 +505,5 @@ def main(arguments=None):
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except run.StudyError as error:
+    except (run.StudyError, spice.SpiceError, threshold.ThresholdError) as error:
         sys.exit(f"study stopped: {error}")

@@ -23,8 +23,8 @@ The project needs, on the machine:
 
 - `signoff`, the project's sign-off command. Its last line decides, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on signoff/pending, which lists everything not built or not met yet.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`. Layer numbers come from its KLayout layer properties and rule values from its PCell technology files.
-- Python 3.10 or newer with its venv module (Debian's python3-venv). `make` installs gdstk, klayout and pytest from PyPI into build/venv.
-- KLayout, Magic, Netgen and ngspice 45, which signoff runs. The kit's LVS deck and PCells run in the `klayout` binary, and the hand calculations in pytest run ngspice.
+- Python 3.11 or newer (for tomllib) with its venv module (Debian's python3-venv). `make` installs gdstk, klayout and pytest from PyPI into build/venv.
+- KLayout, Magic, Netgen and ngspice 45, which signoff runs. The kit's LVS deck and PCells run in the `klayout` binary, and the hand calculations in pytest run ngspice. pytest also runs signoff's drc, lvs and pex on the bit size cases of tests/cases/bit_sizes.toml, from the probe configuration tests/cases/bit_sizes_signoff.toml.
 
 ## Layout
 
@@ -34,7 +34,7 @@ The project needs, on the machine:
 | keep/primitives/ | MOS arrays, serpentine resistors, MIM arrays, guard rings, via stacks |
 | keep/blocks/ | latch pair, RC networks and the four filter cells, the detector bit and its floorplan |
 | keep/checks/ | our own layout checks (guard rings, latch-up, wide metal), GDS reading, the kit LVS and PCell checks |
-| keep/sim/ | the ngspice runner and bench writer, hand calculations, the threshold hand calculation |
+| keep/sim/ | the corners, the ngspice runner (one job a folder, jobs in parallel), deck writing and bench editing, hand calculations, the threshold hand calculation |
 | netlist/ | generated SPICE of every listed cell |
 | signoff/ | converter.toml, the locked converter.limits.toml and pending |
 | studies/ | runs outside CI, each with its own README; pytest also runs the tests of their scripts |

@@ -23,6 +23,8 @@ build/venv/bin/python -m pytest studies/bit
 
 The first command runs every variant at every corner and polarity, the ratios, the choice, the chosen variant with MPD at 0.3/6 um and the bit 4 clamp, in about 11 minutes with five runs in parallel. Each run writes `results.md` and `results.json` to `runs/<name>/`. With `--netlist` the cell's ports are read from its `.subckt` line and must be VDDK, VDD, VSS, RST and Q in any order. `--out-node` names the latch output inside the cell when the extracted net is not called `out`. On a netlist file only the trip table is run.
 
+The scripts hold their own questions only. The corner table, the corner lines of a deck, the editing of the trip bench, SPICE numbers and the run of one ngspice job in its own folder, alone or several in parallel, come from keep/sim/spice.py. After that code moved there, the decks of every script came out byte for byte the same, and confirm and collapse were re-run with the same tables (section Runs, runs `schematic_f`, `confirm` and `collapse`).
+
 ## Results
 
 Run `schematic`, with RX at 26 segments of 0.5/38.5 um (about 510 kohm) and MPD at 1/0.45 um. Each range is the lowest and highest deviation over the seven corners.
@@ -179,7 +181,7 @@ The shift grows with the square of the mark spacing and does not depend on the w
 
 ### Trips after extraction
 
-Run `signoff run` on this version (41 s on the whole, all checks), from the run logs of build/signoff/converter/spec/bit_trip. Each interval is 0.77 % wide.
+Run `signoff run` on the version with the repaired bit wiring (31 s on the whole, all checks, 8 cores), from the run logs of build/signoff/converter/spec/bit_trip. Each interval is 0.77 % wide. The wiring repair moved the buffer PMOS of keep_bit 0.4 um to the left, and every figure of this table is the same as in the run before it.
 
 | Corner | Trip pos (V) | Interval pos (V) | Deviation pos (%) | Trip neg (V) | Interval neg (V) | Deviation neg (%) | Codes wrong |
 |---|---|---|---|---|---|---|---|
@@ -197,10 +199,10 @@ The same `signoff run` ran the bench on 30 mismatch samples at tt (the kit's mis
 
 | Polarity | Mean (%) | Sigma (%) | Least (%) | Greatest (%) | Mean - 3 sigma (%) | Mean + 3 sigma (%) |
 |---|---|---|---|---|---|---|
-| pos | -0.28 | 0.68 | -1.64 | +1.42 | -2.31 | +1.76 |
-| neg | -0.30 | 0.62 | -1.64 | +0.64 | -2.18 | +1.57 |
+| pos | -0.28 | 0.76 | -1.64 | +1.42 | -2.56 | +2.01 |
+| neg | -0.33 | 0.78 | -1.64 | +1.42 | -2.65 | +2.00 |
 
-Mean and sigma here are taken over the 30 printed deviations with n - 1, and they give signoff's own 3-sigma figures to the digit. Sigma is close to the 0.77 % interval, so the figure is coarse, but both ends stay within the 4 % that the spread budget gives mismatch. codes_wrong was 0 in every sample.
+Mean and sigma here are taken over the 30 printed deviations with n - 1, and they give signoff's own 3-sigma figures to the digit. Before the wiring repair the same rows read -2.31 % and +1.76 % (pos) and -2.18 % and +1.57 % (neg). The extracted netlist holds the same devices with the same sizes, listed in another order, so the fixed seeds deal the mismatch draws to other devices. Sigma is close to the 0.77 % interval, so the figure is coarse, but both ends stay within the 4 % that the spread budget gives mismatch. codes_wrong was 0 in every sample.
 
 ### Second simulation: amplitude sweep
 
@@ -248,8 +250,8 @@ The bench's figures stand on rows of our own in signoff/converter.toml with cell
 |---|---|---|---|
 | keep_bit_spread_pos | within +-15 % at five corners | -14.3 % (ff_hot, ff_hot_low) | yes |
 | keep_bit_spread_neg | within +-15 % at five corners | -14.3 % (ff_hot, ff_hot_low) | yes |
-| keep_bit_mismatch_pos | mean +-3 sigma within +-4 %, 30 samples at tt | -2.3 % | yes |
-| keep_bit_mismatch_neg | mean +-3 sigma within +-4 %, 30 samples at tt | -2.2 % | yes |
+| keep_bit_mismatch_pos | mean +-3 sigma within +-4 %, 30 samples at tt | -2.6 % | yes |
+| keep_bit_mismatch_neg | mean +-3 sigma within +-4 %, 30 samples at tt | -2.7 % | yes |
 | keep_bit_codes | codes_wrong 0 at five corners | 0 | yes |
 
 ## Runs
@@ -263,9 +265,13 @@ The bench's figures stand on rows of our own in signoff/converter.toml with cell
 | `tmax_25ps_check`, `sweep_D_tt_neg` | scripts not kept | the step and sweep checks under Bench |
 | `steps` | `build/venv/bin/python studies/bit/steps.py --name steps --reference mark_0.1 --settings none,mark_1.6,mark_0.8,mark_0.4,mark_0.2,mark_0.1 --corners tt,ff_hot,ss_cold_high --parallel 3` | 18 bench runs, 188 s |
 | `steps_fine` | `build/venv/bin/python studies/bit/steps.py --name steps_fine --reference mark_0.2 --bisection-steps 12 --settings mark_0.2,mark_0.8_short_tmax_100,mark_0.8_60ns_tmax_500,mark_1.2_60ns_tmax_500,mark_0.8_40ns_tmax_500,mark_1.6_60ns_tmax_500 --corners tt,ff_hot,ss_cold_high,ss_cold,ff_hot_low --parallel 5` | 30 bench runs, 127 s |
-| `signoff run` | `signoff run signoff/converter.toml` (bench bit_trip at five corners and 30 samples) | 41 s for the whole run |
+| `signoff run` | `signoff run signoff/converter.toml` (bench bit_trip at five corners and 30 samples), on the repaired layout | 31 s for the whole run on 8 cores |
 | `sweep` | `build/venv/bin/python studies/bit/sweep.py --parallel 4`, after `signoff sim signoff/converter.toml bit_trip --corner tt --samples 0` | 40 transients, 13.6 s each, 138 s |
 | `narrowed` | `build/venv/bin/python studies/bit/narrowed.py --parallel 4` | 10 bench runs, 13 s |
 | `timing_final` | `build/venv/bin/python studies/bit/timing.py --name timing_final --parallel 1` | 149 s |
+| `schematic_f` | `build/venv/bin/python studies/bit/run.py --variants F --name schematic_f --parallel 4`, once before and once after the deck code moved to keep/sim | 228 transients, 1.40 s each, 98 s with 4 in parallel (the run after the move) |
+| `confirm`, again | `build/venv/bin/python studies/bit/confirm.py --results studies/bit/runs/schematic_f/results.json`, before and after the move | 24 transients each time |
+| `collapse`, again | `build/venv/bin/python studies/bit/collapse.py`, before and after the move, on the repaired layout | 28 transients, 8 to 18 s each, 3 in parallel |
+| `sweep`, again | `build/venv/bin/python studies/bit/sweep.py --bench-log build/signoff/converter/spec/bit_trip/tt/run.log --parallel 4`, on the repaired layout | 40 transients, 12.9 s each, 132 s |
 
-The run folders under runs/ are not committed. The runs were made on the version of keep/blocks/bit.py and keep/blocks/bit_layout.py that this README comes with. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.
+The run folders under runs/ are not committed. The schematic runs were made on the version of keep/blocks/bit.py that this README comes with. `extracted`, `steps`, `steps_fine` and `timing_final` ran on the extracted keep_bit before the wiring repair moved its buffer PMOS 0.4 um to the left, and were not run again; `signoff run`, the second `collapse` and the second `sweep` ran on the repaired layout. In the runs before and after the move of the deck code, the trip tables of `schematic_f`, the table of `confirm` and the margins of `collapse` came out the same to the last printed digit; only the wall times differ. `tmax_25ps_check` and `sweep_D_tt_neg` used variant D.
