@@ -23,7 +23,7 @@ Before any device conducts, the two nodes follow VDD through their capacitances,
 
 The starting point in the plan (INV2 PMOS 2 x 1/0.4, INV2 NMOS 0.3/2, INV3 PMOS 0.3/2, INV3 NMOS 2 x 1/0.45) passed the power-up, collapse and step tests on the bare latch in early runs, which are not kept. Its capacitive division leans the wrong way, though (OUT 0.46, VA 0.49 at tt), because INV2's wide PMOS gate on VA couples VA to VDD. As a result, 10 fF of extra load on OUT turns the 10 ns ramp clear at ss_cold and the -1.2 V collapse clear at tt, sf and fs. OUT will carry MR's drain, the buffer's gate and wiring, so we moved the capacitive balance toward OUT.
 
-Pushing the skew further has a cost. A clear latch sees the 50 MHz ringing on VDDk that INV1 is meant to detect. Our reading is that on the rebound VA lags VDDk behind the weak INV3 PMOS, so INV2's PMOS can charge OUT by itself. With INV3 PMOS and INV2 NMOS at L = 4 um a clear latch sets on ringing with Va = -2 V at ff_hot and ff_hot_low. That was inside the Vtrip range of 1.5 to 2.5 V that the plan gave when this study ran, the earlier figure. The landed keep_bit trips at 1.03 to 1.31 V positive and 1.33 to 1.71 V negative over the five corners after extraction, and its trip bench bisects up to 1.6 times the typical, 1.92 V positive and 2.48 V negative, so -2 V still lies inside the negative bracket (studies/bit, section Trips after extraction). The chosen sizes sit between the two. They take 10 fF on OUT at every corner and stay clear through ringing with Va of +-3 V at every corner.
+Pushing the skew further has a cost. A clear latch sees the 50 MHz ringing on VDDk that INV1 is meant to detect. Our reading is that on the rebound VA lags VDDk behind the weak INV3 PMOS, so INV2's PMOS can charge OUT by itself. With INV3 PMOS and INV2 NMOS at L = 4 um a clear latch sets on ringing with Va = -2 V at ff_hot and ff_hot_low. That was inside the Vtrip range of 1.5 to 2.5 V that the plan gave when this study ran, the earlier figure. The chosen sizes sit between the two. They take 10 fF on OUT at every corner and stay clear through ringing with Va of +-3 V at every corner. The landed keep_bit trips at 1.03 to 1.31 V positive and 1.33 to 1.71 V negative over the five corners after extraction, and its trip bench bisects up to 1.6 times the typical, 1.92 V positive and 2.48 V negative (studies/bit, section Trips after extraction). -2 V lies inside that negative bracket, and +-3 V lies above both brackets.
 
 | Test (corners at which it fails) | Starting point | Chosen | Strong skew |
 |---|---|---|---|
