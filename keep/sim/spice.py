@@ -1,4 +1,5 @@
-"""Small ngspice runner: one deck in its own folder, the printed values back as numbers."""
+"""ngspice decks and their runs: the corners, deck writing and bench editing, and one deck in its own
+folder with the printed values back as numbers, alone or several in parallel."""
 
 import math
 import os
