@@ -115,4 +115,7 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except spice.SpiceError as error:
+        sys.exit(f"study stopped: {error}")

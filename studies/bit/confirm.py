@@ -36,6 +36,16 @@ def plan(results, corners):
     return chosen, jobs
 
 
+def read_results(path):
+    path = Path(path)
+    if not path.is_file():
+        raise run.StudyError(f"results {path} not found")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise run.StudyError(f"results {path} are not JSON: {error}") from None
+
+
 def main(arguments=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", default=str(run.HERE / "runs" / "schematic" / "results.json"))
@@ -43,7 +53,7 @@ def main(arguments=None):
     parser.add_argument("--name", default="confirm")
     options = parser.parse_args(arguments)
 
-    results = json.loads(Path(options.results).read_text())
+    results = read_results(options.results)
     corners = options.corners.split(",")
     chosen, jobs = plan(results, corners)
     source = run.schematic_source(chosen)
@@ -72,4 +82,7 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (run.StudyError, spice.SpiceError) as error:
+        sys.exit(f"study stopped: {error}")

@@ -164,4 +164,7 @@ def main(arguments=None):
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    try:
+        sys.exit(main())
+    except (run.StudyError, spice.SpiceError) as error:
+        sys.exit(f"study stopped: {error}")

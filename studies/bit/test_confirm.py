@@ -35,3 +35,11 @@ def test_missing_corner_fails():
 def test_trip_outside_the_bracket_fails():
     with pytest.raises(StudyError, match="neg trip of F at tt is None"):
         confirm.plan(results(neg=None), ["tt"])
+
+
+def test_missing_or_garbled_results_fail(tmp_path):
+    with pytest.raises(StudyError, match="not found"):
+        confirm.read_results(tmp_path / "results.json")
+    (tmp_path / "results.json").write_text("{chosen: F")
+    with pytest.raises(StudyError, match="are not JSON"):
+        confirm.read_results(tmp_path / "results.json")
