@@ -201,20 +201,23 @@ def bench_parts(text):
     return lines[0], lines[1:start], lines[start + 1:stop]
 
 
-def only_line(lines, name):
-    """The one line whose first word is name."""
-    found = [line for line in lines if line.split()[:1] == [name]]
+def line_index(lines, name):
+    """Index of the one line whose first word is name."""
+    found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
     if len(found) != 1:
         raise SpiceError(f"bench must hold exactly one '{name}' line, found {len(found)}")
     return found[0]
 
 
+def only_line(lines, name):
+    """The one line whose first word is name."""
+    return lines[line_index(lines, name)]
+
+
 def replace_line(lines, name, new):
     """lines with the one line whose first word is name replaced by new, a line or a list of lines."""
-    found = [index for index, line in enumerate(lines) if line.split()[:1] == [name]]
-    if len(found) != 1:
-        raise SpiceError(f"bench must hold exactly one '{name}' line, found {len(found)}")
-    return lines[:found[0]] + ([new] if isinstance(new, str) else list(new)) + lines[found[0] + 1:]
+    index = line_index(lines, name)
+    return lines[:index] + ([new] if isinstance(new, str) else list(new)) + lines[index + 1:]
 
 
 def param_text(lines, name):

@@ -116,13 +116,12 @@ def check_bench_run(log, corner, netlist):
 
 
 def check_ports(text, path):
-    lines = [line.split() for line in text.splitlines()]
-    found = [words[2:] for words in lines if len(words) >= 2 and words[0].lower() == ".subckt"
-             and words[1].lower() == CELL]
-    if len(found) != 1:
-        raise StudyError(f"{path}: .subckt {CELL} is defined {len(found)} times")
-    if [port.upper() for port in found[0]] != PORTS:
-        raise StudyError(f"{path}: {CELL} ports are {' '.join(found[0])}, the deck needs {' '.join(PORTS)}")
+    try:
+        ports = spice.subckt_ports(text, CELL)
+    except spice.SpiceError as error:
+        raise StudyError(f"{path}: {error}") from None
+    if [port.upper() for port in ports] != PORTS:
+        raise StudyError(f"{path}: {CELL} ports are {' '.join(ports)}, the deck needs {' '.join(PORTS)}")
 
 
 # One transient

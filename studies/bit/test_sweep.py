@@ -191,3 +191,11 @@ def test_run_line_names_process_supply_temperature_and_passives(corner):
 def test_bench_run_at_a_corner_with_the_same_process_fails(tmp_path):
     with pytest.raises(StudyError, match="not a run at ss_cold_high"):
         sweep.check_bench_run(bench_run(tmp_path, corner="ss_cold"), "ss_cold_high", CELL_TEXT)
+
+
+def test_cell_ports_are_checked(tmp_path):
+    sweep.check_ports(".subckt keep_bit VDDK VDD\n+ VSS RST Q\n.ends\n", "cell.spice")
+    with pytest.raises(StudyError, match="cell.spice: keep_bit ports are VDDK VDD VSS Q RST, the deck needs"):
+        sweep.check_ports(".subckt keep_bit VDDK VDD VSS Q RST\n.ends\n", "cell.spice")
+    with pytest.raises(StudyError, match="cell.spice: no .subckt keep_bit"):
+        sweep.check_ports(".subckt other VDDK VDD VSS RST Q\n.ends\n", "cell.spice")
