@@ -43,11 +43,15 @@ kit-lvs: all
 pcell-compare: all
 	$(VENV_PYTHON) -m keep.checks.pcell_compare --gds build/gds --run build/pcell_compare
 
-# our own layout checks on every built layout; the listed cells must hold a latch
-LATCH_HOLDERS = keep_latch keep_bit
+# our own layout checks on every built layout; the listed cells must hold a latch. Every device of
+# the start-up cell holds state through a feedback loop (reference, detector, timer, Schmitt trigger),
+# so the whole cell counts as one.
+LATCH_CELLS = keep_latch keep_startup
+LATCH_HOLDERS = keep_latch keep_bit keep_startup
 
 guard-ring: all
-	$(VENV_PYTHON) -m keep.checks.guard_ring --gds build/gds $(addprefix --holding ,$(LATCH_HOLDERS))
+	$(VENV_PYTHON) -m keep.checks.guard_ring --gds build/gds $(addprefix --latch ,$(LATCH_CELLS)) \
+		$(addprefix --holding ,$(LATCH_HOLDERS))
 
 latchup: all
 	$(VENV_PYTHON) -m keep.checks.latchup --gds build/gds

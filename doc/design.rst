@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench, the start-up cell and its bench) and the rules that the parts still to be built must follow.
 
 Package layout
 --------------
@@ -23,8 +23,8 @@ The package is split by what a module does, as gLayout (pdk, primitives, compone
      - mos, resistor, capacitor, rings, route
      - draws one kind of kit device, a guard ring or a via stack
    * - keep/blocks/
-     - latch, rc, bit, bit_layout
-     - a circuit of the converter, built from primitives (later the start-up cell and the converter)
+     - latch, rc, bit, bit_layout, startup, startup_layout
+     - a circuit of the converter, built from primitives (later the converter)
    * - keep/checks/
      - gds, guard_ring, latchup, wide_metal, kit_lvs, kit_pcells, pcell_compare
      - judges built layouts and netlists, and draws nothing of the product
@@ -543,7 +543,124 @@ PCell comparison
 
 The deck's default extraction joins the fingers of a MOS and reports no finger count, and it merges series rppd segments and parallel cmim units. Our layout is therefore extracted twice, once as the deck does by default, for the joined MOS width, and once with ``--no_simplify``, which keeps every finger, segment and unit apart. ng is the number of parallel fingers in the second extraction, and their widths must add up to the first. The two runs number unnamed nets apart (a net called $6 in one can be $7 in the other, and which of two nets labelled B gets B$1 can change), so a joined MOS is found from its fingers by the names without that number, and where that leaves several alike, they pair in order of width. The kit's MOS PCells leave each finger's gate unconnected, so the deck never joins a twin's fingers, and its fingers are counted and their widths added the same way. Extracted devices are paired with ours by their nets, not by their sizes, so a wrong size shows as a difference. The kit's PCells draw broken devices without an error in a few cases (a finger under 0.3 um that is no multiple of 10 nm, and rppd bends with a wide poly space), and such a twin is refused by name.
 
-Every device of the 29 cells matched its twin (the clean-clone CI run of this version, 0 failed), and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
+Every device of the 30 cells matched its twin (the clean-clone CI run of this version, 0 failed), and an array of two 10 um fingers is drawn by the kit's PCell as w = 20 um with ng = 2, since the PCell enforces no maximum.
+
+Start-up cell
+-------------
+
+``keep_startup`` (``keep/blocks/startup.py``, floorplan in ``keep/blocks/startup_layout.py``) makes RST for the four bits. It runs from its own rail VDDS, fed from VDD through RS and held by CS (0.90 us at tt), so a ring on VDD moves VDDS by tens of millivolts and no node of the cell has a junction to the raw rail. A beta multiplier in weak inversion gives a reference current of 50 nA at tt. The level detector is a long and a short PMOS diode into a copy of that current: DET rises once VDDS carries both diode drops, and PG goes high. Once PG is high, MPH shorts the short diode, so the falling trip lies below the rising one. The hold timer is CT, charged to VDDS while PG is low and discharged through RT once it is high; INV7 with the feedback MNF turns TD high when VT crosses its threshold. CLEAR passes through an RC filter into a Schmitt trigger (two inverters with RF from their output back to their input). RST is TDB or CLR, driven by a NOR and an inverter, and RPD also holds it low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Type
+     - Function
+   * - VDD
+     - supply
+     - the global 3.3 V supply; it reaches only RS
+   * - VSS
+     - ground
+     - every p+ ring, MIM bottom plate and rppd body
+   * - CLEAR
+     - input
+     - high for 1 us or longer raises RST; 100 ns or less is ignored
+   * - RST
+     - output
+     - high while the supply is below the rising trip, for the hold after it, and while CLEAR is high
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Devices
+     - Sizes
+   * - rail
+     - RS, CS
+     - 5 segments of 0.5/38.5 um, 98.5 kohm; 2 units of 55/55 um, 9.09 pF
+   * - reference
+     - MN1, MN2, MP1, MP2, RREF
+     - 1/2 um, 1/2 um, 2/2 um, 4 fingers of 2/2 um; 75 segments, 1.48 Mohm
+   * - start-up
+     - MCK, MS1, MS3
+     - PMOS 5/10 um as the capacitor from VDDS to SU, 0.3/0.45 um, 1/2 um
+   * - detector
+     - MPD1, MPD2, MPH, MN3
+     - 0.3/10 um, 2/0.4 um, 1/0.4 um, 0.5/2 um
+   * - sense
+     - MN4, MP4, MP5, MN5
+     - 1/0.45 um, 0.5/2 um, 0.3/2 um, 0.3/2 um
+   * - timer
+     - RT, CT, MP6, MN6, MP7, MN7, MNF, MP13, MN13
+     - 105 segments, 2.07 Mohm; 64/64 um, 6.15 pF; 1/0.4, 0.3/0.45, 0.3/10, 0.3/10, 0.3/2, 0.3/2, 0.3/2 um
+   * - CLEAR
+     - RC, CC, RF, MP8, MN8, MP9, MN9
+     - 13 segments, 256 kohm; 30/30 um, 1.35 pF; 52 segments, 1.02 Mohm; 0.6/2, 0.3/2, 0.3/0.4, 0.3/0.45 um
+   * - RST
+     - MP10, MP11, MN10, MN11, MP12, MN12, RPD
+     - 0.3 um wide, l 0.4 (PMOS) and 0.45 um (NMOS); 156 segments, 3.07 Mohm
+
+Every bulk sits on its source: the NMOS on VSS, the PMOS on VDDS or, in a stack, on a well of its own (A, RS, M). Resistances and capacitances are the hand formulas of the serpentine and MIM sections.
+
+Three detectors were compared on the schematic (studies/startup, run candidates): a PMOS diode stack into a long-channel NMOS sink with its gate on VDDS, which never trips because the sink draws 1 to 2 uA; a PMOS-threshold detector with feedback, which draws about 1 nA but has no falling trip; and the referenced stack drawn here, whose trips are 1.39 V to 2.17 V rising and 1.16 V to 1.58 V falling over the five corners, at 118 to 245 nA. Both trips lie below 2.67 V with at least 0.50 V of margin and above 0.3 V, the lowest dip at which the bit's latch keeps either state (run retention). The study's README gives the tables and the reasons.
+
+Layout
+~~~~~~
+
+One row of ringed devices, NMOS left and PMOS right, stands on a Metal1 VSS rail. Each gate, drain and n-well ring rises on a Metal2 column to a Metal3 track of its own net above the row, with the bit's column rules (section Detector bit, Layout). The three RC networks (rail, timer, CLEAR filter) sit above the tracks with their serpentines under their plates, and the ringed serpentines RPD, RREF and RF below the rail. Each of their terminals drops to its track on Metal4, which nothing else in the cell uses. A passive moves right in 100 nm steps until its drops lie 1 um from every other, and one that finds no place within 100 um is refused. The pins VDD and CLEAR are labelled on the start heads of the rail and filter networks, VSS on the rail and RST on its track. The cell is 32,350 um2, above the plan's 6,000 um2, because its serpentines and networks lie side by side; that budget stands as a pending row (keep:budget:startup_area). It passes signoff's drc, lvs and pex, the kit's LVS deck, the PCell comparison and our guard-ring, LU.b and wide-metal checks.
+
+Bench
+~~~~~
+
+``benches/startup.sp`` runs on the extracted cell at the five corners with the VDD ramp as a parameter, 1 us and 1 ms in signoff. One transient holds the ramp, a 100 ns and a 1 us CLEAR pulse, CLEAR held high for 20 us, a -10 % and a +10 % line step with 1 us edges, the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation (9.40 V positive and 12.74 V negative), and a power cycle of 20 us at 0 V and a second ramp. A 1 V step into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at each corner. The bench uses the KLU solver, 10 fA abstol and a 20 ns step ceiling: with the default solver, a longer ceiling or the trip bench's 0.1 fA some runs stopped at a switching edge with 'timestep too small' (studies/startup, section Bench settings).
+
+The figures below are from ``signoff sim signoff/converter.toml startup --samples 0`` on this version. rst_missed, clear_short, clear_long, zap_fired, step_fired and cycle_missed are 0 at every corner and both ramps, and all eleven stretch rows of keep_startup hold.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release, 1 us ramp (us)
+     - Release, 1 ms ramp (us)
+     - Release over 5 RX CX or 5 tauF4
+     - Static current (nA)
+     - Rail drop (mV)
+   * - tt
+     - 11.01
+     - -387.7
+     - 2.09
+     - 164.1
+     - 109.5
+   * - ss_cold
+     - 15.96
+     - -185.6
+     - 2.53
+     - 117.9
+     - 96.8
+   * - ff_hot
+     - 7.20
+     - -576.9
+     - 1.64
+     - 244.7
+     - 124.3
+   * - ss_cold_high
+     - 13.17
+     - -328.9
+     - 2.09
+     - 130.2
+     - 117.0
+   * - ff_hot_low
+     - 8.74
+     - -482.9
+     - 1.99
+     - 229.2
+     - 104.0
+
+A negative release is one before the end of the slow ramp. The rail drop is VDD - VDDS with RST held high, the cell's largest static current. Switching edges of the NOR and driver draw short dips of up to 0.54 V (ff_hot) from CS, which no row holds and which leave VDDS 1.9 V above the falling trip. Ramps of 10 us and 100 us, run once outside CI, release at 0.53 us to 12.96 us and at -47.8 us to -7.8 us, with every flag 0.
+
+By hand (``studies/startup/hold.py``), the release after a 1 us ramp at tt is the rail's lag to the rising trip, 0.27 us, plus RT CT ln 2 = 8.82 us, 9.09 us in all, against the bench's 11.01 us (+21.1 %, within the 25 % that fails a factor of 2). The hold itself, from PG to TD in the extracted cell, is 8.86 us; the rest is a later trip on the fast ramp, at VDDS = 2.40 V.
+
+On one thread at tt the bench takes 31.5 s for the 1 us ramp (11461 time points) and 275 s for the 1 ms ramp (111350 points), on the extracted cell. The converter's powerup bench will repeat the 1 ms transient with four bits beside the cell.
 
 Layout checks
 -------------
@@ -553,7 +670,7 @@ Three checks of our own read the built GDS files, never the generator's objects,
 Guard rings
 ~~~~~~~~~~~
 
-Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/checks/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch`` and ``keep_bit``, later also ``keep_converter``), and one that holds none fails.
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/checks/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, ``keep_bit`` and ``keep_startup``, later also ``keep_converter``), and one that holds none fails. ``LATCH_CELLS`` names the cells that count as a latch. Besides ``keep_latch`` it names ``keep_startup`` itself, because every device of the start-up cell sits in a loop that holds state (the reference, the detector with its hysteresis, the timer's snap and the Schmitt trigger), so the check judges every transistor of it.
 
 .. list-table::
    :header-rows: 1
@@ -632,7 +749,7 @@ The wide part of a layer is the metal shrunk and grown again by half the width, 
 Results
 ~~~~~~~
 
-The figures below come from ``make check`` on this version of the generators and checks, where all 29 cells passed all three checks (the clean-clone CI run of this version). The guard-ring check found two latches, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings. Only the cells with N+ outside a well have an LU.b figure, and the 20 others print "no N+ area outside a well".
+The figures below come from ``make check`` on this version of the generators and checks, where all 30 cells passed all three checks (the clean-clone CI run of this version). The guard-ring check found two placements of keep_latch, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings, and judged keep_startup whole, its 32 transistors each in a closed ring (40 latch devices in all). Only the cells with N+ outside a well have an LU.b figure, and the 20 others print "no N+ area outside a well".
 
 .. list-table::
    :header-rows: 1
@@ -667,6 +784,9 @@ The figures below come from ``make check`` on this version of the generators and
    * - keep_bit
      - 1.520
      - (12.630, 2.247)
+   * - keep_startup
+     - 1.790
+     - (2.180, 2.112)
 
 The wide-metal rules found one wide line with a neighbour inside twice the rule, in keep_size_nmos_grid, where the space under M1.e is 0.350 um against 0.22 um. Wide lines with no neighbour that close sit in the MIM cells, the RC networks and keep_bit (Metal5 plates, M5.e and M5.f, and in keep_bit also its Metal1 rails, M1.e) and in four ring cells (Metal1 rings wider than 0.3 um, M1.e). The other cells have no line wider than any rule's width.
 
@@ -786,6 +906,9 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
    * - keep_bit
      - the detector bit
      - 4226.0
+   * - keep_startup
+     - the start-up cell
+     - 32350.2
 
 Parts to be built
 -----------------
@@ -797,7 +920,7 @@ Start-up cell
 
 The level detector may have hysteresis, and both of its trips must then lie below 2.67 V at every corner. The rising trip matters most, because it is the one that releases RST. A rising trip above the supply holds RST high for good, and the converter then records nothing while a bench that counts set bits still reads 0.
 
-RST must fall within 30 us of VDD reaching its final value, at each corner and on each ramp of the powerup row. The hold must last at least 10 us, and a timer built from rppd and cap_cmim moves by a factor of 1.49 between the slow and the fast RC corners (x 1.21 and x 0.81). We allow a further factor of 2 for the MOS corners and temperature, which gives the window from 10 us to 30 us. The limit counts from the end of the ramp, so it includes the delay of the cell's own filtered rail.
+RST must fall within 30 us of VDD reaching its final value, at each corner and on each ramp of the powerup row. The hold tracks the RC corner, because the timer is built from the same rppd and cap_cmim as RX CX and tauF4: it must cover 5 RX CX and 5 tauF4 at the same corner (review row R12). An earlier form of this rule asked for at least 10 us at every corner, and with a factor of 1.49 between the RC corners and 2 for the MOS corners and temperature that left no room under 30 us. The limit counts from the end of the ramp, so it includes the delay of the cell's own filtered rail. Section Start-up cell gives the cell that meets these rules.
 
 Filter networks and the rail clamp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

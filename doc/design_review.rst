@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -68,7 +68,7 @@ Findings
      - A 1.5 pF rail fed through 600 kohm at bcs and drawing 1.5 uA at 125 C sits 0.9 V below VDD. At ff_hot_low with a -10 % step that is 1.77 V, below a 2.0 V VPOR, so RST fires and MR clears every set bit.
      - high
      - The VPOR margin is counted on the cell's own rail. The largest cell current, RST pull-down included, times the rail resistor at bcs and 125 C must stay under 0.2 V.
-     - Later: line_step_hold at ff_hot_low and the rail drop printed by the start-up cell's own bench, with keep_startup and keep_converter (work order 5), not built yet.
+     - The startup bench on the extracted keep_startup at five corners (signoff sim of the startup bench, studies/startup, section Bench): the rail drop with RST held high is 96.8 mV to 124.3 mV (row keep_startup_rail_drop, under 200 mV), the -10 % and +10 % line steps leave RST below 20 % of VDD (keep_startup_step), and the rising trip is at most 2.17 V (ss_cold), 0.50 V under 2.67 V (studies/startup, run candidates). Later: line_step_hold at ff_hot_low, with keep_converter, not built yet.
    * - R11, narrowed pull-down fault that cannot fail
      - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
      - medium
@@ -78,12 +78,12 @@ Findings
      - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
      - medium
      - The hold tracks the RC corner, 5 RX CX and 5 tauF4 at that corner, about 9 us nominal and 5 to 17 us over corners.
-     - Later: the powerup row at every corner with the release time printed, with keep_startup and keep_converter (work order 5), not built yet.
+     - The startup bench on the extracted keep_startup: RST falls 7.20 us to 15.96 us after a 1 us ramp and before the end of a 1 ms ramp at five corners (keep_startup_release, at most 30 us), and the release over the larger of 5 RX CX and 5 tauF4 measured in the same deck is 1.64 to 2.53 (keep_startup_settle, at least 1). The timer is RT and CT, the same rppd and cap_cmim as RX and CX. Later: the powerup row with four bits, with keep_converter, not built yet.
    * - Minor, CLEAR rejection
      - An RC of 200 ns into a gate at VDD/2 lets pulses of 112 ns to 139 ns clear, too close to the 100 ns that the pin must ignore.
      - low
      - CLEAR passes through an RC and a Schmitt trigger, and the hold bench applies a 100 ns pulse that must leave every bit set.
-     - Later: the hold and clear rows, with keep_startup and keep_converter, not built yet.
+     - The startup bench: a 100 ns CLEAR pulse leaves RST below half VDD and a 1 us pulse brings it above, at five corners (keep_startup_clear_short and _clear_long). Later: the hold and clear rows with four bits, with keep_converter, not built yet.
    * - Minor, device stress
      - The stimulus puts 3.3 V + 0.88 Va across all devices on the raw rail, far above the 3.6 V stretch row at the bit 4 threshold.
      - low
@@ -110,7 +110,7 @@ Findings
      - Holds for the plan. It bounds VPOR below 2.67 V without saying which trip, nothing measures either trip, and the hold has only a minimum. powerup and powercycle count only set bits, and the other benches start from an operating point that can land in the released state.
 
        Both trips must stay below the VPOR bound and RST must fall within a stated maximum after the ramp. powerup and powercycle then read the bits, apply a ring well above the bit 4 threshold and count each bit that fails to set (the design, sections Start-up cell and Benches). Not built yet, and pending.
-     - Later: the powerup and powercycle rows, with keep_startup and keep_converter, not built yet.
+     - The start-up part: both trips of keep_startup's detector lie below 2.67 V (1.39 V to 2.17 V rising, 1.16 V to 1.58 V falling, studies/startup, run candidates), RST falls within 30 us of a 1 us or 1 ms ramp, and after 20 us at 0 V a new ramp asserts RST and releases it (keep_startup_cycle), at five corners on the extracted cell (startup bench). Later: the powerup and powercycle rows, which count the bits, with keep_converter, not built yet.
    * - S2, top bits unreachable behind a rail clamp
      - With the prototype's trip and the plan's ladder, bit 4 sets only where the raw rail goes far past the budget's 12 V, so behind an 8 V clamp a positive hit reads at most 0011.
      - high

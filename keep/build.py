@@ -7,6 +7,7 @@ from keep import demo
 from keep.blocks.bit import Bit
 from keep.blocks.latch import Latch
 from keep.blocks.rc import FILTERS, bit_rc, filter_network
+from keep.blocks.startup import Startup
 from keep.primitives.capacitor import MimArray
 from keep.primitives.resistor import Serpentine
 
@@ -68,6 +69,7 @@ def cells():
     for bit in FILTERS:
         makers[f"keep_filter{bit}"] = lambda bit=bit: parts(filter_network(bit))
     makers["keep_bit"] = lambda: parts(Bit())
+    makers["keep_startup"] = lambda: parts(Startup())
     return makers
 
 

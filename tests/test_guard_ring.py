@@ -369,3 +369,30 @@ def test_unreadable_file_does_not_stop_the_others(tmp_path, capsys, latch_gds):
     captured = capsys.readouterr()
     assert "missing p+ ring, fail" in captured.out
     assert "1 layouts, 4 latch devices, 1 layouts failed, 1 not readable" in captured.out
+
+
+def test_several_latch_cells_and_a_cell_that_names_itself(latch_gds, tmp_path, capsys):
+    # a cell whose every device holds state, as the start-up cell, is judged whole under its own name
+    circuit, drawn = demo.ringed_array("keep_state_alone", "nmos", 1.0, 0.45, 2, 1)
+    alone = tmp_path / "keep_state_alone.gds"
+    drawn.write(alone)
+    lines, good, devices = guard_ring.check(alone, latch=["keep_latch", "keep_state_alone"], holds=True)
+    # the device and its two dummy islands
+    assert good and devices == 3
+    assert all(line.endswith("closed in Activ and Metal1, pass") for line in lines)
+    opened = edited(alone, tmp_path / "opened.gds", delete_instance("keep_state_alone_ring"))
+    lines, good, _ = guard_ring.check(opened, latch=["keep_latch", "keep_state_alone"], holds=True)
+    assert not good and "missing p+ ring" in lines[0]
+    # the first name still finds the bit latch, and a layout holding neither is named with both
+    assert guard_ring.check(latch_gds, latch=["keep_latch", "keep_state_alone"], holds=True)[2] == 4
+    assert guard_ring.main([str(alone), "--latch", "keep_latch", "--latch", "keep_state_alone",
+                            "--holding", "keep_state_alone"]) == 0
+    assert guard_ring.main([str(opened), "--latch", "keep_latch", "--latch", "keep_state_alone"]) == 1
+    capsys.readouterr()
+    assert guard_ring.main([str(alone), "--holding", "keep_state_alone"]) == 1
+    assert "no keep_latch found, but this layout is listed as holding one" in capsys.readouterr().out
+
+
+def test_no_latch_name_fails(latch_gds):
+    with pytest.raises(Exception, match="no latch cell named"):
+        guard_ring.check(latch_gds, latch=[])

@@ -163,3 +163,11 @@ def test_run_all_raises_the_first_failure_and_cancels_the_rest():
     with pytest.raises(spice.SpiceError, match="job 0 failed"):
         spice.run_all([fail] + [later(index) for index in range(1, 50)], 1)
     assert len(started) < 49
+
+
+def test_a_transient_that_stops_early_fails():
+    stdout = ("doAnalyses: TRAN:  Timestep too small; time = 1.06e-05, timestep = 2.5e-19: trouble with node \"n1\"\n"
+              "tran simulation(s) aborted\nq = 3.3\n")
+    with pytest.raises(spice.SpiceError, match="aborted"):
+        spice.parse(stdout, "", 0, ["q"], "folder")
+    assert spice.parse("q = 3.3\n", "", 0, ["q"], "folder") == {"q": 3.3}

@@ -251,13 +251,21 @@ def placements(layout, cell, target, path="", trans=None):
 
 
 def check(path, latch=LATCH_CELL, holds=False, kit="ihp-sg13g2"):
-    """Lines to print, whether the file passes, and the number of latch devices judged."""
+    """Lines to print, whether the file passes, and the number of latch devices judged.
+
+    latch names the latch cell, or a list of cells each of which counts as one; a cell
+    whose every device holds state, such as the start-up cell, names itself.
+    """
     layout, top = gds.read(path)
-    found = list(placements(layout, top, latch))
+    names = [latch] if isinstance(latch, str) else list(latch)
+    if not names:
+        raise gds.GdsError("no latch cell named")
+    found = [placement for name in names for placement in placements(layout, top, name)]
+    wanted = " or ".join(names)
     if not found:
         if holds:
-            return [f"{top.name}: no {latch} found, but this layout is listed as holding one"], False, 0
-        return [f"{top.name}: no {latch}"], True, 0
+            return [f"{top.name}: no {wanted} found, but this layout is listed as holding one"], False, 0
+        return [f"{top.name}: no {wanted}"], True, 0
 
     shapes = Shapes(layout, top, kit)
     lines, good, devices = [], True, 0
@@ -278,16 +286,18 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Guard rings around every latch device in built GDS files")
     parser.add_argument("layouts", nargs="*", help="GDS files (default: every .gds under --gds)")
     parser.add_argument("--gds", help="folder of built layouts")
-    parser.add_argument("--latch", default=LATCH_CELL, help="name of the latch cell")
+    parser.add_argument("--latch", action="append", default=None,
+                        help=f"a cell that counts as a latch (repeat; default {LATCH_CELL})")
     parser.add_argument("--holding", action="append", default=[],
                         help="a top cell that must hold the latch (repeat)")
     arguments = parser.parse_args(argv)
+    arguments.latch = arguments.latch or [LATCH_CELL]
 
     try:
         paths = gds.layouts(arguments.layouts, arguments.gds)
         absent = sorted(set(arguments.holding) - {path.stem for path in paths})
         if absent:
-            raise gds.GdsError(f"no layout for {', '.join(absent)}, listed as holding {arguments.latch}")
+            raise gds.GdsError(f"no layout for {', '.join(absent)}, listed as holding {' or '.join(arguments.latch)}")
     except gds.GdsError as error:
         print(f"guard rings: error: {error}", file=sys.stderr)
         return 2

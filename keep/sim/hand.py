@@ -97,3 +97,37 @@ def simulate_capacitance(circuit, folder):
                "print capacitance"]
     text = spice.deck(f"{circuit.name} capacitance", body, control, ["cap_typ"])
     return spice.run(text, folder, ["capacitance"])["capacitance"]
+
+
+# Start-up cell: release after a fast ramp
+
+def rail_lag(ramp, tau, supply, level):
+    """Seconds from the end of a linear ramp from 0 V to supply in ramp seconds until its first-order lag with
+    time constant tau reaches level; negative when the lag reaches it during the ramp."""
+    for name, value in (("ramp", ramp), ("tau", tau), ("supply", supply), ("level", level)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MismatchError(f"rail lag: {name} {value!r} is not a positive number")
+    if level >= supply:
+        raise MismatchError(f"rail lag: level {level:g} V is not below the supply {supply:g} V")
+
+    def lagged(t):
+        if t <= ramp:
+            return supply / ramp * (t - tau * (1 - math.exp(-t / tau)))
+        return supply * (1 - tau / ramp * (math.exp(ramp / tau) - 1) * math.exp(-t / tau))
+
+    low, high = 0.0, ramp + 50 * tau
+    for _ in range(200):
+        middle = (low + high) / 2
+        low, high = (middle, high) if lagged(middle) < level else (low, middle)
+    return high - ramp
+
+
+def hold_time(resistance, capacitance, supply, switching):
+    """Seconds for the timer node to fall from the supply to the switching level through R into C."""
+    for name, value in (("resistance", resistance), ("capacitance", capacitance), ("supply", supply),
+                        ("switching", switching)):
+        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise MismatchError(f"hold time: {name} {value!r} is not a positive number")
+    if switching >= supply:
+        raise MismatchError(f"hold time: switching level {switching:g} V is not below the supply {supply:g} V")
+    return resistance * capacitance * math.log(supply / switching)

@@ -18,6 +18,8 @@ LIBRARIES = {"mos": "cornerMOShv.lib", "res": "cornerRES.lib", "cap": "cornerCAP
 
 VALUE = re.compile(r"^\s*(\S+)\s*=\s*(.*?)\s*$")
 ERROR = re.compile(r"^\s*(error|fatal)\b", re.IGNORECASE)
+# a transient that stops early, as on 'timestep too small', leaves partial vectors behind
+ABORTED = re.compile(r"simulation\(s\) aborted", re.IGNORECASE)
 
 # SPICE scale suffixes, and a number with one (trailing letters after it are units)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
@@ -118,7 +120,7 @@ def run(text, folder, names, kit=True, executable="ngspice"):
 
 def parse(stdout, stderr, status, names, folder="."):
     log = Path(folder) / "ngspice.log"
-    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR.match(line)]
+    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR.match(line) or ABORTED.search(line)]
     if status != 0:
         cause = f": {errors[0]}" if errors else ""
         raise SpiceError(f"ngspice exited with status {status}{cause} (see {log})")

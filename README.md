@@ -15,7 +15,7 @@ The Python packages (gdstk, klayout and pytest, from PyPI) go into a virtual env
 
 `make kit-lvs` runs the kit's `run_lvs.py` in deep mode on every cell against a flat view of its netlist written for that deck (build/kit_lvs), and `make pcell-compare` compares every extracted device with the kit's SG13_dev PCell drawn with the same parameters (build/pcell_compare). Either fails on any mismatch and on any run that does not finish.
 
-`make layout-checks` runs our own checks on every built layout: `make guard-ring` (a closed p+ ring around each NMOS and a closed n-well ring around each PMOS of every latch), `make latchup` (LU.b, the farthest point of N+ outside a well from a substrate tie, at most 20 um) and `make wide-metal` (the space beside wide lines on Metal1 to Metal5 and TopMetal2). Each exits 1 on a failure and 2 on a missing or unreadable layout. The planted faults of signoff's `faults` check are patches in tests/faults/.
+`make layout-checks` runs our own checks on every built layout: `make guard-ring` (a closed p+ ring around each NMOS and a closed n-well ring around each PMOS of every latch, and of every device of the start-up cell), `make latchup` (LU.b, the farthest point of N+ outside a well from a substrate tie, at most 20 um) and `make wide-metal` (the space beside wide lines on Metal1 to Metal5 and TopMetal2). Each exits 1 on a failure and 2 on a missing or unreadable layout. The planted faults of signoff's `faults` check are patches in tests/faults/.
 
 ## Tools
 
@@ -32,7 +32,7 @@ The project needs, on the machine:
 |---|---|
 | keep/ | tech layers and rules, layout cells, circuit description and netlist writer, the build of every listed cell, the demo arrays |
 | keep/primitives/ | MOS arrays, serpentine resistors, MIM arrays, guard rings, via stacks |
-| keep/blocks/ | latch pair, RC networks and the four filter cells, the detector bit and its floorplan |
+| keep/blocks/ | latch pair, RC networks and the four filter cells, the detector bit, the start-up cell and their floorplans |
 | keep/checks/ | our own layout checks (guard rings, latch-up, wide metal), GDS reading, the kit LVS and PCell checks |
 | keep/sim/ | the corners, the ngspice runner (one job a folder, jobs in parallel), deck writing and bench editing, hand calculations, the threshold hand calculation |
 | netlist/ | generated SPICE of every listed cell |
