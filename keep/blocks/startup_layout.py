@@ -6,7 +6,7 @@ tracks. The RC networks sit above the tracks and the ringed serpentines below th
 row; their terminals drop to the tracks on Metal4, which nothing else in the cell uses.
 """
 
-from keep.blocks.bit_layout import Wiring
+from keep.blocks.bit_layout import Wiring, clashes
 from keep.blocks.startup import NETWORKS, RESISTORS, kind, nets
 from keep.layout import Box, Layout, LayoutError, square
 from keep.primitives.rings import inner_box, ringed_tile
@@ -63,7 +63,6 @@ def draw(cell):
         previous = device
     row_top = max(tile["outer"].y1 for tile in tiles.values())
     row_left = tiles[order[0]]["outer"].x0
-    row_right = tiles[order[-1]]["outer"].x1
     nmos_right = tiles[NMOS_ORDER[-1]]["outer"].x1
 
     # VSS rail under the NMOS rings, and a column from its left end to the VSS track
@@ -88,7 +87,7 @@ def draw(cell):
         for x in (ring.x0 + RING_WIDTH, ring.x1 - RING_WIDTH, (ring.x0 + ring.x1) // 2):
             candidate = square(x, y, via, step)
             planned = wiring.plan(net, candidate, track[net], f"{device} ring")
-            if not any(planned.beside(old) and old.net != net for old in wiring.columns):
+            if not clashes([planned], wiring.columns):
                 layout.rect("Via1", candidate)
                 wiring.column(net, candidate, track[net], f"{device} ring")
                 break
@@ -102,13 +101,17 @@ def draw(cell):
     cut = t.nm("Vn_a")
     end = t.nm("Mn_c1")
 
+    def crowding(x):
+        """The drop placed closer to x than the pitch, or None."""
+        return next((other for other in drops if abs(other - x) < DROP_PITCH), None)
+
     def drop(net, x, y, lower):
         """Metal4 from a stack at (x, y), whose lowest metal is lower, to net's track."""
-        for other, _ in drops:
-            if abs(other - x) < DROP_PITCH:
-                raise LayoutError(f"{cell.name}: Metal4 drop of {net} at x = {x} nm is {abs(other - x)} nm from "
-                                  f"another, under the {DROP_PITCH} nm pitch")
-        drops.append((x, net))
+        other = crowding(x)
+        if other is not None:
+            raise LayoutError(f"{cell.name}: Metal4 drop of {net} at x = {x} nm is {abs(other - x)} nm from "
+                              f"another, under the {DROP_PITCH} nm pitch")
+        drops.append(x)
         if lower == "Metal4":
             stack = square(x, y, cut + 2 * end, step)
         else:
@@ -122,14 +125,11 @@ def draw(cell):
     def centre(box):
         return (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2
 
-    def clear_of_drops(xs):
-        return all(abs(other - x) >= DROP_PITCH for x in xs for other, _ in drops)
-
     def place_passive(child, ring, left, y_of, planned):
         """Place child with its ring's left side at left or, moved right in 100 nm steps, where its
         drops clear the others; planned gives (net, box, lowest metal) of each drop in child coordinates."""
         dx = left - ring.x0
-        while not clear_of_drops([centre(box)[0] + dx for _, box, _ in planned]):
+        while any(crowding(centre(box)[0] + dx) is not None for _, box, _ in planned):
             dx += 100
             if dx > left - ring.x0 + SLIDE:
                 raise LayoutError(f"{cell.name}: the Metal4 drops of {child.name} find no place within {SLIDE} nm")

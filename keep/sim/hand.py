@@ -45,11 +45,16 @@ def mim_capacitance(w, l, units):
     return units * (CMIM_AREA * w * l + CMIM_EDGE * 2 * (w + l))
 
 
-def compare(quantity, simulated, hand, tolerance):
-    """Relative difference of simulated from hand; a MismatchError past the tolerance."""
-    for name, value in (("simulated", simulated), ("hand", hand)):
+def positive(quantity, **values):
+    """A MismatchError naming the first of values that is not a positive finite number."""
+    for name, value in values.items():
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise MismatchError(f"{quantity}: {name} value {value!r} is not a positive number")
+
+
+def compare(quantity, simulated, hand, tolerance):
+    """Relative difference of simulated from hand; a MismatchError past the tolerance."""
+    positive(quantity, simulated=simulated, hand=hand)
     difference = simulated / hand - 1
     if abs(difference) > tolerance:
         raise MismatchError(f"{quantity}: simulated {simulated:.6g}, hand {hand:.6g}, "
@@ -104,9 +109,7 @@ def simulate_capacitance(circuit, folder):
 def rail_lag(ramp, tau, supply, level):
     """Seconds from the end of a linear ramp from 0 V to supply in ramp seconds until its first-order lag with
     time constant tau reaches level; negative when the lag reaches it during the ramp."""
-    for name, value in (("ramp", ramp), ("tau", tau), ("supply", supply), ("level", level)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise MismatchError(f"rail lag: {name} {value!r} is not a positive number")
+    positive("rail lag", ramp=ramp, tau=tau, supply=supply, level=level)
     if level >= supply:
         raise MismatchError(f"rail lag: level {level:g} V is not below the supply {supply:g} V")
 
@@ -124,10 +127,7 @@ def rail_lag(ramp, tau, supply, level):
 
 def hold_time(resistance, capacitance, supply, switching):
     """Seconds for the timer node to fall from the supply to the switching level through R into C."""
-    for name, value in (("resistance", resistance), ("capacitance", capacitance), ("supply", supply),
-                        ("switching", switching)):
-        if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
-            raise MismatchError(f"hold time: {name} {value!r} is not a positive number")
+    positive("hold time", resistance=resistance, capacitance=capacitance, supply=supply, switching=switching)
     if switching >= supply:
         raise MismatchError(f"hold time: switching level {switching:g} V is not below the supply {supply:g} V")
     return resistance * capacitance * math.log(supply / switching)

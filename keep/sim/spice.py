@@ -120,7 +120,8 @@ def run(text, folder, names, kit=True, executable="ngspice"):
 
 def parse(stdout, stderr, status, names, folder="."):
     log = Path(folder) / "ngspice.log"
-    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines() if ERROR.match(line) or ABORTED.search(line)]
+    errors = [line.strip() for line in (stdout + "\n" + stderr).splitlines()
+              if ERROR.match(line) or ABORTED.search(line)]
     if status != 0:
         cause = f": {errors[0]}" if errors else ""
         raise SpiceError(f"ngspice exited with status {status}{cause} (see {log})")

@@ -12,7 +12,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from keep.sim.spice import CORNERS, SpiceError, corner_deck, corner_lines, run, run_all
+from keep.sim.spice import SpiceError, bench_deck, corner_lines, run, run_all
 
 ROOT = Path(__file__).resolve().parents[2]
 FIVE = ["tt", "ss_cold", "ff_hot", "ss_cold_high", "ff_hot_low"]
@@ -86,8 +86,7 @@ def measure_deck(title, body, corner, probes=("v(vdds)", "v(pg)")):
     """The slow ramp up and down at a corner around body, with VDDS and PG read from probes."""
     vdds, pg = probes
     control = [line.replace("v(vdds)", vdds).replace("v(pg)", pg) for line in CONTROL]
-    lines = [line for line in corner_lines(corner) if line.startswith(".param")]
-    return corner_deck(title, "\n".join(lines + [".option gmin=1e-15 abstol=1e-14"] + list(body)), control, corner)
+    return bench_deck(title, corner_lines(corner), [".option gmin=1e-15 abstol=1e-14", *body], control, ROOT)
 
 
 def deck(candidate, corner, netlist):
@@ -116,7 +115,8 @@ def main(argv=None):
                           arguments.parallel)
     except SpiceError as error:
         sys.exit(f"candidates: {error}")
-    lines = ["| Candidate | Corner | Rising trip (V) | Falling trip (V) | Static current (nA) |", "|---|---|---|---|---|"]
+    lines = ["| Candidate | Corner | Rising trip (V) | Falling trip (V) | Static current (nA) |",
+             "|---|---|---|---|---|"]
     for (candidate, corner), values in zip(jobs, results):
         lines.append(row(candidate, corner, values))
     table = "\n".join(lines) + "\n"

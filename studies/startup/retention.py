@@ -11,7 +11,7 @@ import sys
 from functools import partial
 from pathlib import Path
 
-from keep.sim.spice import SpiceError, corner_deck, corner_lines, run, run_all
+from keep.sim.spice import SpiceError, bench_deck, corner_lines, run, run_all
 
 ROOT = Path(__file__).resolve().parents[2]
 FIVE = ["tt", "ss_cold", "ff_hot", "ss_cold_high", "ff_hot_low"]
@@ -19,10 +19,9 @@ DIPS = [1.2, 1.0, 0.8, 0.7, 0.6, 0.5, 0.4, 0.3, 0.2]
 
 
 def deck(corner, state, dip, netlist):
-    supply = [line for line in corner_lines(corner) if line.startswith(".param")]
     # clear: a reset NMOS on OUT, gated high during the first ramp; set: a pull-down NMOS on VA
     node = "out" if state == "clear" else "va"
-    body = supply + [
+    body = [
         f".include {netlist}",
         ".option gmin=1e-15 abstol=1e-14",
         f"vdd vdd 0 pwl(0 0 3u {{vdd}} 10u {{vdd}} 30u {dip} 50u {dip} 70u {{vdd}})",
@@ -31,8 +30,9 @@ def deck(corner, state, dip, netlist):
         "xlatch va out vdd 0 keep_latch",
     ]
     control = ["tran 10n 90u 0 20n", "meas tran before find v(out) at=9u", "meas tran after find v(out) at=89u",
-               "meas tran supply find v(vdd) at=9u", "let kept = (before gt 0.5 * supply) eq (after gt 0.5 * supply)", "echo kept = $&kept"]
-    return corner_deck(f"latch retention {state} at {dip} V, {corner}", "\n".join(body), control, corner)
+               "meas tran supply find v(vdd) at=9u",
+               "let kept = (before gt 0.5 * supply) eq (after gt 0.5 * supply)", "echo kept = $&kept"]
+    return bench_deck(f"latch retention {state} at {dip} V, {corner}", corner_lines(corner), body, control, ROOT)
 
 
 def lowest_kept(kept):
