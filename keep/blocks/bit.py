@@ -2,6 +2,7 @@
 
 from functools import cached_property
 
+from keep.blocks.bit_layout import draw
 from keep.blocks.latch import Latch
 from keep.blocks.rc import bit_rc
 from keep.circuit import Circuit
@@ -58,6 +59,7 @@ class Bit:
         if unknown:
             raise ParameterError(f"bit sizes name unknown devices {unknown}; known are {sorted(SIZES)}")
         self.sizes.update(sizes or {})
+        self.nets = dict(NETS)
         self.pull_down = check_pull_down(pull_down)
         self.arrays = {device: MosArray("pmos" if NETS[device]["B"] != "VSS" else "nmos", *size, dummies=0,
                                         name=f"{name}_{device.lower()}", kit=kit)
@@ -85,5 +87,4 @@ class Bit:
 
     @cached_property
     def layout(self):
-        from keep.blocks.bit_layout import draw
         return draw(self)

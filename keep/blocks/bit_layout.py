@@ -2,7 +2,6 @@
 
 from typing import NamedTuple
 
-from keep.blocks.bit import NETS
 from keep.layout import Box, Layout, LayoutError, snap, square
 from keep.primitives.resistor import Serpentine
 from keep.primitives.rings import inner_box, ringed_tile, tile_vias
@@ -189,8 +188,8 @@ def draw(bit):
 
     def rising(device):
         """The gate and drain columns of a placed NMOS tile that rise to their tracks."""
-        return [wiring.plan(NETS[device][pin], tiles[device][name], track[NETS[device][pin]], f"{device} {name}")
-                for pin, name in (("G", "gate"), ("D", "drain")) if NETS[device][pin] in track]
+        return [wiring.plan(bit.nets[device][pin], tiles[device][name], track[bit.nets[device][pin]], f"{device} {name}")
+                for pin, name in (("G", "gate"), ("D", "drain")) if bit.nets[device][pin] in track]
 
     def slide(device, x, below):
         """Ring left of a PMOS tile at x or, moved right in 100 nm steps, where its columns clear those below."""
@@ -198,7 +197,7 @@ def draw(bit):
         outline = ring_outline(array)
         while True:
             vias = tile_vias(array, x - outline.x0, pmos_bottom - outline.y0, step, bit.kit)
-            ours = [wiring.plan(NETS[device][pin], via, track[NETS[device][pin]], f"{device} {name}")
+            ours = [wiring.plan(bit.nets[device][pin], via, track[bit.nets[device][pin]], f"{device} {name}")
                     for (pin, name), via in zip((("G", "gate"), ("D", "drain")), vias)]
             if not clashes(ours, below):
                 return x

@@ -3,6 +3,7 @@
 from functools import cached_property
 
 from keep.blocks.rc import RcNetwork
+from keep.blocks.startup_layout import draw
 from keep.circuit import Circuit
 from keep.primitives.mos import MosArray, ParameterError
 from keep.primitives.resistor import Serpentine
@@ -98,21 +99,22 @@ class Startup:
                          for label, (start, end, resistor, capacitor) in NETWORKS.items()}
         self.resistors = {label: Serpentine(*size, name=f"{name}_{label.lower()}", kit=kit)
                           for label, (_, _, size) in RESISTORS.items()}
+        self.resistor_nets = {label: (a, b) for label, (a, b, _) in RESISTORS.items()}
+        self.nets = {device: nets(device) for device in self.devices}
         self.circuit = self._circuit()
 
     def _circuit(self):
         circuit = Circuit(self.name, list(PORTS))
         for label, network in self.networks.items():
-            start, end = NETWORKS[label][:2]
-            circuit.add_instance(label, network.circuit, {start: start, end: end, "VSS": "VSS"})
+            circuit.add_instance(label, network.circuit, {network.start: network.start, network.end: network.end,
+                                                          "VSS": "VSS"})
         for label, serpentine in self.resistors.items():
-            a, b, _ = RESISTORS[label]
+            a, b = self.resistor_nets[label]
             circuit.add_instance(label, serpentine.circuit, {"A": a, "B": b, "VSS": "VSS"})
         for device, array in self.arrays.items():
-            circuit.add_instance(device, array.circuit, nets(device))
+            circuit.add_instance(device, array.circuit, self.nets[device])
         return circuit
 
     @cached_property
     def layout(self):
-        from keep.blocks.startup_layout import draw
         return draw(self)

@@ -7,7 +7,6 @@ row; their terminals drop to the tracks on Metal4, which nothing else in the cel
 """
 
 from keep.blocks.bit_layout import Wiring, clashes
-from keep.blocks.startup import NETWORKS, RESISTORS, kind, nets
 from keep.layout import Box, Layout, LayoutError, square
 from keep.primitives.rings import inner_box, ringed_tile
 from keep.primitives.route import via_stack
@@ -55,8 +54,8 @@ def draw(cell):
     for device in order:
         box = outline(device)
         if previous is not None:
-            x += TILE_GAP if kind(device) == kind(previous) == "nmos" else WELL_GAP
-        net = nets(device)["S"]
+            x += TILE_GAP if cell.arrays[device].kind == cell.arrays[previous].kind == "nmos" else WELL_GAP
+        net = cell.nets[device]["S"]
         tiles[device] = ringed_tile(layout, cell.arrays[device], x - box.x0, -box.y0, net,
                                     f"{cell.name}_{device.lower()}_ring", width=RING_WIDTH, kit=cell.kit)
         x = tiles[device]["outer"].x1
@@ -76,12 +75,12 @@ def draw(cell):
 
     # gate and drain columns, then a column from each n-well ring to its net
     for device in order:
-        device_nets = nets(device)
+        device_nets = cell.nets[device]
         for pin, name in (("G", "gate"), ("D", "drain")):
             wiring.column(device_nets[pin], tiles[device][name], track[device_nets[pin]], f"{device} {name}")
     for device in PMOS_ORDER:
         ring = tiles[device]["outer"]
-        net = nets(device)["S"]
+        net = cell.nets[device]["S"]
         y = ring.y1 - RING_WIDTH // 2
         tried = []
         for x in (ring.x0 + RING_WIDTH, ring.x1 - RING_WIDTH, (ring.x0 + ring.x1) // 2):
@@ -144,7 +143,7 @@ def draw(cell):
     pins = {}
     for label in ABOVE:
         network = cell.networks[label]
-        start, finish = NETWORKS[label][:2]
+        start, finish = network.start, network.end
         ring = network.ring.outer
         planned = [(finish, network.end_stack["Metal4"], "Metal4"),
                    ("VSS", Box(ring.x1 - 3 * RING_WIDTH, ring.y0, ring.x1 - 3 * RING_WIDTH, ring.y0 + RING_WIDTH),
@@ -160,7 +159,7 @@ def draw(cell):
     x = row_left
     for label in BELOW:
         serpentine = cell.resistors[label]
-        a, b, _ = RESISTORS[label]
+        a, b = cell.resistor_nets[label]
         ring = serpentine.ring.outer
         first = serpentine.pads[0][0]
         last = serpentine.pads[-1][1 if serpentine.segments % 2 else 0]
