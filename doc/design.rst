@@ -32,7 +32,7 @@ The package is split by what a module does, as gLayout (pdk, primitives, compone
      - spice, hand, threshold
      - the corners, deck writing and bench editing, one ngspice job in its own folder and jobs in parallel, for signoff-free runs and the studies alike, and the hand calculations (later the stimuli)
 
-tech, layout and circuit import nothing from the folders, and demo and build place primitives and blocks. A primitive imports from keep/ and other primitives, a block also from the primitives, a check from keep/ (build included) and other checks, and sim from keep/. The checks run as ``python -m keep.checks.guard_ring`` and so on, which the Makefile's targets call.
+tech, layout and circuit import nothing from the folders, and demo and build place primitives and blocks. A primitive imports from keep/ and other primitives, a block also from the primitives, a check from keep/ (build included) and other checks, and sim from keep/. A block's floorplan module takes the nets and sizes from the cell object it is handed, so the schematic module imports the floorplan and never the other way round; tests/test_imports.py fails on any import circle in the package. The checks run as ``python -m keep.checks.guard_ring`` and so on, which the Makefile's targets call.
 
 Technology
 ----------
@@ -258,14 +258,48 @@ Cpk is the capacitance from VDDK to VSS that the drawn filter and the bit add. I
      - 688
      - 1.85 %
 
-The figures are from the sizing run of studies/filter (``studies/filter/sizing.py``, signoff sim of the filter_ratio bench on the cells of this version). ak and tauFk include Cpk. The tauF term stays under the 2.5 % that we aim at, and RFk lies in the plan's range of 100 to 250 kohm. tauF4 is 0.69 us, so the start-up cell's hold of 5 tauF4 is 3.4 us at tt.
+The figures are from the sizing run of studies/filter (``studies/filter/sizing.py``, signoff sim of the filter_ratio bench on the cells of this version, with the bits still at the balance point of the earlier bench; section Extracted ratios). ak and tauFk include Cpk. The tauF term stays under the 2.5 % that we aim at, and RFk lies in the plan's range of 100 to 250 kohm. tauF4 is 0.69 us, so the start-up cell's hold of 5 tauF4 is 3.4 us at tt.
 
 About 20 to 25 fF of Cpk is the bit (the bench's ``bit_loadk`` figures, 0.35 to 0.74 % of ak at tt) and the rest the filter's serpentine and VDDK wiring. The bit's part grows by about half at ff_hot, while the MIM falls by 10 % with ``cap_bcs``, so Cpk weighs more there. The first sizing, with 1.5 to 3 pF in each filter, read ak 0.9 to 1.1 % low at ff_hot (a2 -1.14 %, a4 -1.01 %). The capacitors were then grown to 3.3 to 5 pF, which brings the worst corner to -0.62 %. Cpk is 17 % of C2 in bit 1 and under 3.1 % in the others, so bit 1 depends most on it.
 
 Extracted ratios
 ~~~~~~~~~~~~~~~~
 
-signoff runs the filter_ratio bench on the extracted cells at every corner, and rows of our own hold each ak within 1 % of its target and each adjacent ratio between 1.60 and 1.70. They are stretch rows, printed and gating nothing. The table is from the sizing run of studies/filter; ss_cold_high and ff_hot_low read as ss_cold and ff_hot to 0.01 %.
+signoff runs the filter_ratio bench on the extracted cells at every corner, and rows of our own hold each ak within 1 % of its target and each adjacent ratio between 1.60 and 1.70. They are stretch rows, printed and gating nothing.
+
+Each bit sits in the state it holds during a zap, clear with RST low. A plain operating point would hold each latch at its balance point (VDDK 2.27 V and 8.5 uA a bit at tt), and with RST held high it does not converge in ``op``. The bench therefore takes its operating point from ngspice's transient operating point (``optran 0 0 0 100n 20u 0``, no Newton attempts first): 20 us from 0 V with every source at its final value. RST follows the supply step through 10 pF and falls back through 100 kohm (1 us), as keep_startup holds it at power-up, so every latch is cleared and then left alone, and RST is 0 V and AC ground at the AC point. With the trapezoidal rule the last point of that transient still rang at ss_cold_high, so the bench integrates with Gear. signoff notes the transient fallback for this bench. Binding rows of our own read the state at the AC point: VDD - VDDK of each bit at most 10 mV and no bit with Q above half VDD at the five corners, and the VDD current of the whole bench at most 1 uA at tt. The figures here are from the signoff run of this version.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest VDD - VDDK (uV)
+     - VDD current (nA)
+     - Bits set
+   * - tt
+     - 7.0
+     - 0.12
+     - 0
+   * - ss_cold
+     - 37.4
+     - -
+     - 0
+   * - ff_hot
+     - 117.9
+     - -
+     - 0
+   * - ss_cold_high
+     - 56.7
+     - -
+     - 0
+   * - ff_hot_low
+     - 97.7
+     - -
+     - 0
+
+tests/test_filter_bench.py runs the bench on the schematic cells at tt. A load on VDDK2 and one on VDD give the drop and the current that Ohm's law gives with RF2 by the hand formula, within 2 % and 1 %, on both sides of each bar. Without the RST pulse all four bits power up set. The planted patch tests/faults/filter_rst_tied.patch ties the RST of bit 2 to 0, and signoff's fault filter_rst_tied shows the bits-set row failing on it. The VDD - VDDK row of bit 2 does not: its latch powers up set, as it is skewed to, and a set latch draws no current (3.1 uV at tt in signoff's run of the fault, with bit 2 set at all five corners). A latch stays at its balance point only in a bare ``op``, which this bench no longer takes, so that row cannot see this patch. The case stays in as a listed miss (keep:fault:filter_rst_tied_rail).
+
+In the clear state the bit loads VDDK more than at its balance point: the latch PMOS on VA is on and ties the VA node's capacitance to VDDK, so bit_loadk reads 0.76 % to 1.16 % at tt against 0.35 % to 0.74 % before, and ak reads 0.2 % to 0.6 % low. Cpk was sized at the balance point, so the filters are not re-centred yet. The rows hold with 0.37 % to spare at ff_hot, and a set bit reads a2 0.031 % above a clear one at tt (the same fault run).
 
 .. list-table::
    :header-rows: 1
@@ -279,29 +313,45 @@ signoff runs the filter_ratio bench on the extracted cells at every corner, and 
      - a2/a3
      - a3/a4
    * - tt
-     - 0.9001 (+0.01 %)
-     - 0.5454 (-0.01 %)
-     - 0.3305 (-0.01 %)
-     - 0.2004 (+0.01 %)
-     - 1.6503
-     - 1.6501
-     - 1.6496
-   * - ss_cold
-     - 0.9014 (+0.15 %)
-     - 0.5461 (+0.13 %)
-     - 0.3309 (+0.10 %)
-     - 0.2006 (+0.11 %)
-     - 1.6505
-     - 1.6504
-     - 1.6498
-   * - ff_hot
-     - 0.8944 (-0.62 %)
-     - 0.5422 (-0.61 %)
-     - 0.3288 (-0.53 %)
-     - 0.1993 (-0.51 %)
-     - 1.6498
-     - 1.6488
+     - 0.8964 (-0.40 %)
+     - 0.5432 (-0.41 %)
+     - 0.3293 (-0.39 %)
+     - 0.1996 (-0.39 %)
+     - 1.6502
      - 1.6495
+     - 1.6501
+   * - ss_cold
+     - 0.8981 (-0.21 %)
+     - 0.5442 (-0.24 %)
+     - 0.3298 (-0.23 %)
+     - 0.1999 (-0.24 %)
+     - 1.6504
+     - 1.6499
+     - 1.6502
+   * - ff_hot
+     - 0.8944 (-0.63 %)
+     - 0.5420 (-0.63 %)
+     - 0.3287 (-0.57 %)
+     - 0.1992 (-0.56 %)
+     - 1.6500
+     - 1.6490
+     - 1.6499
+   * - ss_cold_high
+     - 0.8980 (-0.22 %)
+     - 0.5441 (-0.24 %)
+     - 0.3298 (-0.24 %)
+     - 0.1999 (-0.25 %)
+     - 1.6504
+     - 1.6499
+     - 1.6502
+   * - ff_hot_low
+     - 0.8945 (-0.61 %)
+     - 0.5421 (-0.61 %)
+     - 0.3287 (-0.55 %)
+     - 0.1993 (-0.55 %)
+     - 1.6500
+     - 1.6491
+     - 1.6499
 
 Layout
 ~~~~~~
@@ -612,9 +662,11 @@ One row of ringed devices, NMOS left and PMOS right, stands on a Metal1 VSS rail
 Bench
 ~~~~~
 
-``benches/startup.sp`` runs on the extracted cell at the five corners with the VDD ramp as a parameter, 1 us and 1 ms in signoff. One transient holds the ramp, a 100 ns and a 1 us CLEAR pulse, CLEAR held high for 20 us, a -10 % and a +10 % line step with 1 us edges, the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation (9.40 V positive and 12.74 V negative), and a power cycle of 20 us at 0 V and a second ramp. A 1 V step into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at each corner. The bench uses the KLU solver, 10 fA abstol and a 20 ns step ceiling: with the default solver, a longer ceiling or the trip bench's 0.1 fA some runs stopped at a switching edge with 'timestep too small' (studies/startup, section Bench settings).
+``benches/startup.sp`` runs on the extracted cell at the five corners with the VDD ramp as a parameter, 1 us and 1 ms in signoff. After the 1 us ramp one transient holds the ramp, a 100 ns and a 1 us CLEAR pulse, CLEAR held high for 20 us, a -10 % and a +10 % line step with 1 us edges, the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation (9.40 V positive and 12.74 V negative), and a power cycle of 20 us at 0 V and a second ramp. After the 1 ms ramp it holds the ramp, the hold and the power cycle, since the CLEAR, line-step and ring rows are judged after the 1 us ramp. A 1 V step into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at each corner. The bench uses the KLU solver and 10 fA abstol: with the default solver or the trip bench's 0.1 fA some runs stopped at a switching edge with 'timestep too small' (studies/startup, section Bench settings).
 
-The figures below are from ``signoff sim signoff/converter.toml startup --samples 0`` on this version. rst_missed, clear_short, clear_long, zap_fired, step_fired and cycle_missed are 0 at every corner and both ramps, and all eleven stretch rows of keep_startup hold.
+The step ceiling follows the events. The quiet stretches run at 1 us. Breakpoint trains hold the step to ramp/200 on the ramps, to 40 ns over the 20 us after a 1 us ramp (where RST is released), 50 ns over the RC steps, 20 ns over the CLEAR edges, 5 ns over the 1 us line-step and power-down edges and 1 ns over ten periods of each ring. Each train is a pulse with equal rise, top and fall, because a pulse with no top, as the earlier marks had, sets no train (tests/test_startup_bench.py), which left the earlier bench at its 20 ns ceiling throughout. On the 1 ms ramp the release falls inside one 1 us step, and with the CLEAR, line-step and ring events also in that deck, one or two of the five slow decks stopped at a node of the RREF serpentine. The margin is thin, and the cause is traced under the simulation cost of the extracted converter.
+
+The figures below are from ``signoff run signoff/converter.toml`` on this version. rst_missed and cycle_missed are 0 at every corner and both ramps, clear_short, clear_long, zap_fired and step_fired are 0 at every corner after the 1 us ramp, and all eleven stretch rows of keep_startup hold. Every row's figure lies within 0.36 % of the run at the 20 ns ceiling.
 
 .. list-table::
    :header-rows: 1
@@ -627,40 +679,40 @@ The figures below are from ``signoff sim signoff/converter.toml startup --sample
      - Rail drop (mV)
    * - tt
      - 11.01
-     - -387.7
+     - -389.1
      - 2.09
      - 164.1
      - 109.5
    * - ss_cold
      - 15.96
-     - -185.6
+     - -185.9
      - 2.53
      - 117.9
      - 96.8
    * - ff_hot
-     - 7.20
-     - -576.9
-     - 1.64
+     - 7.21
+     - -577.4
+     - 1.65
      - 244.7
      - 124.3
    * - ss_cold_high
-     - 13.17
-     - -328.9
+     - 13.15
+     - -330.0
      - 2.09
      - 130.2
      - 117.0
    * - ff_hot_low
      - 8.74
-     - -482.9
+     - -483.3
      - 1.99
      - 229.2
      - 104.0
 
-A negative release is one before the end of the slow ramp. The rail drop is VDD - VDDS with RST held high, the cell's largest static current. Switching edges of the NOR and driver draw short dips of up to 0.54 V (ff_hot) from CS, which no row holds and which leave VDDS 1.9 V above the falling trip. Ramps of 10 us and 100 us, run once outside CI, release at 0.53 us to 12.96 us and at -47.8 us to -7.8 us, with every flag 0.
+A negative release is one before the end of the slow ramp. The rail drop is VDD - VDDS with RST held high, the cell's largest static current. Switching edges of the NOR and driver draw short dips of up to 0.54 V (ff_hot) from CS, which no row holds and which leave VDDS 1.9 V above the falling trip. Ramps of 10 us and 100 us, run once outside CI, release at 0.53 us to 12.96 us and at -47.95 us to -8.19 us, with every flag 0.
 
 By hand (``studies/startup/hold.py``), the release after a 1 us ramp at tt is the rail's lag to the rising trip, 0.27 us, plus RT CT ln 2 = 8.82 us, 9.09 us in all, against the bench's 11.01 us (+21.1 %, within the 25 % that fails a factor of 2). The hold itself, from PG to TD in the extracted cell, is 8.86 us; the rest is a later trip on the fast ramp, at VDDS = 2.40 V.
 
-On one thread at tt the bench takes 31.5 s for the 1 us ramp (11461 time points) and 275 s for the 1 ms ramp (111350 points), on the extracted cell. The converter's powerup bench will repeat the 1 ms transient with four bits beside the cell.
+On one thread at tt, alone on the machine, the deck takes 16.1 s for the 1 us ramp (5929 time points) and 9.1 s for the 1 ms ramp (3739 points), against 25.5 s (11461 points) and 277 s (111350 points) at the 20 ns ceiling, all on the extracted cell. The converter's powerup bench will run the slow ramp with four bits beside the cell.
 
 Layout checks
 -------------

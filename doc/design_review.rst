@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The last two rows are the corrections after the filter cells and keep_startup landed: the filter bench's operating point and the start-up bench's ceiling. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -130,6 +130,16 @@ Findings
      - medium
      - Measured on the extracted filters loaded by extracted bits at tt: 48.5, 49.8, 54.4 and 56.1 fF for bits 1 to 4, of which about 20 to 25 fF is the bit. That is 17.1 %, 3.1 %, 1.8 % and 1.4 % of C21 to C24. Each C2k was cut by its Cpk, so ak sits within 0.02 % of its target at tt. Cpk grows at ff_hot while the MIM falls by 10 %, and the first sizing read ak up to 1.14 % low there, so every filter was grown to 3.3 to 5 pF (the design, section Filter cells).
      - The filter_ratio bench on the extracted cells in every signoff run, held by stretch rows within 1 % at all five corners. Worst -0.62 % (a1 at ff_hot) and adjacent ratios 1.649 to 1.651, in the sizing run of studies/filter.
+   * - Filter bench state (correction after the filter cells and keep_startup landed)
+     - The filter bench tied each bit's RST to 0 and took its AC point at a bare operating point, where every latch sat at its balance point (VDDK 2.27 V and 8.5 uA a bit at tt). The attenuation rows held, but on a state the bit never holds.
+     - medium
+     - The bench takes its AC point from a 20 us transient from 0 V in which RST follows the supply step and falls back, as keep_startup holds it, so every latch is cleared and left with RST low. Binding rows read VDD - VDDK of each bit and the bits set at five corners, and the bench current at tt (the design, section Extracted ratios). In the clear state ak reads 0.2 % to 0.6 % low, because the bit loads VDDK more than at its balance point.
+     - The filter_ratio bench in every signoff run: VDD - VDDK at most 118 uV, no bit set, 0.12 nA at tt. The planted RST patch (fault filter_rst_tied) fails the bits-set row. It does not fail the VDD - VDDK row of bit 2, because the undriven latch powers up set, a listed miss (keep:fault:filter_rst_tied_rail).
+   * - Start-up bench ceiling (correction after the filter cells and keep_startup landed)
+     - The start-up bench ran its 1 ms ramp at a 20 ns ceiling, 277 s at tt on one thread and most of the spec stage. Its breakpoint marks had no top and set no breakpoints, so the ceiling did all the work.
+     - low
+     - The quiet stretches run at 1 us, and breakpoint trains with a top hold each event to its own ceiling: ramps at ramp/200, the hold after a fast ramp at 40 ns, the CLEAR edges at 20 ns, the 1 us edges at 5 ns and the rings at 1 ns. The CLEAR, line-step and ring events run after the 1 us ramp only, where their rows are judged, because with them in the slow deck one or two of five slow decks stopped at the release (studies/startup, section Bench settings).
+     - The startup bench in every signoff run: all eleven rows hold at five corners within 0.36 % of their figures at 20 ns, 16.1 s and 9.1 s a deck at tt on one thread, and the spec stage in 52 s on 8 cores (studies/startup, section Timing).
 
 Hand check of S2
 ----------------

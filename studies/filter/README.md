@@ -4,7 +4,7 @@ Each bit's filter sets its share ak = C1k / (C1k + C2k + Cpk) of a fast disturba
 
 ## Bench
 
-`benches/filter_ratio.sp` places the four extracted filters, each loaded by an extracted keep_bit with RST low, and drives VDD with 1 V of AC at 50 MHz. ak is the magnitude of VDDK there. RFk carries under 1 % of the current at that frequency, and the low-pass branch moves the magnitude by under 0.03 %. The same filters without a bit give `bit_loadk`, the per cent by which the bit lowers ak. signoff runs the bench at all five corners in every run, and stretch rows hold each ak within 1 % of 0.9 / 1.65^(k - 1) and each adjacent ratio between 1.60 and 1.70.
+`benches/filter_ratio.sp` places the four extracted filters, each loaded by an extracted keep_bit that is cleared and then left with RST low, and drives VDD with 1 V of AC at 50 MHz. The operating point is a 20 us transient from 0 V in which RST follows the supply step and falls back (the design, section Extracted ratios). ak is the magnitude of VDDK there. RFk carries under 1 % of the current at that frequency, and the low-pass branch moves the magnitude by under 0.03 %. The same filters without a bit give `bit_loadk`, the per cent by which the bit lowers ak. signoff runs the bench at all five corners in every run, and stretch rows hold each ak within 1 % of 0.9 / 1.65^(k - 1) and each adjacent ratio between 1.60 and 1.70.
 
 `sizing.py` runs `signoff sim` of the bench at each corner, reads `spec/values.csv`, and takes Cpk at tt as C1k / ak - C1k - C2k with C1k and C2k from the hand formula at `cap_typ`. It prints the sizing table with the C2k unit side that this Cpk asks for (`mim_side` in keep/blocks/rc.py), the corner table, and each filter's area with the serpentine under and beside the plates.
 
@@ -21,7 +21,7 @@ The sizing run takes about 20 s. A C2k side that differs from FILTERS in keep/bl
 
 ## Results
 
-Run `sizing` on the cells of this version. Cpk is measured, and ak and tauFk include it.
+Run `sizing` on the cells of this version, with the bench as it then was: RST tied to 0 and the AC point at a bare operating point, where every latch sat at its balance point. Cpk is measured, and ak and tauFk include it. The bench now clears every bit first, and a cleared bit loads VDDK more, so ak reads 0.2 % to 0.6 % below these figures (the design, section Extracted ratios). The filters have not been sized again for the cleared bit.
 
 | Bit | RF | C1 | C2 | Cp (fF) | Cp / C2 | a (hand, with Cp) | a target | tauF (ns) | tauF term | C2 side for this Cp (um) |
 |---|---|---|---|---|---|---|---|---|---|---|

@@ -57,19 +57,19 @@ Both trips lie below 2.67 V, the low supply after a -10 % step. The least margin
 
 ## Bench
 
-`benches/startup.sp` runs on the extracted cell at the five corners with the VDD ramp as a parameter. One transient holds: the ramp from 0 V; a 100 ns and a 1 us CLEAR pulse; CLEAR held high for 20 us; a -10 % and a +10 % line step with 1 us edges; the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation at tt (5.876 V and 7.965 V, so 9.40 V positive and 12.74 V negative); a 1 us fall to 0 V, 20 us at 0 V and a second ramp. A step of 1 V into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at the corner. The figures are those of the issue, and settle_ratio, the release after the 1 us ramp over the larger of 5 RX CX and 5 tauF4.
+`benches/startup.sp` runs on the extracted cell at the five corners with the VDD ramp as a parameter. After the 1 us ramp one transient holds: the ramp from 0 V; a 100 ns and a 1 us CLEAR pulse; CLEAR held high for 20 us; a -10 % and a +10 % line step with 1 us edges; the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation at tt (5.876 V and 7.965 V, so 9.40 V positive and 12.74 V negative); a 1 us fall to 0 V, 20 us at 0 V and a second ramp. After the 1 ms ramp the transient holds the ramp, the hold and the power cycle only, because the CLEAR, line-step and ring rows are judged after the 1 us ramp (section Bench settings). A step of 1 V into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at the corner. The figures are those of the issue, and settle_ratio, the release after the 1 us ramp over the larger of 5 RX CX and 5 tauF4.
 
-Run: `signoff sim signoff/converter.toml startup --samples 0` on this version (extracted netlists, ramps 1 us and 1 ms, 300 s on 8 cores). rst_release_us is the 1 us ramp; on the 1 ms ramp RST falls before the ramp ends.
+Run: `signoff run signoff/converter.toml` on this version (extracted netlists, ramps 1 us and 1 ms). rst_release_us is the 1 us ramp; on the 1 ms ramp RST falls before the ramp ends.
 
 | Corner | Release, 1 us (us) | Release, 1 ms (us) | settle_ratio | RX CX (us) | tauF4 (us) | idd (nA) | Rail drop (mV) | Largest dip (mV) |
 |---|---|---|---|---|---|---|---|---|
-| tt | 11.01 | -387.7 | 2.09 | 1.056 | 0.694 | 164.1 | 109.5 | 435.6 |
-| ss_cold | 15.96 | -185.6 | 2.53 | 1.261 | 0.828 | 117.9 | 96.8 | 312.2 |
-| ff_hot | 7.20 | -576.9 | 1.64 | 0.876 | 0.576 | 244.7 | 124.3 | 535.5 |
-| ss_cold_high | 13.17 | -328.9 | 2.09 | 1.261 | 0.828 | 130.2 | 117.0 | 495.8 |
-| ff_hot_low | 8.74 | -482.9 | 1.99 | 0.876 | 0.576 | 229.2 | 104.0 | 382.4 |
+| tt | 11.01 | -389.1 | 2.09 | 1.056 | 0.694 | 164.1 | 109.5 | 422.7 |
+| ss_cold | 15.96 | -185.9 | 2.53 | 1.261 | 0.828 | 117.9 | 96.8 | 318.3 |
+| ff_hot | 7.21 | -577.4 | 1.65 | 0.876 | 0.576 | 244.7 | 124.3 | 542.4 |
+| ss_cold_high | 13.15 | -330.0 | 2.09 | 1.261 | 0.828 | 130.2 | 117.0 | 505.6 |
+| ff_hot_low | 8.74 | -483.3 | 1.99 | 0.876 | 0.576 | 229.2 | 104.0 | 374.7 |
 
-rst_missed, clear_short, clear_long, zap_fired, step_fired and cycle_missed are 0 at every corner and both ramps. All eleven rows of our own hold (keep_startup_release, _settle, _missed, _clear_short, _clear_long, _zap, _step, _cycle, _idd_typical, _idd_fast_hot and _rail_drop, stretch rows with cell = "keep_startup" in signoff/converter.toml). The rail drop is VDD - VDDS after CLEAR has held RST high for 19.5 us, the cell's largest static current. The largest dip is VDD - VDDS at its worst from 6 us after the ramp through the CLEAR tests: a switching edge of the driver or the NOR draws charge from CS for a few hundred nanoseconds. No row holds it. Its worst, 0.54 V at ff_hot, still leaves VDDS 1.9 V above the falling trip.
+rst_missed and cycle_missed are 0 at every corner and both ramps, and clear_short, clear_long, zap_fired and step_fired are 0 at every corner after the 1 us ramp. All eleven rows of our own hold (keep_startup_release, _settle, _missed, _clear_short, _clear_long, _zap, _step, _cycle, _idd_typical, _idd_fast_hot and _rail_drop, stretch rows with cell = "keep_startup" in signoff/converter.toml). Against the run of the 20 ns ceiling, every row's figure moved by at most 0.36 % (the release after the 1 ms ramp at tt). The rail drop is VDD - VDDS after CLEAR has held RST high for 19.5 us, the cell's largest static current. The largest dip is VDD - VDDS at its worst from 6 us after the ramp through the CLEAR tests: a switching edge of the driver or the NOR draws charge from CS for a few hundred nanoseconds. No row holds it, and it moved by up to 3 % with the step ceiling. Its worst, 0.54 V at ff_hot, still leaves VDDS 1.9 V above the falling trip.
 
 ### Other ramps
 
@@ -77,21 +77,32 @@ Ramps of 10 us and 100 us run once outside CI (`signoff sim signoff/converter.to
 
 | Corner | Release, 10 us (us) | Release, 100 us (us) |
 |---|---|---|
-| tt | 6.59 | -28.07 |
-| ss_cold | 12.96 | -7.84 |
-| ff_hot | 0.53 | -47.75 |
-| ss_cold_high | 9.47 | -22.32 |
-| ff_hot_low | 1.97 | -38.31 |
+| tt | 6.57 | -28.12 |
+| ss_cold | 12.96 | -8.19 |
+| ff_hot | 0.53 | -47.95 |
+| ss_cold_high | 9.46 | -22.36 |
+| ff_hot_low | 1.96 | -38.51 |
 
-rst_missed and cycle_missed are 0 at both ramps and every corner, and the other flags, idd and the rail drop equal those of the 1 us run. settle_ratio is defined for the 1 us ramp only. On the 10 us ramp at ff_hot RST falls 0.53 us after the ramp ends, because the hold counts from the rising trip, 1.39 V, passed 6 us before the end. VX then lags VDDk by about the ramp slope times RX CX, 0.36 V/us x 0.88 us, decayed over the 0.53 us to about 0.18 V (by hand), against the bit's trip of 1.03 V at that corner.
+rst_missed and cycle_missed are 0 at both ramps and every corner, and after the 10 us ramp the other flags, idd and the rail drop equal those of the 1 us run. The 100 us ramp is slower than the hold, so its deck holds no CLEAR, line-step or ring events. Against the run at the 20 ns ceiling the releases moved by at most 0.35 us (ss_cold, 100 us ramp, where the ramp's ceiling is 0.5 us). settle_ratio is defined for the 1 us ramp only. On the 10 us ramp at ff_hot RST falls 0.53 us after the ramp ends, because the hold counts from the rising trip, 1.39 V, passed 6 us before the end. VX then lags VDDk by about the ramp slope times RX CX, 0.36 V/us x 0.88 us, decayed over the 0.53 us to about 0.18 V (by hand), against the bit's trip of 1.03 V at that corner.
 
 ### Bench settings
 
-PSP gives ngspice no useful truncation error, so the step is the bench's ceiling except at breakpoints. With the kit's default solver, a ceiling of 200 ns, 50 ns and in some runs 20 ns, and abstol of 0.1 fA (the trip bench's), transients of this cell stopped at a switching edge with 'timestep too small' in 1 to 4 of 5 corners. The failing node was always the first node behind the supply, and replacing every rppd by an ideal resistor removed the stops, so the kit's rppd model takes part. Gear integration, backward Euler and tighter or looser tolerances did not remove them. With KLU, 10 fA abstol and a 20 ns ceiling, all ten runs of the schematic and of the extracted cell (five corners, 1 us and 1 ms ramps) reached their end. KLU also runs the extracted cell about 80 times faster than the default solver (5.5 s against 7 min 49 s for the five corners at a 200 ns ceiling). keep.sim.spice now treats a transient that stopped early as an error (tests/test_spice.py), so the studies here never read partial vectors.
+PSP gives ngspice no useful truncation error, so the step is the bench's ceiling except after a breakpoint. There ngspice restarts at a tenth of the time to the next breakpoint and doubles the step, so a train of breakpoints s apart holds the step to about 0.4 s at about 4.4 points per breakpoint. Each event has its own train, a pulse source with equal rise, top and fall: the ramps at ramp/200, the 20 us after a 1 us ramp (where RST is released) at 40 ns, the RC steps at 50 ns, the CLEAR edges at 20 ns, the 1 us line-step and power-down edges at 5 ns (1 us/200) and the rings at 1 ns over ten periods. The quiet stretches run at the 1 us ceiling. A pulse with no top, as the earlier marks had, gives no train: at a 1 us ceiling, 150 such pulses 200 ns apart leave 40 time points in their 30 us, where 75 pulses with a rise, top and fall of 100 ns leave 1315 (tests/test_startup_bench.py). The earlier bench therefore ran at its 20 ns ceiling throughout.
+
+With the kit's default solver, a ceiling of 200 ns, 50 ns and in some runs 20 ns, and abstol of 0.1 fA (the trip bench's), transients of this cell stopped at a switching edge with 'timestep too small' in 1 to 4 of 5 corners. The failing node was always the first node behind the supply, and replacing every rppd by an ideal resistor removed the stops, so the kit's rppd model takes part. Gear integration, backward Euler and tighter or looser tolerances did not remove them. With KLU and 10 fA abstol all ten runs pass. KLU also runs the extracted cell about 80 times faster than the default solver (5.5 s against 7 min 49 s for the five corners at a 200 ns ceiling). keep.sim.spice treats a transient that stopped early as an error (tests/test_spice.py), so the studies here never read partial vectors.
+
+The release of RST is a switching edge at a time that no train can follow on a slow ramp, where it falls inside one 1 us step. When the CLEAR pulses, line steps and rings also ran after the 1 ms ramp, 1 to 2 of the five slow decks stopped with 'timestep too small' at a node of the RREF serpentine (xdut.net_97_4_n5_25), at the release or at the reference's start on the second ramp, which tried settings then moved: the default Newton limit, itl4 = 100, backward Euler, Gear, rshunt of 1 Pohm and 1 Tohm, and a 500 ns ceiling each stopped in at least one of the five slow decks. With those events run after the 1 us ramp only, where their rows are judged, all ten decks reach their end at the settings above. The margin is thin: a change to the cell or its extraction can bring the stops back, and the cause (the extraction's floating rppd body nets) is traced under the simulation cost of the extracted converter.
 
 ### Timing
 
-On one thread at tt, the 1 us deck (a 222 us transient, 11461 time points) takes 31.5 s and the 1 ms deck (a 2.2 ms transient, 111350 points) 275 s, both on the extracted cell, with other jobs on the machine's other cores. The converter's powerup bench will run the same transient with four bits beside the cell.
+Each deck at tt on one thread, on the extracted cell, alone on the machine:
+
+| Deck | Before: 20 ns ceiling | After: ceiling tied to the events |
+|---|---|---|
+| 1 us ramp | 25.5 s, 11461 points (222 us) | 16.1 s, 5929 points |
+| 1 ms ramp | 277.3 s, 111350 points (2.2 ms) | 9.1 s, 3739 points |
+
+The spec stage of `signoff run` (filter, bit and start-up benches at five corners, the bit's 30 samples) fell from 389 s to 52 s on 8 cores. The converter's powerup bench will run the slow ramp with four bits beside the cell.
 
 ## Hold by hand
 
@@ -103,7 +114,7 @@ On one thread at tt, the 1 us deck (a 222 us transient, 11461 time points) takes
 |---|---|---|
 | candidates | `python candidates.py --run runs/candidates` | the detector table; results.md kept |
 | retention | `python retention.py --run runs/retention` | the latch retention table; results.md kept |
-| startup bench | `signoff sim signoff/converter.toml startup --samples 0` | the bench table |
+| startup bench | `signoff run signoff/converter.toml`, or `signoff sim signoff/converter.toml startup --samples 0` | the bench table |
 | hold | `python hold.py` after the bench | the hand comparison |
 
 Not run: the crossings (sf, fs and the mixed RC corners), mismatch samples of the cell, and the falling trip on the extracted cell.
