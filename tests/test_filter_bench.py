@@ -104,7 +104,8 @@ def test_planted_rst_patch_fails_the_rail_row_of_bit_two(planted):
 
 def test_patch_with_a_line_missing_from_the_bench_is_refused():
     with pytest.raises(AssertionError, match="not found once"):
-        patched(BENCH.read_text(), "--- a/x\n+++ b/x\n-xbit9 vddk9 vdd 0 rst q9 keep_bit\n+xbit9 vddk9 vdd 0 0 q9 keep_bit\n")
+        patched(BENCH.read_text(), "--- a/x\n+++ b/x\n-xbit9 vddk9 vdd 0 rst q9 keep_bit\n"
+                                   "+xbit9 vddk9 vdd 0 0 q9 keep_bit\n")
 
 
 def test_missing_cell_netlist_fails(tmp_path):

@@ -188,8 +188,9 @@ def draw(bit):
 
     def rising(device):
         """The gate and drain columns of a placed NMOS tile that rise to their tracks."""
-        return [wiring.plan(bit.nets[device][pin], tiles[device][name], track[bit.nets[device][pin]], f"{device} {name}")
-                for pin, name in (("G", "gate"), ("D", "drain")) if bit.nets[device][pin] in track]
+        nets = bit.nets[device]
+        return [wiring.plan(nets[pin], tiles[device][name], track[nets[pin]], f"{device} {name}")
+                for pin, name in (("G", "gate"), ("D", "drain")) if nets[pin] in track]
 
     def slide(device, x, below):
         """Ring left of a PMOS tile at x or, moved right in 100 nm steps, where its columns clear those below."""
@@ -197,7 +198,8 @@ def draw(bit):
         outline = ring_outline(array)
         while True:
             vias = tile_vias(array, x - outline.x0, pmos_bottom - outline.y0, step, bit.kit)
-            ours = [wiring.plan(bit.nets[device][pin], via, track[bit.nets[device][pin]], f"{device} {name}")
+            nets = bit.nets[device]
+            ours = [wiring.plan(nets[pin], via, track[nets[pin]], f"{device} {name}")
                     for (pin, name), via in zip((("G", "gate"), ("D", "drain")), vias)]
             if not clashes(ours, below):
                 return x
