@@ -43,6 +43,11 @@ xfilter step vddk4 0 keep_filter4
 * step to 0.4 s: each mark is a pulse with equal rise, top and fall of s = 2.5 c for a ceiling c,
 * and n of them cover 10 c n. A pulse with no top gives no train.
 .param ring_c=1n edge_c=5n clear_c=20n rc_c=50n hold_c=40n
+* The cell's own edges (the reference's start, the detector's trip, the timer's snap and the
+* release) fall inside a ramp at times no train can follow, so each ramp runs at ramp/200 and at
+* most at 200 ns: a slow ramp at the 1 us ceiling stopped at the release in 4 of 5 corners, and
+* at 500 ns in 1 of 5.
+.param ramp_c={min(ramp/200, 200n)}
 * marks over an event that this ramp does not run are cut to one
 .param hold_n={fast ? 20u/(10*hold_c) : 1}
 .param edge_n={fast ? 1u/(10*edge_c) : 1}
@@ -50,8 +55,8 @@ xfilter step vddk4 0 keep_filter4
 .param clear_n={fast ? 600n/(10*clear_c) : 1}
 .param long_n={fast ? 1.6u/(10*clear_c) : 1}
 .param hold_edge_n={fast ? 400n/(10*clear_c) : 1}
-* the first ramp at ramp/200, and the 20 us after a fast one, where RST is released
-vm1 m1 0 pulse(0 1 {t0} {ramp/80} {ramp/80} {ramp/80} {ramp/20} 20)
+* the first ramp at ramp_c, and the 20 us after a fast one, where RST is released
+vm1 m1 0 pulse(0 1 {t0} {2.5*ramp_c} {2.5*ramp_c} {2.5*ramp_c} {10*ramp_c} {ramp/(10*ramp_c)})
 vm2 m2 0 pulse(0 1 {te} {2.5*hold_c} {2.5*hold_c} {2.5*hold_c} {10*hold_c} {hold_n})
 * the 1 V steps into keep_rc_bit and keep_filter4
 vm3 m3 0 pulse(0 1 1u {2.5*rc_c} {2.5*rc_c} {2.5*rc_c} {10*rc_c} {8u/(10*rc_c)})
@@ -69,8 +74,8 @@ vm12 m12 0 pulse(0 1 {t1+120u} {2.5*edge_c} {2.5*edge_c} {2.5*edge_c} {10*edge_c
 * the rings over ten periods (200 ns), by which the envelope has fallen to 0.5 %
 vm13 m13 0 pulse(0 1 {t1+90u} {2.5*ring_c} {2.5*ring_c} {2.5*ring_c} {10*ring_c} {ring_n})
 vm14 m14 0 pulse(0 1 {t1+100u} {2.5*ring_c} {2.5*ring_c} {2.5*ring_c} {10*ring_c} {ring_n})
-* the second ramp at ramp/200 and the 20 us after a fast one
-vm15 m15 0 pulse(0 1 {t1+141u} {ramp/80} {ramp/80} {ramp/80} {ramp/20} 20)
+* the second ramp at ramp_c and the 20 us after a fast one
+vm15 m15 0 pulse(0 1 {t1+141u} {2.5*ramp_c} {2.5*ramp_c} {2.5*ramp_c} {10*ramp_c} {ramp/(10*ramp_c)})
 vm16 m16 0 pulse(0 1 {t1+141u+ramp} {2.5*hold_c} {2.5*hold_c} {2.5*hold_c} {10*hold_c} {hold_n})
 rm1 m1 0 1meg
 rm2 m2 0 1meg

@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench, the start-up cell and its bench) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench, the start-up cell and its bench, and the simulation cost of the converter) and the rules that the parts still to be built must follow.
 
 Package layout
 --------------
@@ -598,7 +598,7 @@ Every device of the 30 cells matched its twin (the clean-clone CI run of this ve
 Start-up cell
 -------------
 
-``keep_startup`` (``keep/blocks/startup.py``, floorplan in ``keep/blocks/startup_layout.py``) makes RST for the four bits. It runs from its own rail VDDS, fed from VDD through RS and held by CS (0.90 us at tt), so a ring on VDD moves VDDS by tens of millivolts and no node of the cell has a junction to the raw rail. A beta multiplier in weak inversion gives a reference current of 50 nA at tt. The level detector is a long and a short PMOS diode into a copy of that current: DET rises once VDDS carries both diode drops, and PG goes high. Once PG is high, MPH shorts the short diode, so the falling trip lies below the rising one. The hold timer is CT, charged to VDDS while PG is low and discharged through RT once it is high; INV7 with the feedback MNF turns TD high when VT crosses its threshold. CLEAR passes through an RC filter into a Schmitt trigger (two inverters with RF from their output back to their input). RST is TDB or CLR, driven by a NOR and an inverter, and RPD also holds it low.
+``keep_startup`` (``keep/blocks/startup.py``, floorplan in ``keep/blocks/startup_layout.py``) makes RST for the four bits. It runs from its own rail VDDS, fed from VDD through RS and held by CS (0.90 us at tt), so a ring on VDD moves VDDS by tens of millivolts and no node of the cell has a junction to the raw rail. A beta multiplier in weak inversion gives a reference current of 50 nA at tt. The level detector is a long and a short PMOS diode into a copy of that current: DET rises once VDDS carries both diode drops, and PG goes high. Once PG is high, MPH shorts the short diode, so the falling trip lies below the rising one. The hold timer is CT, charged to VDDS while PG is low and discharged through RT once it is high; INV7 with the feedback MNF turns TD high when VT crosses its threshold. CLEAR passes through an RC filter into a Schmitt trigger: two inverters, whose output switches a weak keeper on the first one's output, so the keeper that holds that node moves the input's trip away from it. RST is TDB or CLR, driven by a NOR and an inverter, and MNPD, a copy of the reference current, also holds it low. Every serpentine is drawn in long segments, because the extraction gives each segment a device and a floating body net of its own and the simulation's cost grows with their count (section Simulation cost of the converter).
 
 .. list-table::
    :header-rows: 1
@@ -627,10 +627,10 @@ Start-up cell
      - Sizes
    * - rail
      - RS, CS
-     - 5 segments of 0.5/38.5 um, 98.5 kohm; 2 units of 55/55 um, 9.09 pF
+     - 1 segment of 0.5/192.5 um, 97.9 kohm; 2 units of 55/55 um, 9.09 pF
    * - reference
      - MN1, MN2, MP1, MP2, RREF
-     - 1/2 um, 1/2 um, 2/2 um, 4 fingers of 2/2 um; 75 segments, 1.48 Mohm
+     - 1/2 um, 1/2 um, 2/2 um, 4 fingers of 2/2 um; 15 segments of 0.5/192.5 um, 1.47 Mohm
    * - start-up
      - MCK, MS1, MS3
      - PMOS 5/10 um as the capacitor from VDDS to SU, 0.3/0.45 um, 1/2 um
@@ -642,31 +642,31 @@ Start-up cell
      - 1/0.45 um, 0.5/2 um, 0.3/2 um, 0.3/2 um
    * - timer
      - RT, CT, MP6, MN6, MP7, MN7, MNF, MP13, MN13
-     - 105 segments, 2.07 Mohm; 64/64 um, 6.15 pF; 1/0.4, 0.3/0.45, 0.3/10, 0.3/10, 0.3/2, 0.3/2, 0.3/2 um
+     - 21 segments of 0.5/192.5 um, 2.06 Mohm; 64/64 um, 6.15 pF; 1/0.4, 0.3/0.45, 0.3/10, 0.3/10, 0.3/2, 0.3/2, 0.3/2 um
    * - CLEAR
-     - RC, CC, RF, MP8, MN8, MP9, MN9
-     - 13 segments, 256 kohm; 30/30 um, 1.35 pF; 52 segments, 1.02 Mohm; 0.6/2, 0.3/2, 0.3/0.4, 0.3/0.45 um
+     - RC, CC, MP8, MN8, MPK, MNK, MP9, MN9
+     - 3 segments of 0.5/166.85 um, 255 kohm; 30/30 um, 1.35 pF; 0.6/2, 0.3/2, 0.3/10, 0.3/10, 0.3/0.4, 0.3/0.45 um
    * - RST
-     - MP10, MP11, MN10, MN11, MP12, MN12, RPD
-     - 0.3 um wide, l 0.4 (PMOS) and 0.45 um (NMOS); 156 segments, 3.07 Mohm
+     - MP10, MP11, MN10, MN11, MP12, MN12, MNPD
+     - 0.3 um wide, l 0.4 (PMOS) and 0.45 um (NMOS); MNPD 1/2 um, gate on X
 
 Every bulk sits on its source: the NMOS on VSS, the PMOS on VDDS or, in a stack, on a well of its own (A, RS, M). Resistances and capacitances are the hand formulas of the serpentine and MIM sections.
 
-Three detectors were compared on the schematic (studies/startup, run candidates): a PMOS diode stack into a long-channel NMOS sink with its gate on VDDS, which never trips because the sink draws 1 to 2 uA; a PMOS-threshold detector with feedback, which draws about 1 nA but has no falling trip; and the referenced stack drawn here, whose trips are 1.39 V to 2.17 V rising and 1.16 V to 1.58 V falling over the five corners, at 118 to 245 nA. Both trips lie below 2.67 V with at least 0.50 V of margin and above 0.3 V, the lowest dip at which the bit's latch keeps either state (run retention). The study's README gives the tables and the reasons.
+Three detectors were compared on the schematic (studies/startup, run candidates): a PMOS diode stack into a long-channel NMOS sink with its gate on VDDS, which never trips because the sink draws 1 to 2 uA; a PMOS-threshold detector with feedback, which draws about 1 nA but has no falling trip; and the referenced stack drawn here, whose trips are 1.39 V to 2.17 V rising and 1.15 V to 1.58 V falling over the five corners, at 119 to 246 nA. Both trips lie below 2.67 V with at least 0.50 V of margin and above 0.3 V, the lowest dip at which the bit's latch keeps either state (run retention). The study's README gives the tables and the reasons.
 
 Layout
 ~~~~~~
 
-One row of ringed devices, NMOS left and PMOS right, stands on a Metal1 VSS rail. Each gate, drain and n-well ring rises on a Metal2 column to a Metal3 track of its own net above the row, with the bit's column rules (section Detector bit, Layout). The three RC networks (rail, timer, CLEAR filter) sit above the tracks with their serpentines under their plates, and the ringed serpentines RPD, RREF and RF below the rail. Each of their terminals drops to its track on Metal4, which nothing else in the cell uses. A passive moves right in 100 nm steps until its drops lie 1 um from every other, and one that finds no place within 100 um is refused. The pins VDD and CLEAR are labelled on the start heads of the rail and filter networks, VSS on the rail and RST on its track. The cell is 32,350 um2, above the plan's 6,000 um2, because its serpentines and networks lie side by side; that budget stands as a pending row (keep:budget:startup_area). It passes signoff's drc, lvs and pex, the kit's LVS deck, the PCell comparison and our guard-ring, LU.b and wide-metal checks.
+One row of ringed devices, NMOS left and PMOS right, stands on a Metal1 VSS rail. Each gate, drain and n-well ring rises on a Metal2 column to a Metal3 track of its own net above the row, with the bit's column rules (section Detector bit, Layout). The three RC networks (rail, timer, CLEAR filter) sit above the tracks with their serpentines partly under their plates, and the ringed serpentine RREF beside them; the floorplan can also hang ringed serpentines below the rail. Each of their terminals drops to its track on Metal4, which nothing else in the cell uses. A passive moves right in 100 nm steps until its drops lie 1 um from every other, and one that finds no place within 100 um is refused. The pins VDD and CLEAR are labelled on the start heads of the rail and filter networks, VSS on the rail and RST on its track. The cell is 252.5 by 221.5 um, 55,945 um2, above the plan's 6,000 um2: its serpentines and networks lie side by side, and the segments of 192.5 um make them tall. With 38.5 um segments it was 32,350 um2. That budget stands as a pending row (keep:budget:startup_area). It passes signoff's drc, lvs and pex, the kit's LVS deck, the PCell comparison and our guard-ring, LU.b and wide-metal checks.
 
 Bench
 ~~~~~
 
 ``benches/startup.sp`` runs on the extracted cell at the five corners with the VDD ramp as a parameter, 1 us and 1 ms in signoff. After the 1 us ramp one transient holds the ramp, a 100 ns and a 1 us CLEAR pulse, CLEAR held high for 20 us, a -10 % and a +10 % line step with 1 us edges, the reference ring at 1.6 times the bit 4 thresholds of the threshold hand calculation (9.40 V positive and 12.74 V negative), and a power cycle of 20 us at 0 V and a second ramp. After the 1 ms ramp it holds the ramp, the hold and the power cycle, since the CLEAR, line-step and ring rows are judged after the 1 us ramp. A 1 V step into keep_rc_bit and keep_filter4 in the same deck measures RX CX and tauF4 at each corner. The bench uses the KLU solver and 10 fA abstol: with the default solver or the trip bench's 0.1 fA some runs stopped at a switching edge with 'timestep too small' (studies/startup, section Bench settings).
 
-The step ceiling follows the events. The quiet stretches run at 1 us. Breakpoint trains hold the step to ramp/200 on the ramps, to 40 ns over the 20 us after a 1 us ramp (where RST is released), 50 ns over the RC steps, 20 ns over the CLEAR edges, 5 ns over the 1 us line-step and power-down edges and 1 ns over ten periods of each ring. Each train is a pulse with equal rise, top and fall, because a pulse with no top, as the earlier marks had, sets no train (tests/test_startup_bench.py), which left the earlier bench at its 20 ns ceiling throughout. On the 1 ms ramp the release falls inside one 1 us step, and with the CLEAR, line-step and ring events also in that deck, one or two of the five slow decks stopped at a node of the RREF serpentine. The margin is thin, and the cause is traced under the simulation cost of the extracted converter.
+The step ceiling follows the events. The quiet stretches run at 1 us. Breakpoint trains hold the step to ramp/200 and at most 200 ns on the ramps, to 40 ns over the 20 us after a 1 us ramp (where RST is released), 50 ns over the RC steps, 20 ns over the CLEAR edges, 5 ns over the 1 us line-step and power-down edges and 1 ns over ten periods of each ring. Each train is a pulse with equal rise, top and fall, because a pulse with no top, as the earlier marks had, sets no train (tests/test_startup_bench.py), which left the earlier bench at its 20 ns ceiling throughout. The cell's own edges on a ramp (the detector's trip, the timer's snap and the release) fall at times that no train can follow, and at a 1 us ceiling over the 1 ms ramp 4 of the 5 slow decks stopped at the release; 200 ns is the ramp's ceiling at which all ran through (section Simulation cost of the converter).
 
-The figures below are from ``signoff run signoff/converter.toml`` on this version. rst_missed and cycle_missed are 0 at every corner and both ramps, clear_short, clear_long, zap_fired and step_fired are 0 at every corner after the 1 us ramp, and all eleven stretch rows of keep_startup hold. Every row's figure lies within 0.36 % of the run at the 20 ns ceiling.
+The figures below are from ``signoff sim signoff/converter.toml startup --samples 0 --at ramp=1u,1m,10u,100u`` on this version. rst_missed and cycle_missed are 0 at every corner and ramp, clear_short, clear_long, zap_fired and step_fired are 0 at every corner after the 1 us ramp, and all eleven stretch rows of keep_startup hold.
 
 .. list-table::
    :header-rows: 1
@@ -678,41 +678,76 @@ The figures below are from ``signoff run signoff/converter.toml`` on this versio
      - Static current (nA)
      - Rail drop (mV)
    * - tt
-     - 11.01
-     - -389.1
-     - 2.09
-     - 164.1
-     - 109.5
+     - 10.82
+     - -403.1
+     - 2.05
+     - 165.2
+     - 22.3
    * - ss_cold
-     - 15.96
-     - -185.9
-     - 2.53
-     - 117.9
-     - 96.8
+     - 15.66
+     - -207.0
+     - 2.48
+     - 118.7
+     - 17.4
    * - ff_hot
-     - 7.21
-     - -577.4
-     - 1.65
-     - 244.7
-     - 124.3
+     - 7.07
+     - -586.3
+     - 1.61
+     - 246.2
+     - 30.5
    * - ss_cold_high
-     - 13.15
-     - -330.0
-     - 2.09
-     - 130.2
-     - 117.0
+     - 12.91
+     - -346.4
+     - 2.05
+     - 131.0
+     - 19.4
    * - ff_hot_low
-     - 8.74
-     - -483.3
-     - 1.99
-     - 229.2
-     - 104.0
+     - 8.62
+     - -494.4
+     - 1.97
+     - 230.7
+     - 28.4
 
-A negative release is one before the end of the slow ramp. The rail drop is VDD - VDDS with RST held high, the cell's largest static current. Switching edges of the NOR and driver draw short dips of up to 0.54 V (ff_hot) from CS, which no row holds and which leave VDDS 1.9 V above the falling trip. Ramps of 10 us and 100 us, run once outside CI, release at 0.53 us to 12.96 us and at -47.95 us to -8.19 us, with every flag 0.
+A negative release is one before the end of the slow ramp. The rail drop is VDD - VDDS with RST held high, the cell's largest static current. The rail drop was 97 mV to 124 mV with RPD, which drew 1.2 uA at 3.63 V where MNPD draws about 50 nA. Switching edges of the NOR and driver draw short dips of up to 0.43 V (ff_hot) from CS, which no row holds and which leave VDDS 2.0 V above the falling trip. The 10 us and 100 us ramps, outside CI, release at 0.47 us to 12.59 us and at -48.72 us to -9.92 us, with every flag 0.
 
-By hand (``studies/startup/hold.py``), the release after a 1 us ramp at tt is the rail's lag to the rising trip, 0.27 us, plus RT CT ln 2 = 8.82 us, 9.09 us in all, against the bench's 11.01 us (+21.1 %, within the 25 % that fails a factor of 2). The hold itself, from PG to TD in the extracted cell, is 8.86 us; the rest is a later trip on the fast ramp, at VDDS = 2.40 V.
+By hand (``studies/startup/hold.py``), the release after a 1 us ramp at tt is the rail's lag to the rising trip, 0.27 us, plus RT CT ln 2 = 8.77 us, 9.04 us in all, against the bench's 10.82 us (+19.7 %, within the 25 % that fails a factor of 2). In the earlier extracted cell the hold itself, from PG to TD, was 8.86 us, and the rest a later trip on the fast ramp, at VDDS = 2.40 V.
 
-On one thread at tt, alone on the machine, the deck takes 16.1 s for the 1 us ramp (5929 time points) and 9.1 s for the 1 ms ramp (3739 points), against 25.5 s (11461 points) and 277 s (111350 points) at the 20 ns ceiling, all on the extracted cell. The converter's powerup bench will run the slow ramp with four bits beside the cell.
+On one thread at tt the deck takes 4.6 s for the 1 us ramp (5927 time points) and 12.1 s for the 1 ms ramp (19004 points), against 16.1 s and 9.1 s with the earlier cell and its 1 us ceiling on the ramp, and 25.5 s and 277 s at a 20 ns ceiling throughout, all on the extracted cell. The converter's powerup bench will run the slow ramp with four bits beside the cell.
+
+Simulation cost of the converter
+--------------------------------
+
+keep_converter's thresholds bench runs 56 transients a run on the extracted cells, and the plan gives each 1 s at tt on one thread. ``studies/converter/cost.py`` writes one such transient on signoff's extracted filters, bits and start-up cell, wired as the converter will be, with the bench's stimulus and reads, and times it for each way of finding the initial state and each step ceiling (studies/converter).
+
+How the operating point is found. Each transient starts from an operating point that converges in ``op``, with no fallback: nodesets put the start-up cell in its settled state (reference running, supply good, hold over, RST high from CLEAR) and every latch clear, and abstol is 1 pA. Both are needed. At the start-up and filter benches' 10 fA every fallback fails and ngspice finds the state only in its transient operating point, with nodesets or without; at 1 pA without nodesets it still needs dynamic gmin stepping. With both, Newton converges in 15 or 16 iterations at every corner. abstol at 1 pA leaves the trip bench's bisection on the extracted keep_bit unchanged at tt, ss_cold and ff_hot (run tolerance). The extraction writes each rppd body as a floating net with its capacitance; that is signoff's extraction, no setting of ours removes it, and with abstol at 1 pA it no longer stops the operating point, so it costs one equation a segment and needs no pending row. A start from 0 V with ``uic`` and a power-up ramp also needs no operating point, but it runs the cell's whole hold in each transient and costs about 60 % more.
+
+Step ceiling. A quiet stretch of 500 ns or 1 us stops with 'timestep too small' only where an edge of the start-up cell falls in it: the RST edges 0.1 to 0.4 us after the CLEAR edges, or, on a slow power-up ramp, the detector's trip, the timer's snap and the release. ngspice then names a node between two rppd segments, but the same name comes up with every rppd of the cell an ideal resistor, so the name is not the cause. In probes that were not kept, no option of ngspice removed the stops short of an rshunt of 1 nS, which bends the timer. The repair is in the benches: every edge of the start-up cell lies under a breakpoint train of 20 ns (50 ns is not enough), and in the start-up bench the ramps run at ramp/200 and at most 200 ns. With that, 240 transients at five corners and 24 amplitudes reached their end at a 500 ns or 1 us quiet ceiling, with the ring at the trip bench's 0.2 ns, and 22 of 120 stopped without the CLEAR trains. A ring step of 1 ns would save about a quarter of the points but moves the bisected trips by one or two intervals (run tolerance).
+
+Resistor devices. keep_startup now holds 40 rppd segments in place of 406 (section Start-up cell), which halves the transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transient at tt, one thread
+     - Analysis (s)
+     - Operating-point iterations
+   * - earlier cell, operating point with fallbacks, 100 ns ceiling
+     - 4.00 to 5.05
+     - 4275
+   * - earlier cell, nodesets, 500 ns
+     - 3.24 to 3.97
+     - 16
+   * - this cell, nodesets, 500 ns
+     - 1.54 to 1.70
+     - 16
+   * - this cell, bits' and filters' rppd as ideal resistors (a diagnostic)
+     - 1.20 to 1.29
+     - 16
+   * - start-up cell replaced by an ideal RST = CLEAR (a diagnostic)
+     - 0.80 to 0.81
+     - 12
+
+The budget of 1 s is not met: 56 transients come to about 90 s against 60 s. The bits' and filters' 152 rppd segments cost about 0.35 s a transient and the start-up cell about 0.8 s, most of it in its 38 MOS. Long segments in RX, the bit's pull-down and RF would close about a third of the gap; the rest needs a cheaper start-up cell. The row stays pending (keep:study:converter_timing).
 
 Layout checks
 -------------
@@ -801,7 +836,7 @@ The wide part of a layer is the metal shrunk and grown again by half the width, 
 Results
 ~~~~~~~
 
-The figures below come from ``make check`` on this version of the generators and checks, where all 30 cells passed all three checks (the clean-clone CI run of this version). The guard-ring check found two placements of keep_latch, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings, and judged keep_startup whole, its 32 transistors each in a closed ring (40 latch devices in all). Only the cells with N+ outside a well have an LU.b figure, and the 20 others print "no N+ area outside a well".
+The figures below come from ``make check`` on this version of the generators and checks, where all 30 cells passed all three checks (the clean-clone CI run of this version). The guard-ring check found two placements of keep_latch, one in keep_latch and one in keep_bit, each with MN2 and MN3 in closed p+ rings and MP2 and MP3 in closed n-well rings, and judged keep_startup whole, its 35 transistors each in a closed ring (43 latch devices in all). Only the cells with N+ outside a well have an LU.b figure, and the 20 others print "no N+ area outside a well".
 
 .. list-table::
    :header-rows: 1
@@ -960,7 +995,7 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
      - 4226.0
    * - keep_startup
      - the start-up cell
-     - 32350.2
+     - 55945
 
 Parts to be built
 -----------------

@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The last two rows are the corrections after the filter cells and keep_startup landed: the filter bench's operating point and the start-up bench's ceiling. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The last three rows are the corrections after the filter cells and keep_startup landed: the filter bench's operating point, the start-up bench's ceiling and the converter's simulation cost. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -32,7 +32,7 @@ Findings
    * - R3, start-up cell on the raw rail
      - A negative hit near bit 2's threshold takes raw VDD to -0.7 V, the cell's hold node empties through the p+ junctions in a raw-VDD n-well, and the restarted hold lets MR clear the code just written.
      - high
-     - keep_startup runs from its own filtered rail, its state nodes have no junction to the raw rail, and a resistor also holds RST low. The thresholds bench reads the code 15 us after the ring, and the glitch bench starts from each code.
+     - keep_startup runs from its own filtered rail, its state nodes have no junction to the raw rail, and a second device holds RST low beside its driver: first a resistor, now MNPD, a copy of the reference current, which costs the simulation less (row Converter simulation cost). The thresholds bench reads the code 15 us after the ring, and the glitch bench starts from each code.
      - Later: the thresholds rows, glitch_hold and glitch_bubbles, with keep_startup and keep_converter, not built yet.
    * - R4, spread budget and combined spread
      - A corner at +22 % and a 3-sigma spread of 4 % pass their rows apart but reach 26 % together, and the first budget already summed to 25 % without the low-pass term or the bisection.
@@ -43,7 +43,7 @@ Findings
      - About 60 transients a run at 1.2 s to 1.6 s each make 35 runs take 22 to 35 minutes on 2 cores, and faults that re-ran Monte Carlo added about 50 minutes.
      - medium
      - The code read-back uses the bisection transients, each fault names one row, and a thresholds run must take at most 60 s on the extracted keep_bit before the converter is built.
-     - The timing of the extracted keep_bit: 14 transients in about 3 s on one thread, and four bits on one ring at about 1 s a transient (studies/bit, run timing_final). The estimate for a converter run, 69 s to 81 s with a start-up cell, misses the 60 s bar (keep:study:keep_bit_timing). Later: a recorded whole signoff run with keep_converter, not built yet.
+     - The timing of the extracted keep_bit: 14 transients in about 3 s on one thread, and four bits on one ring at about 1 s a transient (studies/bit, run timing_final). A transient of the extracted filters, bits and start-up cell wired as the converter takes 1.54 s to 1.70 s at tt on one thread, so a run of 56 comes to about 90 s and misses the 60 s bar (studies/converter, run after; keep:study:converter_timing). Later: a recorded whole signoff run with keep_converter, not built yet.
    * - R6, bisection resolution
      - Six halvings gave 1.56 % intervals that could not reproduce a typical within 1 %, and a 24-point sweep landed inside the last interval only about 9 % of the time.
      - medium
@@ -63,12 +63,12 @@ Findings
      - Testing both bracket ends before the 7 steps makes 72 transients a run. At 1.2 s each the 35 runs take 25 minutes on 2 cores, the whole run reaches 62 to 73 minutes, and a 1 ms powerup ramp at a 0.1 ns step is about 10 million steps.
      - high
      - A bracket end is simulated only when all 7 steps went the same way (56 transients). The fine step is forced only over the ring, and ramps and tails run at ramp/200 or 20 ns.
-     - The timed keep_bit bench (studies/bit, runs steps_fine and timing_final). The fine step is forced only over the ring, 0.8 ns marks for 38.4 ns with tmax 500 ns, within 0.07 % of 0.2 ns marks. A 1 ms power-up of four bits with the ring takes 494 time points and about 1 s at tmax = ramp / 200. The 56-transient estimate misses the bar with a start-up cell (keep:study:keep_bit_timing). Later: a recorded whole signoff run in each step that changes the benches.
+     - The timed keep_bit bench (studies/bit, runs steps_fine and timing_final). The fine step is forced only over the ring, 0.8 ns marks for 38.4 ns with tmax 500 ns, within 0.07 % of 0.2 ns marks. A 1 ms power-up of four bits with the ring takes 494 time points and about 1 s at tmax = ramp / 200. A converter transient with the start-up cell takes 1.54 s to 1.70 s at tt, over the 1 s of the budget (studies/converter; keep:study:converter_timing). Later: a recorded whole signoff run in each step that changes the benches.
    * - R10, start-up rail droop below VPOR
      - A 1.5 pF rail fed through 600 kohm at bcs and drawing 1.5 uA at 125 C sits 0.9 V below VDD. At ff_hot_low with a -10 % step that is 1.77 V, below a 2.0 V VPOR, so RST fires and MR clears every set bit.
      - high
      - The VPOR margin is counted on the cell's own rail. The largest cell current, RST pull-down included, times the rail resistor at bcs and 125 C must stay under 0.2 V.
-     - The startup bench on the extracted keep_startup at five corners (signoff sim of the startup bench, studies/startup, section Bench): the rail drop with RST held high is 96.8 mV to 124.3 mV (row keep_startup_rail_drop, under 200 mV), the -10 % and +10 % line steps leave RST below 20 % of VDD (keep_startup_step), and the rising trip is at most 2.17 V (ss_cold), 0.50 V under 2.67 V (studies/startup, run candidates). Later: line_step_hold at ff_hot_low, with keep_converter, not built yet.
+     - The startup bench on the extracted keep_startup at five corners (signoff sim of the startup bench, studies/startup, section Bench): the rail drop with RST held high is 17.4 mV to 30.5 mV (row keep_startup_rail_drop, under 200 mV), the -10 % and +10 % line steps leave RST below 20 % of VDD (keep_startup_step), and the rising trip is at most 2.17 V (ss_cold), 0.50 V under 2.67 V (studies/startup, run candidates). Later: line_step_hold at ff_hot_low, with keep_converter, not built yet.
    * - R11, narrowed pull-down fault that cannot fail
      - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
      - medium
@@ -78,7 +78,7 @@ Findings
      - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
      - medium
      - The hold tracks the RC corner, 5 RX CX and 5 tauF4 at that corner, about 9 us nominal and 5 to 17 us over corners.
-     - The startup bench on the extracted keep_startup: RST falls 7.20 us to 15.96 us after a 1 us ramp and before the end of a 1 ms ramp at five corners (keep_startup_release, at most 30 us), and the release over the larger of 5 RX CX and 5 tauF4 measured in the same deck is 1.64 to 2.53 (keep_startup_settle, at least 1). The timer is RT and CT, the same rppd and cap_cmim as RX and CX. Later: the powerup row with four bits, with keep_converter, not built yet.
+     - The startup bench on the extracted keep_startup: RST falls 7.07 us to 15.66 us after a 1 us ramp and before the end of a 1 ms ramp at five corners (keep_startup_release, at most 30 us), and the release over the larger of 5 RX CX and 5 tauF4 measured in the same deck is 1.61 to 2.48 (keep_startup_settle, at least 1). The timer is RT and CT, the same rppd and cap_cmim as RX and CX. Later: the powerup row with four bits, with keep_converter, not built yet.
    * - Minor, CLEAR rejection
      - An RC of 200 ns into a gate at VDD/2 lets pulses of 112 ns to 139 ns clear, too close to the 100 ns that the pin must ignore.
      - low
@@ -110,7 +110,7 @@ Findings
      - Holds for the plan. It bounds VPOR below 2.67 V without saying which trip, nothing measures either trip, and the hold has only a minimum. powerup and powercycle count only set bits, and the other benches start from an operating point that can land in the released state.
 
        Both trips must stay below the VPOR bound and RST must fall within a stated maximum after the ramp. powerup and powercycle then read the bits, apply a ring well above the bit 4 threshold and count each bit that fails to set (the design, sections Start-up cell and Benches). Not built yet, and pending.
-     - The start-up part: both trips of keep_startup's detector lie below 2.67 V (1.39 V to 2.17 V rising, 1.16 V to 1.58 V falling, studies/startup, run candidates), RST falls within 30 us of a 1 us or 1 ms ramp, and after 20 us at 0 V a new ramp asserts RST and releases it (keep_startup_cycle), at five corners on the extracted cell (startup bench). Later: the powerup and powercycle rows, which count the bits, with keep_converter, not built yet.
+     - The start-up part: both trips of keep_startup's detector lie below 2.67 V (1.39 V to 2.17 V rising, 1.15 V to 1.58 V falling, studies/startup, run candidates), RST falls within 30 us of a 1 us or 1 ms ramp, and after 20 us at 0 V a new ramp asserts RST and releases it (keep_startup_cycle), at five corners on the extracted cell (startup bench). Later: the powerup and powercycle rows, which count the bits, with keep_converter, not built yet.
    * - S2, top bits unreachable behind a rail clamp
      - With the prototype's trip and the plan's ladder, bit 4 sets only where the raw rail goes far past the budget's 12 V, so behind an 8 V clamp a positive hit reads at most 0011.
      - high
@@ -138,8 +138,13 @@ Findings
    * - Start-up bench ceiling (correction after the filter cells and keep_startup landed)
      - The start-up bench ran its 1 ms ramp at a 20 ns ceiling, 277 s at tt on one thread and most of the spec stage. Its breakpoint marks had no top and set no breakpoints, so the ceiling did all the work.
      - low
-     - The quiet stretches run at 1 us, and breakpoint trains with a top hold each event to its own ceiling: ramps at ramp/200, the hold after a fast ramp at 40 ns, the CLEAR edges at 20 ns, the 1 us edges at 5 ns and the rings at 1 ns. The CLEAR, line-step and ring events run after the 1 us ramp only, where their rows are judged, because with them in the slow deck one or two of five slow decks stopped at the release (studies/startup, section Bench settings).
-     - The startup bench in every signoff run: all eleven rows hold at five corners within 0.36 % of their figures at 20 ns, 16.1 s and 9.1 s a deck at tt on one thread, and the spec stage in 52 s on 8 cores (studies/startup, section Timing).
+     - The quiet stretches run at 1 us, and breakpoint trains with a top hold each event to its own ceiling: ramps at ramp/200 and at most 200 ns, the hold after a fast ramp at 40 ns, the CLEAR edges at 20 ns, the 1 us edges at 5 ns and the rings at 1 ns. The CLEAR, line-step and ring events run after the 1 us ramp only, where their rows are judged. A slow ramp holds the cell's own edges at times no train can follow, and at a 1 us ceiling over it 4 of 5 slow decks of the present cell stopped at the release (studies/startup, section Bench settings).
+     - The startup bench in every signoff run: all eleven rows hold at five corners, 4.6 s and 12.1 s a deck at tt on one thread with the present cell (studies/startup, section Timing).
+   * - Converter simulation cost (correction after the filter cells and keep_startup landed)
+     - A thresholds transient of the extracted filters, bits and start-up cell took 4 s to 5 s of analysis and 9 s to 13 s in all at tt: its operating point failed in every fallback and was found by ngspice's transient operating point, a 500 ns ceiling stopped at the start-up cell's edges, and the cell held 406 rppd segments.
+     - high
+     - The operating point converges in 15 or 16 Newton iterations at every corner, with no fallback, from nodesets near the settled state and abstol of 1 pA, which leaves the trip bench's bisection unchanged. Every edge of the start-up cell lies under a 20 ns train and the quiet stretches run at 500 ns. The cell holds 40 rppd segments: MNPD in place of RPD, keepers in place of RF and long segments (the design, section Simulation cost of the converter).
+     - studies/converter, runs before, after, sweep_tt to sweep_ff_hot_low and tolerance: 1.54 s to 1.70 s a transient at tt against 3.2 s to 4.0 s with the earlier cell at the same settings, no stop in 240 transients at five corners with the 20 ns trains, 22 stops in 120 without them. The 1 s budget is not met (keep:study:converter_timing).
 
 Hand check of S2
 ----------------

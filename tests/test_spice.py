@@ -171,3 +171,16 @@ def test_a_transient_that_stops_early_fails():
     with pytest.raises(spice.SpiceError, match="aborted"):
         spice.parse(stdout, "", 0, ["q"], "folder")
     assert spice.parse("q = 3.3\n", "", 0, ["q"], "folder") == {"q": 3.3}
+
+
+def test_run_reads_the_spiceinit_of_userinit(tmp_path):
+    init = tmp_path / "init"
+    init.mkdir()
+    (init / ".spiceinit").write_text("echo init_read = 1\n")
+    deck = "init\nr1 a 0 1k\nv1 a 0 1\n.control\nop\n.endc\n.end\n"
+    assert spice.run(deck, tmp_path / "run", ["init_read"], kit=False, userinit=init) == {"init_read": 1.0}
+
+
+def test_run_without_a_spiceinit_in_userinit_fails(tmp_path):
+    with pytest.raises(spice.SpiceError, match="no .spiceinit in"):
+        spice.run("empty\n.end\n", tmp_path / "run", [], kit=False, userinit=tmp_path)

@@ -42,10 +42,25 @@ def test_every_inner_net_has_two_ends(cell):
     assert lone == []
 
 
-def test_rst_is_held_low_by_a_resistor_and_the_driver(cell):
-    nets_of = {instance.name: instance.nets for instance in cell.circuit.instances}
-    assert nets_of["RPD"] == {"A": "RST", "B": "VSS", "VSS": "VSS"}
+def test_rst_is_held_low_by_a_copy_of_the_reference_and_the_driver(cell):
+    assert nets("MNPD") == {"D": "RST", "G": "X", "S": "VSS", "B": "VSS"}
+    assert nets("MN1") == {"D": "X", "G": "X", "S": "VSS", "B": "VSS"}
     assert nets("MN12") == {"D": "RST", "G": "X2", "S": "VSS", "B": "VSS"}
+
+
+def test_schmitt_keepers_hold_cfb_from_clr(cell):
+    assert nets("MPK") == {"D": "CFB", "G": "CLR", "S": "VDDS", "B": "VDDS"}
+    assert nets("MNK") == {"D": "CFB", "G": "CLR", "S": "VSS", "B": "VSS"}
+    # each keeper is weaker than the input device it works against
+    for keeper, device in (("MPK", "MN8"), ("MNK", "MP8")):
+        (w, l, fingers), (w_in, l_in, fingers_in) = DEVICES[keeper][0], DEVICES[device][0]
+        assert w * fingers / l < w_in * fingers_in / l_in / 2, keeper
+
+
+def test_cell_holds_forty_rppd_segments(cell):
+    netlist = cell.circuit.netlist("make netlists")
+    assert sum(line.split()[-3:-2] == ["rppd"] or " rppd " in line for line in netlist.splitlines()) == 40
+    assert sorted(RESISTORS) == ["RREF"]
 
 
 def test_timer_and_rail_are_rc_networks_to_vss(cell):
@@ -99,8 +114,19 @@ def test_drops_closer_than_their_pitch_are_refused(monkeypatch):
         Startup(name="keep_startup_crowded").layout
 
 
-def test_a_passive_that_finds_no_place_for_its_drops_is_refused(monkeypatch):
+def test_a_passive_that_finds_no_place_for_its_drops_is_refused(monkeypatch, cell):
+    # the timer twice, the second on top of the first, so its drops land on the first one's
+    ring = cell.networks["TIMER"].ring.outer
+    monkeypatch.setattr(startup_layout, "ABOVE", ["TIMER", "TIMER"])
     monkeypatch.setattr(startup_layout, "SLIDE", 0)
-    monkeypatch.setattr(startup_layout, "PASSIVE_GAP", -10 ** 6)
+    monkeypatch.setattr(startup_layout, "PASSIVE_GAP", -(ring.x1 - ring.x0))
     with pytest.raises(LayoutError, match="find no place within 0 nm"):
         Startup(name="keep_startup_no_room").layout
+
+
+def test_a_serpentine_below_the_row_is_drawn_there(monkeypatch):
+    monkeypatch.setattr(startup_layout, "ABOVE", ["RAIL", "TIMER", "FILTER"])
+    monkeypatch.setattr(startup_layout, "BELOW", ["RREF"])
+    cell = Startup(name="keep_startup_below")
+    box = cell.layout.cell.bounding_box()
+    assert box[0][1] < -100  # RREF hangs below the VSS rail

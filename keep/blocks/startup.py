@@ -43,9 +43,12 @@ DEVICES = {
     "MNF": ((0.3, 2.0, 1), "VT", "TD", "VSS"),
     "MP13": ((0.3, 2.0, 1), "TDB", "TD", "VDDS"),
     "MN13": ((0.3, 2.0, 1), "TDB", "TD", "VSS"),
-    # CLEAR: RC filter into two inverters with RF from CLR back to CF (a Schmitt trigger)
+    # CLEAR: RC filter into a Schmitt trigger, INV8 and INV9 with the keepers MPK and MNK on
+    # CFB, switched by CLR: the keeper that holds CFB's state moves the input's trip away from it
     "MP8": ((0.6, 2.0, 1), "CFB", "CF", "VDDS"),
     "MN8": ((0.3, 2.0, 1), "CFB", "CF", "VSS"),
+    "MPK": ((0.3, 10.0, 1), "CFB", "CLR", "VDDS"),
+    "MNK": ((0.3, 10.0, 1), "CFB", "CLR", "VSS"),
     "MP9": ((0.3, 0.4, 1), "CLR", "CFB", "VDDS"),
     "MN9": ((0.3, 0.45, 1), "CLR", "CFB", "VSS"),
     # RST = TDB or CLR: NOR into the driver
@@ -55,21 +58,23 @@ DEVICES = {
     "MN11": ((0.3, 0.45, 1), "X2", "CLR", "VSS"),
     "MP12": ((0.3, 0.4, 1), "RST", "X2", "VDDS"),
     "MN12": ((0.3, 0.45, 1), "RST", "X2", "VSS"),
+    # RST pull-down beside the driver: a copy of the reference current, on while the reference runs
+    "MNPD": ((1.0, 2.0, 1), "RST", "X", "VSS"),
 }
 
 # RC networks, each (start, end, serpentine (w, segment length, segments), capacitor units (w, l, rows, columns))
 # with the capacitor from end to VSS and the serpentine under the plates (odd segments)
+# The segments are long, because the extraction gives each segment a device of its own and
+# the simulation's cost grows with their count.
 NETWORKS = {
-    "RAIL": ("VDD", "VDDS", (0.5, 38.5, 5), (55.0, 55.0, 1, 2)),
-    "TIMER": ("TR", "VT", (0.5, 38.5, 105), (64.0, 64.0, 1, 1)),
-    "FILTER": ("CLEAR", "CF", (0.5, 38.5, 13), (30.0, 30.0, 1, 1)),
+    "RAIL": ("VDD", "VDDS", (0.5, 192.5, 1), (55.0, 55.0, 1, 2)),
+    "TIMER": ("TR", "VT", (0.5, 192.5, 21), (64.0, 64.0, 1, 1)),
+    "FILTER": ("CLEAR", "CF", (0.5, 166.85, 3), (30.0, 30.0, 1, 1)),
 }
 
 # ringed serpentines: (A, B, (w, segment length, segments))
 RESISTORS = {
-    "RREF": ("VDDS", "RS", (0.5, 38.5, 75)),
-    "RF": ("CLR", "CF", (0.5, 38.5, 52)),
-    "RPD": ("RST", "VSS", (0.5, 38.5, 156)),
+    "RREF": ("VDDS", "RS", (0.5, 192.5, 15)),
 }
 
 

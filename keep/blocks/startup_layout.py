@@ -2,8 +2,9 @@
 
 One row of ringed devices, NMOS on the left and PMOS on the right, with Metal3
 tracks above it, one per net. Gate, drain and well columns rise on Metal2 to the
-tracks. The RC networks sit above the tracks and the ringed serpentines below the
-row; their terminals drop to the tracks on Metal4, which nothing else in the cell uses.
+tracks. The RC networks and the ringed serpentine RREF sit above the tracks (a list of
+serpentines below the row is drawn there); their terminals drop to the tracks on Metal4,
+which nothing else in the cell uses.
 """
 
 from keep.blocks.bit_layout import Wiring, clashes
@@ -23,15 +24,15 @@ PASSIVE_GAP = 3000
 DROP_PITCH = 1000
 SLIDE = 100000
 
-NMOS_ORDER = ["MN1", "MN2", "MS3", "MS1", "MN3", "MN4", "MN5", "MN6", "MN7", "MNF", "MN13", "MN8", "MN9", "MN10",
-              "MN11", "MN12"]
-PMOS_ORDER = ["MP1", "MP2", "MCK", "MP4", "MPD1", "MPD2", "MPH", "MP5", "MP6", "MP7", "MP13", "MP8", "MP9", "MP10",
-              "MP11", "MP12"]
+NMOS_ORDER = ["MN1", "MN2", "MS3", "MS1", "MN3", "MN4", "MN5", "MN6", "MN7", "MNF", "MN13", "MN8", "MNK", "MN9",
+              "MN10", "MN11", "MN12", "MNPD"]
+PMOS_ORDER = ["MP1", "MP2", "MCK", "MP4", "MPD1", "MPD2", "MPH", "MP5", "MP6", "MP7", "MP13", "MP8", "MPK", "MP9",
+              "MP10", "MP11", "MP12"]
 TRACK_ORDER = ["VSS", "X", "Y", "SU", "RS", "VDDS", "A", "DET", "PGB", "PG", "TR", "VT", "TD", "TDB", "CF", "CFB",
                "CLR", "M", "X2", "RST"]
 # passives above the tracks and below the row, left to right
-ABOVE = ["RAIL", "TIMER", "FILTER"]
-BELOW = ["RPD", "RREF", "RF"]
+ABOVE = ["RAIL", "TIMER", "FILTER", "RREF"]
+BELOW = []
 
 
 def draw(cell):
@@ -138,10 +139,28 @@ def draw(cell):
             drop(net, *centre(box.shift(dx, dy)), lower)
         return ring.shift(dx, dy), dx, dy
 
+    def place_serpentine(label, left, y_of, tie):
+        """A ringed serpentine with its VSS drop from the middle of its ring's side that faces the tracks."""
+        serpentine = cell.resistors[label]
+        a, b = cell.resistor_nets[label]
+        ring = serpentine.ring.outer
+        first = serpentine.pads[0][0]
+        last = serpentine.pads[-1][1 if serpentine.segments % 2 else 0]
+        middle = (ring.x0 + ring.x1) // 2
+        side = Box(middle, ring.y1 - RING_WIDTH, middle, ring.y1) if tie == "top" else \
+            Box(middle, ring.y0, middle, ring.y0 + RING_WIDTH)
+        planned = [(a, first, "Metal1"), (b, last, "Metal1"), ("VSS", side, "Metal1")]
+        shifted, _, _ = place_passive(serpentine.layout, ring, left, y_of, planned)
+        return shifted
+
     top_of_tracks = track[TRACK_ORDER[-1]] + TRACK_GAP
     x = row_left
     pins = {}
     for label in ABOVE:
+        if label in cell.resistors:
+            shifted = place_serpentine(label, x, lambda box: top_of_tracks - box.y0, "bottom")
+            x = shifted.x1 + PASSIVE_GAP
+            continue
         network = cell.networks[label]
         start, finish = network.start, network.end
         ring = network.ring.outer
@@ -158,15 +177,7 @@ def draw(cell):
     below = -RAIL - PASSIVE_GAP
     x = row_left
     for label in BELOW:
-        serpentine = cell.resistors[label]
-        a, b = cell.resistor_nets[label]
-        ring = serpentine.ring.outer
-        first = serpentine.pads[0][0]
-        last = serpentine.pads[-1][1 if serpentine.segments % 2 else 0]
-        middle = (ring.x0 + ring.x1) // 2
-        planned = [(a, first, "Metal1"), (b, last, "Metal1"),
-                   ("VSS", Box(middle, ring.y1 - RING_WIDTH, middle, ring.y1), "Metal1")]
-        shifted, _, _ = place_passive(serpentine.layout, ring, x, lambda box: below - box.y1, planned)
+        shifted = place_serpentine(label, x, lambda box: below - box.y1, "top")
         x = shifted.x1 + PASSIVE_GAP
 
     boxes = wiring.draw_tracks()

@@ -96,8 +96,10 @@ def corner_deck(title, body, control, name):
     return deck(title, body, control, (conditions.mos, conditions.res, conditions.cap), conditions.temperature)
 
 
-def run(text, folder, names, kit=True, executable="ngspice"):
-    """Run the deck in folder with ngspice -b and return {name: value} for every name it must print."""
+def run(text, folder, names, kit=True, executable="ngspice", userinit=None):
+    """Run the deck in folder with ngspice -b and return {name: value} for every name it must print.
+
+    With userinit, ngspice reads the .spiceinit in that folder, as it does in signoff's runs."""
     program = shutil.which(executable)
     if program is None:
         raise SpiceError(f"'{executable}' not found: ngspice must be on PATH")
@@ -112,6 +114,10 @@ def run(text, folder, names, kit=True, executable="ngspice"):
     (folder / "deck.cir").write_text(text)
 
     environment = dict(os.environ, PDK=KIT, PDK_ROOT=str(pdk_root()), OMP_NUM_THREADS="1")
+    if userinit is not None:
+        if not (Path(userinit) / ".spiceinit").is_file():
+            raise SpiceError(f"no .spiceinit in {userinit}")
+        environment["SPICE_USERINIT_DIR"] = str(userinit)
     result = subprocess.run([program, "-b", "deck.cir"], cwd=folder, env=environment,
                             capture_output=True, text=True, errors="replace", check=False)
     (folder / "ngspice.log").write_text(result.stdout + result.stderr)

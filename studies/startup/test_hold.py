@@ -14,9 +14,10 @@ def values(tmp_path, text):
 
 def test_hand_release_at_tt():
     lag, held, release = hold.hand_release()
-    # RT 2.0675 Mohm and CT 6.154 pF give 12.72 us, ln 2 of it 8.82 us; the rail lags 0.27 us
-    assert held == pytest.approx(8.8197e-6, rel=1e-3)
-    assert lag == pytest.approx(0.270e-6, rel=1e-2)
+    # RT 2.0558 Mohm (21 segments of 0.5/192.5 um) and CT 6.154 pF give 12.65 us, ln 2 of it
+    # 8.77 us; the rail (97.9 kohm, 9.09 pF) lags 0.266 us
+    assert held == pytest.approx(8.7695e-6, rel=1e-3)
+    assert lag == pytest.approx(0.266e-6, rel=1e-2)
     assert release == pytest.approx(lag + held)
 
 
