@@ -5,7 +5,6 @@ keep_converter will be, for each way of finding the initial state and each step 
 import argparse
 import json
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -248,33 +247,34 @@ def stopped(log):
     return float(match.group(1)) if match else None
 
 
+def signoff_init(folder):
+    """folder/init/.spiceinit with init_lines(), for spice.run's userinit."""
+    init = Path(folder) / "init"
+    init.mkdir(parents=True, exist_ok=True)
+    (init / ".spiceinit").write_text("\n".join(init_lines(spice.pdk_root())) + "\n")
+    return init
+
+
 def run_one(text, folder, stop):
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    (folder / "init").mkdir()
-    (folder / "init" / ".spiceinit").write_text("\n".join(init_lines(spice.pdk_root())) + "\n")
-    (folder / "deck.cir").write_text(text)
-    program = shutil.which("ngspice")
-    if program is None:
-        raise StudyError("ngspice not found on PATH")
-    environment = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(spice.pdk_root()), OMP_NUM_THREADS="1",
-                       SPICE_USERINIT_DIR=str(folder / "init"))
+    names = ["time_points", "time_end", "rst_ring", *(f"{name}{bit}" for name in READS for bit in BITS)]
     begin = time.perf_counter()
-    result = subprocess.run([program, "-b", "deck.cir"], cwd=folder, env=environment, capture_output=True, text=True,
-                            errors="replace", check=False)
+    try:
+        values = spice.run(text, folder, names, kit=False, userinit=signoff_init(folder))
+        failure = None
+    except spice.SpiceError as error:
+        values, failure = None, error
     wall = time.perf_counter() - begin
-    log = result.stdout + result.stderr
-    (folder / "ngspice.log").write_text(log)
+    log_path = folder / "ngspice.log"
+    log = log_path.read_text() if log_path.is_file() else ""
     record = {"wall": wall, "fallbacks": fallbacks(log), "stopped_at": stopped(log), "folder": str(folder)}
     if record["stopped_at"] is not None:
         return record
-    if result.returncode != 0:
-        raise StudyError(f"ngspice exited with status {result.returncode} in {folder}")
+    if failure is not None:
+        raise failure
     record.update(rusage(log, folder))
-    names = ["time_points", "time_end", "rst_ring", *(f"{name}{bit}" for name in READS for bit in BITS)]
-    values = spice.parse(result.stdout, result.stderr, 0, names, folder)
     if values["time_end"] < stop * (1 - 1e-9):
         raise StudyError(f"transient ended at {values['time_end']:.4g} s before {stop:.4g} s in {folder}")
     record["reads"] = {name: [values[f"{name}{bit}"] for bit in BITS] for name in READS}

@@ -123,11 +123,7 @@ def main(arguments=None):
 
 
 def run(text, folder):
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "init").mkdir(exist_ok=True)
-    (folder / "init" / ".spiceinit").write_text("\n".join(cost.init_lines(spice.pdk_root())) + "\n")
-    return spice.run(text, folder, FIGURES, kit=False, userinit=folder / "init")
+    return spice.run(text, folder, FIGURES, kit=False, userinit=cost.signoff_init(folder))
 
 
 if __name__ == "__main__":
