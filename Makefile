@@ -47,7 +47,7 @@ pcell-compare: all
 # the start-up cell holds state through a feedback loop (reference, detector, timer, Schmitt trigger),
 # so the whole cell counts as one.
 LATCH_CELLS = keep_latch keep_startup
-LATCH_HOLDERS = keep_latch keep_bit keep_startup
+LATCH_HOLDERS = keep_latch keep_bit keep_startup keep_converter
 
 guard-ring: all
 	$(VENV_PYTHON) -m keep.checks.guard_ring --gds build/gds $(addprefix --latch ,$(LATCH_CELLS)) \

@@ -3,7 +3,7 @@ KEEP design
 
 KEEP draws every cell of the converter with gdstk and writes its SPICE netlist from the same description, so a wrong net shows up in LVS and a wrong size in the device comparison. A cell is a ``Circuit`` (ports, kit devices and instances of our own cells) and a ``Layout`` (gdstk shapes in integer nanometres on the kit's 5 nm grid). The netlist is written by ``make netlists`` into netlist/, and signoff holds the committed files equal to the build.
 
-This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench, the start-up cell and its bench, and the simulation cost of the converter) and the rules that the parts still to be built must follow.
+This page covers the parts built so far (the tech module, the MOS finger arrays, the guard rings, the latch pair, the serpentine resistors, the MIM capacitor arrays, the RC networks, the filter cells, our own layout checks, the detector bit and its trip bench, the start-up cell and its bench, the simulation cost of the converter, and the converter with its thresholds bench) and the rules that the parts still to be built must follow.
 
 Package layout
 --------------
@@ -23,8 +23,8 @@ The package is split by what a module does, as gLayout (pdk, primitives, compone
      - mos, resistor, capacitor, rings, route
      - draws one kind of kit device, a guard ring or a via stack
    * - keep/blocks/
-     - latch, rc, bit, bit_layout, startup, startup_layout
-     - a circuit of the converter, built from primitives (later the converter)
+     - latch, rc, bit, bit_layout, startup, startup_layout, converter, converter_layout
+     - a circuit of the converter, or the converter, built from primitives and other blocks
    * - keep/checks/
      - gds, guard_ring, latchup, wide_metal, kit_lvs, kit_pcells, pcell_compare
      - judges built layouts and netlists, and draws nothing of the product
@@ -463,7 +463,7 @@ With the sized filters (ak and tauFk of the table in Filter cells, with the Cpk 
      - 5.876
      - 7.965
 
-Both tables are printed by ``python -m keep.sim.threshold --run FOLDER`` on this version (the threshold run of 2026-12-24). The thresholds bench on keep_converter, not built yet, will bisect the same figures on the extracted converter.
+Both tables are printed by ``python -m keep.sim.threshold --run FOLDER`` on this version (the threshold run of 2026-12-24). The thresholds bench bisects the same figures on the extracted converter (section Converter, Second simulation).
 
 Detector bit
 ------------
@@ -747,7 +747,174 @@ Resistor devices. keep_startup now holds 40 rppd segments in place of 406 (secti
      - 0.80 to 0.81
      - 12
 
-The budget of 1 s is not met: 56 transients come to about 90 s against 60 s. The bits' and filters' 152 rppd segments cost about 0.35 s a transient and the start-up cell about 0.8 s, most of it in its 38 MOS. Long segments in RX, the bit's pull-down and RF would close about a third of the gap; the rest needs a cheaper start-up cell. The row stays pending (keep:study:converter_timing).
+The budget of 1 s is not met: 56 transients come to about 90 s against 60 s. The bits' and filters' 152 rppd segments cost about 0.35 s a transient and the start-up cell about 0.8 s, most of it in its 38 MOS. Long segments in RX, the bit's pull-down and RF would close about a third of the gap; the rest needs a cheaper start-up cell. The row stays pending (keep:study:converter_timing). The thresholds bench on the whole extracted converter is timed in section Converter.
+
+Converter
+---------
+
+``keep_converter`` (``keep/blocks/converter.py``, floorplan in ``keep/blocks/converter_layout.py``) is the whole block: four filter cells, four detector bits on their filtered supplies, and the start-up cell, whose RST clears every bit. Each bit's buffer runs on VDD and drives its OUT pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Metal
+     - Place
+   * - VDD
+     - Metal2
+     - left end of the rail along the top
+   * - VSS
+     - Metal2
+     - left end of the rail along the bottom
+   * - CLEAR
+     - Metal3
+     - top edge, above the start-up cell's CLEAR filter
+   * - OUT1 to OUT4
+     - Metal4
+     - bottom edge, below each bit's Q
+
+Layout
+~~~~~~
+
+keep_startup stands at the left end. Four columns follow it in bit order, each a keep_filterK drawn upside down 4 um above its keep_bit, so that the filter's VDDK head faces the bit and its VDD head faces the top. Columns are 6 um apart. VDD runs on a 3 um Metal2 rail above everything and VSS on one below. Each bit's VDD pin reaches the top rail on a Metal3 strap across its own filter, each filter's VDD start route rises to it on Metal2, and each filter's ring drops to the bottom rail on a Metal3 strap in the channel to its left. VDDK leaves the bit's pin on a Metal2 column up to the filter's VDDK head. RST leaves the start-up cell on Metal4 and runs on a Metal3 bus below the VSS rail to each bit's RST pin. Each Q drops on Metal4 to the bottom edge, where its OUT pin is labelled. The start-up cell's VDD and CLEAR pins are its rail and filter networks' start heads, so its VDD leaves on Metal2 to the left and rises to the rail, and CLEAR rises on Metal2 in the gap between the timer and the CLEAR filter and crosses the VDD rail on Metal3.
+
+The bounding box is 684.3 by 249.5 um, 170,769 um2, three times the 50,000 um2 of the area stretch row, which is printed and gates nothing. Most of it is the start-up cell (55,945 um2) and the empty space above the four columns, which are 110 um tall beside the start-up cell's 221.5 um. Folding the start-up cell is issue work for the area budget.
+
+keep_converter passes signoff's drc, lvs (pins, nets and device sizes, with every cell of ours flattened) and pex, the kit's LVS deck, the PCell comparison, and our guard-ring, LU.b and wide-metal checks. The guard-ring check finds the four latches and the start-up cell in it (``LATCH_HOLDERS`` in the Makefile). A bit of the narrowed pull-down fault is a second cell under another name, which draws keep_latch and keep_rc_bit again; ``Layout.write`` writes a cell name once and refuses two different cells under one name.
+
+Thresholds bench
+~~~~~~~~~~~~~~~~
+
+``benches/thresholds.sp`` runs on the extracted keep_converter with each OUT on 100 fF. The reference stimulus sits in series with VDD. CLEAR is high from t = 0, so RST holds every latch clear, and is released at 1 us, 2 us before the ring at 3 us. Per polarity each bit is bisected in log amplitude from 0.6 to 1.6 times its typical threshold in ``benches/converter_typical.sp``, in 7 steps, and a bracket end is simulated only when all 7 steps went one way. A bit set at the lower end prints half that end and a bit clear at the upper end twice it, as in the trip bench. Each transient reads all four bits at the ring start, 15 us after the ring, and 2 us after a closing 1 us CLEAR pulse. After the last bisection every read is compared with the code expected from this run's bisected thresholds, as section Benches below states: a bit counts in codes_wrong when it is set at the ring start or after the closing pulse, or when its late read disagrees with its thresholds or lies between the levels. A bit is not compared at amplitudes inside its last interval, and for a bit outside its bracket only on the side that the bracket end decided. The bench prints every figure that the locked rows name, and transients and time_points.
+
+How a transient runs:
+
+- The operating point comes from nodesets with CLEAR high (the start-up cell settled and every latch clear) at abstol 1 pA, as the cost study found (section Simulation cost of the converter). The reference's nodes take their -40 C values. From them Newton converges directly at all five corners in 16 to 18 iterations. From the 27 C values it needed gmin stepping at -40 C, and at ss_cold_high it landed with the hold timer still running (VT at 1.77 V, TD at 0.13 V), and five of its transients stopped 0.36 to 0.51 us after the ring.
+- The amplitude is set with ``alter`` on the ring source, and the KLU solver runs the transient.
+- KLU keeps the pivots of the transient's first step, whose size follows the print step. At a print step of 0.1 ns those pivots suit only the ring, and one transient took 55,558 Newton iterations in place of 2,117. The print step is therefore 500 ns, the quiet ceiling.
+- Breakpoint trains hold the step to about 20 ns over 800 ns from each CLEAR edge, where RST follows 0.1 to 0.4 us later, and marks every 0.8 ns hold it to 0.2 ns over the first two ring periods. trtol at 20 coarsens only the ring's tail after the marks.
+
+Results at the five corners, from run thresholds_hand: ``signoff sim`` of the thresholds bench on a probe configuration equal to ``studies/converter/thresholds.toml``, with the typical file still holding the hand thresholds of section Threshold hand calculation. Its tt centres are the committed typical file, and the deviations below are taken from them. Every transient of the run reached its end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - T1+ (V)
+     - T2+ (V)
+     - T3+ (V)
+     - T4+ (V)
+     - T1- (V)
+     - T2- (V)
+     - T3- (V)
+     - T4- (V)
+   * - tt
+     - 1.350
+     - 2.217
+     - 3.641
+     - 5.960
+     - 1.749
+     - 2.906
+     - 4.796
+     - 8.016
+   * - ss_cold
+     - 1.480 (+9.6 %)
+     - 2.431 (+9.6 %)
+     - 3.992 (+9.6 %)
+     - 6.534 (+9.6 %)
+     - 1.917 (+9.6 %)
+     - 3.186 (+9.6 %)
+     - 5.258 (+9.6 %)
+     - 8.788 (+9.6 %)
+   * - ff_hot
+     - 1.167 (-13.5 %)
+     - 1.917 (-13.5 %)
+     - 3.124 (-14.2 %)
+     - 5.113 (-14.2 %)
+     - 1.500 (-14.2 %)
+     - 2.493 (-14.2 %)
+     - 4.146 (-13.5 %)
+     - 6.983 (-12.9 %)
+   * - ss_cold_high
+     - 1.480 (+9.6 %)
+     - 2.431 (+9.6 %)
+     - 3.992 (+9.6 %)
+     - 6.534 (+9.6 %)
+     - 1.917 (+9.6 %)
+     - 3.161 (+8.8 %)
+     - 5.258 (+9.6 %)
+     - 8.788 (+9.6 %)
+   * - ff_hot_low
+     - 1.176 (-12.9 %)
+     - 1.917 (-13.5 %)
+     - 3.148 (-13.5 %)
+     - 5.113 (-14.2 %)
+     - 1.500 (-14.2 %)
+     - 2.493 (-14.2 %)
+     - 4.146 (-13.5 %)
+     - 6.983 (-12.9 %)
+
+The thresholds fall on the bisection's grid, which is the same at every corner, so several corners share a value. Over the five corners the adjacent ratios are 1.624 to 1.643 positive and 1.649 to 1.684 negative (limits 1.4 and 2.5), the spans 4.349 to 4.416 and 4.584 to 4.655 (at least 4), the positive-to-negative ratios 0.732 to 0.784 (0.5 to 2), and codes_wrong is 0 at every corner. Every threshold, ratio, span, balance and codes row of the specification therefore holds at the five corners in this run.
+
+Mismatch, from the whole signoff run full1 with the committed typical file: 19 of the 30 samples at tt reached their end without a stop (the other 11 are voided, see below). Over those 19 the mean and 3 sigma of every deviation lie within -2.8 % and +2.5 % of the committed typical (the rows allow 25 %), the adjacent ratios within 1.600 and 1.702 and the spans within 4.349 and 4.691. This is no signoff figure, because the voided samples are left out. One of the 19 (sample 19) read one bit wrong: at Va = -2.94 V bit 4, clear 15 us after the ring, was set 2 us after the closing CLEAR pulse. The same transient run alone leaves bit 4 clear, with a kick of a few millivolts on its latch where RST falls. The codes row is judged at the corners, and this read is listed (keep:bench:thresholds_stops).
+
+Solver check. At tt, the bench with the default solver and alterparam and reset in place of KLU and alter (and otherwise the same deck and typical file) put all 16 bracket ends where the bench puts them (run thresholds_plain2, 23 minutes on one thread, codes_wrong 0). An earlier pair of runs, with a 27.5 us transient and trtol at its default, also agreed on all 16 (thresholds_plain, 27.6 minutes, against the KLU run of the same deck). trtol at 20 moved bit 1's positive bracket at tt down by one interval against that earlier deck.
+
+Why the bench is not in CI. In a whole ``signoff run`` with the bench and the committed typical file (run full1), 44 of its 1,960 transients stopped (2.2 %): in the tt and ff_hot_low runs and in 11 of the 30 samples, one sample alone 16 times. signoff voided those 13 runs, and the spec stage took 939 s on 8 cores. ngspice names the start-up cell's node RS each time, and the timestep falls to 6e-19 s, so no step size helps. The stops come at the start-up cell's RST edges behind the CLEAR edges and in the first ring period. Without the CLEAR trains a fifth to a quarter of the transients stop. With every rppd of RREF an ideal resistor 7 of 120 stopped in place of about a quarter, none of them in the ring (a diagnostic of ideal elements, never a cell). Without the CLEAR trains the default solver stopped as often as KLU (3 of 16 at tt and ss_cold), and so did Gear integration. In sweeps of 120 transients without the trains, vntol at 10 uV, a capacitor of 0.2 pF or 1 pF from RS to VDDS and MP2's well on VDDS left 10 to 31 stops; with the trains, vntol at 10 uV left 5. On eight decks that stopped, rshunt of 1 pS or 10 fS, Gear and a print step of 5 ns or 50 ns each removed the stop from some and not from others. Any ngspice error voids a signoff run, so at 2 % of transients more than a third of the 35 runs of a CI pass fail at random. The bench, its typical file, the two faults and their patches are therefore held in ``studies/converter/thresholds.toml`` and run outside CI, and every row that the bench measures stays pending (keep:bench:thresholds_stops). A fix belongs to the start-up cell, whose reference node RS is the one ngspice cannot hold.
+
+Timing. One thresholds run at tt took 175 s on one thread with two other ngspice runs beside it (56 transients, 33,932 time points; ``signoff sim studies/converter/thresholds.toml thresholds --samples 0 --corner tt``), against the 60 s of the plan. One transient of the same deck takes 1.8 s alone and about 3 s with other runs beside it on this machine, which slows a run as the load grows. At about 2.7 s a transient the 35 runs and the two faults' 10 would add about 55 minutes to CI on 2 cores. The timing row stays listed with that figure (keep:study:converter_timing).
+
+Second simulation
+~~~~~~~~~~~~~~~~~
+
+The committed typical thresholds, the tt centres of run thresholds_hand, are held against the threshold hand calculation of the filter cells (section Threshold hand calculation) with keep_bit's typical trips from the trip bench, within 4 % (``tests/test_converter_thresholds.py``). They lie +0.6 % to +1.4 % above the hand values, the interval of the bisection being 0.77 %. A factor of 2 on one threshold, the two polarities swapped and two bits swapped each fail the test, as does a value just past 4 % in either direction, and a missing or garbled typical file is refused.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Threshold
+     - Hand (V)
+     - Bench at tt (V)
+     - Difference
+   * - T1+
+     - 1.331
+     - 1.350
+     - +1.4 %
+   * - T2+
+     - 2.186
+     - 2.217
+     - +1.4 %
+   * - T3+
+     - 3.590
+     - 3.641
+     - +1.4 %
+   * - T4+
+     - 5.876
+     - 5.960
+     - +1.4 %
+   * - T1-
+     - 1.724
+     - 1.749
+     - +1.4 %
+   * - T2-
+     - 2.865
+     - 2.906
+     - +1.4 %
+   * - T3-
+     - 4.766
+     - 4.796
+     - +0.6 %
+   * - T4-
+     - 7.965
+     - 8.016
+     - +0.6 %
+
+``tests/test_thresholds_bench.py`` runs the bench itself on an ideal stand-in (``tests/cases/converter_ideal.spice``, four behavioural bits whose thresholds are a level over ak and the ring's first peak). It checks that each printed interval holds the stand-in's threshold, the ratios, spans and balances, codes_wrong of 0 and 56 transients; that bits outside their brackets print half or twice their ends, with no code counted wrong; that a bit left set after the closing pulse, a bit set before the ring and an output between the levels are counted; and that a transient ending before its reads, a missing or garbled typical file and a missing cell fail the run.
+
+Faults
+~~~~~~
+
+Both circuit faults are patches in tests/faults/ to the converter's generator, in both views, built with ``make netlists``. narrowed_pulldown draws bit 1 as a second cell, keep_bit_narrowed, with MPD at 0.3/6 um; shorted_filter_resistor shorts RF3 with Metal2 from the VDDK head of keep_filter3 to its VDD start route and writes VDDK3 as VDD, so a3 is 1. Both patched converters pass signoff's drc and lvs. They are [[fault]] entries of ``studies/converter/thresholds.toml``. Neither was run through the bench to its end: in run full1, which listed them, the spec stage voided 13 runs and the run was stopped before its faults stage, so whether signoff counts each as caught is not known. Both stay pending (keep:fault:narrowed_pulldown, keep:fault:shorted_filter_resistor).
 
 Layout checks
 -------------
@@ -757,7 +924,7 @@ Three checks of our own read the built GDS files, never the generator's objects,
 Guard rings
 ~~~~~~~~~~~
 
-Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/checks/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (today ``keep_latch``, ``keep_bit`` and ``keep_startup``, later also ``keep_converter``), and one that holds none fails. ``LATCH_CELLS`` names the cells that count as a latch. Besides ``keep_latch`` it names ``keep_startup`` itself, because every device of the start-up cell sits in a loop that holds state (the reference, the detector with its hysteresis, the timer's snap and the Schmitt trigger), so the check judges every transistor of it.
+Extraction sees nothing wrong with a latch whose ring is missing or cut, so ``make guard-ring`` (``keep/checks/guard_ring.py``) finds every placement of ``keep_latch`` in each layout's hierarchy and judges each transistor in it. Diffusion is first split by its implant, so that a tap butted against a source stays a tap, and each n+ or p+ piece under GatPoly is one device. An NMOS needs a closed p+ ring outside any n-well, and a PMOS a closed ring of n+ taps in the same n-well as the PMOS. A ring is closed when its diffusion, and the Metal1 drawn on that diffusion, both separate every part of the device from the outside. Only Metal1 on the band counts, because the ring's supply net may close a loop around a whole block and hide a cut. The free space is grown by 1 nm before that test, so two sides that touch only at a corner point count as a gap. A ring is named by the cell that draws its Activ, and where several rings hold a device the innermost is named. The layouts in ``LATCH_HOLDERS`` of the Makefile must hold a latch (``keep_latch``, ``keep_bit``, ``keep_startup`` and ``keep_converter``), and one that holds none fails. ``LATCH_CELLS`` names the cells that count as a latch. Besides ``keep_latch`` it names ``keep_startup`` itself, because every device of the start-up cell sits in a loop that holds state (the reference, the detector with its hysteresis, the timer's snap and the Schmitt trigger), so the check judges every transistor of it.
 
 .. list-table::
    :header-rows: 1
@@ -996,6 +1163,9 @@ Every primitive has a demo cell in the signoff configuration. Ten more ringed ar
    * - keep_startup
      - the start-up cell
      - 55945
+   * - keep_converter
+     - the converter
+     - 170769
 
 Parts to be built
 -----------------

@@ -5,7 +5,7 @@ This table keeps the result of the design review of the keep_converter plan. Eac
 
 Rows R1 to R8 and the minor findings come from the design review of the converter plan, under the same headings. Rows R9 to R12 come from the review of the changed plan, which read the requirements, the changed plan, this design page and the latch generator. Row L1 is the latch skew of the architecture, section The bit. Rows S1 to S3 are the cases of the second review, each checked by hand against the plan. All three hold, and their rules are placed in the design, sections Start-up cell, Filter networks and the rail clamp, and Benches.
 
-So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, and the start-up cell keep_startup and its bench. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The last three rows are the corrections after the filter cells and keep_startup landed: the filter bench's operating point, the start-up bench's ceiling and the converter's simulation cost. The cases S1 to S3 stand as pending rows until their tests exist.
+So far the project builds the tech module, the MOS finger arrays with dummies, the p+ and n-well guard rings, the latch pair INV2/INV3, the serpentine resistors, the MIM arrays, the RC networks, the filter cells keep_filter1 to keep_filter4 with the threshold hand calculation, our own layout checks (guard rings, LU.b and wide-metal spacing), the detector bit keep_bit and its trip bench, the start-up cell keep_startup and its bench, and keep_converter with its thresholds bench, which runs outside CI. The trip bench covers R2, R8 and the bracket ends of R7 on the bit, with part of R6 and R11, and gives the timing that R5 and R9 ask for, which does not yet meet the bar. Each row names the run that covers it or the later step of the work order that brings its test. The start-up bench covers the start-up parts of R10, R12, S1 and the CLEAR rejection. The last three rows are the corrections after the filter cells and keep_startup landed: the filter bench's operating point, the start-up bench's ceiling and the converter's simulation cost. The cases S1 to S3 stand as pending rows until their tests exist.
 
 Findings
 --------
@@ -23,7 +23,7 @@ Findings
      - With tauF4 at 100 ns the first lobe's net area passes RF4 at gain 1 and pulls bit 4's positive-to-negative ratio down to 0.44 at tt, below the limit of 0.5.
      - high
      - tauFk is sized so that the low-pass term stays below 5 %, the threshold formula includes that term, and the RST hold grows to at least 10 us (the architecture, section Filter networks).
-     - The formula with its low-pass term: keep/sim/threshold.py against an ngspice run of each filter loaded by RX and CX, within 0.8 % in both polarities (the design, section Threshold hand calculation); a wrong sign of the term is caught at bits 2 to 4 only, a listed miss at bit 1. The tauF term of the drawn filters, 0.08 % to 1.85 % (the design, section Filter cells). Later: the posneg, ratio and span rows at five corners and the 10 us RST hold, with keep_startup and keep_converter, not built yet.
+     - The formula with its low-pass term: keep/sim/threshold.py against an ngspice run of each filter loaded by RX and CX, within 0.8 % in both polarities (the design, section Threshold hand calculation); a wrong sign of the term is caught at bits 2 to 4 only, a listed miss at bit 1. The tauF term of the drawn filters, 0.08 % to 1.85 % (the design, section Filter cells). The posneg, ratio and span rows hold at five corners on the extracted converter, outside CI: positive-to-negative ratios 0.732 to 0.784 (the design, section Converter, run thresholds_hand). The RST hold is covered by R12.
    * - R2, INV1 skewed the wrong way
      - A wide NMOS on VX, which sits at VDDk with 2.6 V of overdrive, pushes Vtrip to 4 V to 6 V and T4 to 35 V to 105 V.
      - high
@@ -33,7 +33,7 @@ Findings
      - A negative hit near bit 2's threshold takes raw VDD to -0.7 V, the cell's hold node empties through the p+ junctions in a raw-VDD n-well, and the restarted hold lets MR clear the code just written.
      - high
      - keep_startup runs from its own filtered rail, its state nodes have no junction to the raw rail, and a second device holds RST low beside its driver: first a resistor, now MNPD, a copy of the reference current, which costs the simulation less (row Converter simulation cost). The thresholds bench reads the code 15 us after the ring, and the glitch bench starts from each code.
-     - Later: the thresholds rows, glitch_hold and glitch_bubbles, with keep_startup and keep_converter, not built yet.
+     - The thresholds bench reads every bit 15 us after the ring and after the closing CLEAR pulse, and codes_wrong is 0 at five corners with rings up to 1.6 times the bit 4 typical of -14.2 V (the design, section Converter, run thresholds_hand, outside CI). Later: glitch_hold and glitch_bubbles, not built yet.
    * - R4, spread budget and combined spread
      - A corner at +22 % and a 3-sigma spread of 4 % pass their rows apart but reach 26 % together, and the first budget already summed to 25 % without the low-pass term or the bisection.
      - high
@@ -43,7 +43,7 @@ Findings
      - About 60 transients a run at 1.2 s to 1.6 s each make 35 runs take 22 to 35 minutes on 2 cores, and faults that re-ran Monte Carlo added about 50 minutes.
      - medium
      - The code read-back uses the bisection transients, each fault names one row, and a thresholds run must take at most 60 s on the extracted keep_bit before the converter is built.
-     - The timing of the extracted keep_bit: 14 transients in about 3 s on one thread, and four bits on one ring at about 1 s a transient (studies/bit, run timing_final). A transient of the extracted filters, bits and start-up cell wired as the converter takes 1.54 s to 1.70 s at tt on one thread, so a run of 56 comes to about 90 s and misses the 60 s bar (studies/converter, run after; keep:study:converter_timing). Later: a recorded whole signoff run with keep_converter, not built yet.
+     - The timing of the extracted keep_bit: 14 transients in about 3 s on one thread, and four bits on one ring at about 1 s a transient (studies/bit, run timing_final). A transient of the extracted filters, bits and start-up cell wired as the converter takes 1.54 s to 1.70 s at tt on one thread, so a run of 56 comes to about 90 s and misses the 60 s bar (studies/converter, run after; keep:study:converter_timing). On the extracted keep_converter one thresholds run took 175 s at tt on one thread, with two other runs beside it (the design, section Converter, Timing), and the bench is held outside CI because about 2 % of its transients stop (keep:bench:thresholds_stops).
    * - R6, bisection resolution
      - Six halvings gave 1.56 % intervals that could not reproduce a typical within 1 %, and a 24-point sweep landed inside the last interval only about 9 % of the time.
      - medium
@@ -53,7 +53,7 @@ Findings
      - A shorted RF3 puts T3 at about 0.22 of its typical, below the bracket, and the failed measure voids the run, which signoff counts as no catch.
      - medium
      - Both bracket ends are tested first. A bit set at the lower end prints half that end, and a bit clear at the upper end prints twice it.
-     - The bench's bracket ends: tests/test_bit_trip.py runs the bench on an ideal stand-in with trips just past and far past both ends, in both polarities, and each prints half or twice its end. Later: the narrowed pull-down and shorted filter resistor faults, each failing its one named row, with keep_converter, not built yet.
+     - The bench's bracket ends: tests/test_bit_trip.py runs the bench on an ideal stand-in with trips just past and far past both ends, in both polarities, and each prints half or twice its end. The thresholds bench on an ideal stand-in of the converter prints half or twice the end for a bit outside its bracket in each polarity, with no code counted wrong (tests/test_thresholds_bench.py). The faults narrowed_pulldown and shorted_filter_resistor are patches to the converter's generator in both views, listed in studies/converter/thresholds.toml and run outside CI: both patched converters pass signoff's drc and lvs, and neither was run through the bench to its end (the design, section Converter, Faults).
    * - R8, no starting state in the thresholds bench
      - With RST low each latch has three DC solutions at the operating point, and a sample that starts set reads set at each bisection step.
      - medium
@@ -63,7 +63,7 @@ Findings
      - Testing both bracket ends before the 7 steps makes 72 transients a run. At 1.2 s each the 35 runs take 25 minutes on 2 cores, the whole run reaches 62 to 73 minutes, and a 1 ms powerup ramp at a 0.1 ns step is about 10 million steps.
      - high
      - A bracket end is simulated only when all 7 steps went the same way (56 transients). The fine step is forced only over the ring, and ramps and tails run at ramp/200 or 20 ns.
-     - The timed keep_bit bench (studies/bit, runs steps_fine and timing_final). The fine step is forced only over the ring, 0.8 ns marks for 38.4 ns with tmax 500 ns, within 0.07 % of 0.2 ns marks. A 1 ms power-up of four bits with the ring takes 494 time points and about 1 s at tmax = ramp / 200. A converter transient with the start-up cell takes 1.54 s to 1.70 s at tt, over the 1 s of the budget (studies/converter; keep:study:converter_timing). Later: a recorded whole signoff run in each step that changes the benches.
+     - The timed keep_bit bench (studies/bit, runs steps_fine and timing_final). The fine step is forced only over the ring, 0.8 ns marks for 38.4 ns with tmax 500 ns, within 0.07 % of 0.2 ns marks. A 1 ms power-up of four bits with the ring takes 494 time points and about 1 s at tmax = ramp / 200. A converter transient with the start-up cell takes 1.54 s to 1.70 s at tt, over the 1 s of the budget (studies/converter; keep:study:converter_timing). The thresholds bench on the extracted converter: 56 transients and 33,932 time points at tt, 175 s on one thread with two other runs beside it; the quiet stretches run at 500 ns, the CLEAR edges under 20 ns trains and the ring at 0.2 ns for two periods (the design, section Converter). Whole signoff run full1 with the bench: 44 of 1,960 transients stopped and 13 of 35 runs were voided, so the bench is held outside CI (keep:bench:thresholds_stops).
    * - R10, start-up rail droop below VPOR
      - A 1.5 pF rail fed through 600 kohm at bcs and drawing 1.5 uA at 125 C sits 0.9 V below VDD. At ff_hot_low with a -10 % step that is 1.77 V, below a 2.0 V VPOR, so RST fires and MR clears every set bit.
      - high
@@ -73,7 +73,7 @@ Findings
      - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
      - medium
      - The planted MPD is 0.3/6 um, about 15 times below a minimum device in W/L, so it loses to MP3 near the peak of VDD1. The drawn MPD stays as the design needs it.
-     - keep_bit's trip bench on the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners, past 25 % and inside the bracket (studies/bit, run narrowed). Later: the [[fault]] on spread_bit1_pos with keep_converter (work order 5), not built yet.
+     - keep_bit's trip bench on the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners, past 25 % and inside the bracket (studies/bit, run narrowed). The fault narrowed_pulldown on the converter: a patch to the converter's generator in both views (bit 1 drawn as keep_bit_narrowed), which passes signoff's drc and lvs and is listed in studies/converter/thresholds.toml; it was not run through the bench to its end, because the bench is held outside CI (keep:bench:thresholds_stops).
    * - R12, start-up hold between 10 us and 30 us
      - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
      - medium
@@ -117,14 +117,14 @@ Findings
      - Holds for the plan (hand check below). No row sees it because the benches drive VDD from an ideal source.
 
        The ladder is lowered as far as the ratio and span rows allow, the datasheet gives a minimum clamp voltage per bit, and all codes are checked once with that clamp (the design, section Filter networks and the rail clamp). With the prototype's trip, the earlier figure, bits 3 and 4 still could not set behind an 8 V clamp. With the landed bit (1.1985 V) bit 3 needs a clamp of at least 7.6 V and bit 4 one of 10.1 V, so behind 8 V only bit 4 stays out of reach (the design, section Filter networks and the rail clamp). Not built yet, and pending.
-     - The ladder: the filter cells, ak within 0.62 % of 0.9 / 1.65^(k - 1) at every corner after extraction (the design, section Filter cells). Later: the clamped check once outside CI with the stimulus study, with keep_converter, and the clamp table in the datasheet, not built yet.
+     - The ladder: the filter cells, ak within 0.62 % of 0.9 / 1.65^(k - 1) at every corner after extraction (the design, section Filter cells), and the ratio and span rows on the extracted converter at five corners, outside CI: adjacent ratios 1.624 to 1.684 and spans 4.349 to 4.655 (the design, section Converter, run thresholds_hand). Later: the clamped check once outside CI with the stimulus study, and the clamp table in the datasheet, not built yet.
    * - S3, wrong codes that are thermometer codes
      - At ss_cold a ring of 0.9 T4 sets bits 1 to 3 and a later lobe or a spurious RST clears some of them, leaving 0011 or 0000, which codes_wrong accepts as thermometer codes.
      - medium
      - Holds for the plan. codes_wrong checks only the form of the code, and bit 3's bisection stops at 1.6 T3 = 0.86 T4 (0.97 T4 with the ladder of S2). The sweep at three corners leaves 16 of the 40 corner thresholds unconfirmed, and no read follows a CLEAR.
 
        Each code is compared with the code expected from that run's bisected thresholds. Each differing bit counts, and so does a bit left after a final CLEAR. The code is also read at the start of the ring, and the coarse sweep runs at all five corners (the design, section Benches). Not built yet, and pending.
-     - Later: codes_wrong in the thresholds bench with keep_converter, and the five-corner sweep when the corners are closed, not built yet.
+     - codes_wrong in the thresholds bench compares every read bit by bit with the run's own bisected thresholds, with reads at the ring start and 2 us after a closing 1 us CLEAR pulse: 0 at five corners on the extracted converter, outside CI (the design, section Converter, run thresholds_hand). tests/test_thresholds_bench.py shows a bit left set after the pulse, a bit set before the ring and an output between the levels counted. Later: the five-corner sweep, not built yet.
    * - Cpk, parasitic load on each VDDk (correction after the first primitives landed)
      - Cpk was budgeted at about 2 % of ak. At a1 = 0.9 the C2 of bit 1 is small, and a few tenths of a picofarad on VDD1 would pull a1 down by several per cent.
      - medium

@@ -5,6 +5,7 @@ from pathlib import Path
 
 from keep import demo
 from keep.blocks.bit import Bit
+from keep.blocks.converter import Converter
 from keep.blocks.latch import Latch
 from keep.blocks.rc import FILTERS, bit_rc, filter_network
 from keep.blocks.startup import Startup
@@ -70,6 +71,7 @@ def cells():
         makers[f"keep_filter{bit}"] = lambda bit=bit: parts(filter_network(bit))
     makers["keep_bit"] = lambda: parts(Bit())
     makers["keep_startup"] = lambda: parts(Startup())
+    makers["keep_converter"] = lambda: parts(Converter())
     return makers
 
 

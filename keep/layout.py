@@ -57,6 +57,33 @@ def square(x, y, size, grid):
     return Box(x0, y0, x0 + size, y0 + size)
 
 
+def unique_cells(top):
+    """top's cells below it, each name once. Two generator objects may draw the same child under
+    one name (a bit and its copy each draw keep_latch); they must then be equal."""
+    found = {}
+    waiting = [reference.cell for reference in top.references]
+    while waiting:
+        cell = waiting.pop()
+        known = found.get(cell.name)
+        if known is None:
+            found[cell.name] = cell
+            waiting.extend(reference.cell for reference in cell.references)
+        elif known is not cell and signature(known) != signature(cell):
+            raise LayoutError(f"{top.name}: two different cells are named {cell.name}")
+    # gdstk keeps one cell a name, in its own order
+    return top.dependencies(True)
+
+
+def signature(cell):
+    """Polygons, labels and references of one cell, in a comparable form."""
+    polygons = sorted((polygon.layer, polygon.datatype, tuple(map(tuple, polygon.points.round(4).tolist())))
+                      for polygon in cell.polygons)
+    labels = sorted((label.text, label.layer, label.texttype, tuple(label.origin)) for label in cell.labels)
+    references = sorted((reference.cell.name, tuple(reference.origin), reference.x_reflection)
+                        for reference in cell.references)
+    return polygons, labels, references
+
+
 class Layout:
     def __init__(self, name, kit="ihp-sg13g2"):
         self.tech = tech(kit)
@@ -91,9 +118,10 @@ class Layout:
         self.cell.add(gdstk.Label(net, centre, layer=number, texttype=datatype))
         self.pins.setdefault(net, []).append((metal, box))
 
-    def place(self, child, x, y):
+    def place(self, child, x, y, mirror=False):
+        """child with its origin at (x, y); mirror flips it top to bottom (y to -y) first."""
         self._check_grid(x, y)
-        self.cell.add(gdstk.Reference(child.cell, (x / 1000, y / 1000)))
+        self.cell.add(gdstk.Reference(child.cell, (x / 1000, y / 1000), x_reflection=mirror))
         self.children.append((child, x, y))
 
     def shapes(self, layer):
@@ -114,5 +142,5 @@ class Layout:
         if self.placed_only:
             raise LayoutError(f"{self.name} is not written as a cell of its own: {self.placed_only}")
         library = gdstk.Library(unit=1e-6, precision=1e-9)
-        library.add(self.cell, *self.cell.dependencies(True))
+        library.add(self.cell, *unique_cells(self.cell))
         library.write_gds(str(path), timestamp=GDS_DATE)

@@ -156,9 +156,11 @@ def draw(cell):
     top_of_tracks = track[TRACK_ORDER[-1]] + TRACK_GAP
     x = row_left
     pins = {}
+    rings = {}
     for label in ABOVE:
         if label in cell.resistors:
             shifted = place_serpentine(label, x, lambda box: top_of_tracks - box.y0, "bottom")
+            rings[label] = shifted
             x = shifted.x1 + PASSIVE_GAP
             continue
         network = cell.networks[label]
@@ -172,12 +174,14 @@ def draw(cell):
         shifted, dx, dy = place_passive(network.layout, ring, x, lambda box: top_of_tracks - box.y0, planned)
         if start in ("VDD", "CLEAR"):
             pins[start] = network.start_pad.shift(dx, dy)
+        rings[label] = shifted
         x = shifted.x1 + PASSIVE_GAP
 
     below = -RAIL - PASSIVE_GAP
     x = row_left
     for label in BELOW:
         shifted = place_serpentine(label, x, lambda box: below - box.y1, "top")
+        rings[label] = shifted
         x = shifted.x1 + PASSIVE_GAP
 
     boxes = wiring.draw_tracks()
@@ -188,5 +192,5 @@ def draw(cell):
     layout.pin("CLEAR", "Metal1", pins["CLEAR"])
     rst = boxes["RST", track["RST"]]
     layout.pin("RST", "Metal3", Box(rst.x1 - 400, rst.y0, rst.x1, rst.y1))
-    cell.tiles, cell.track = tiles, track
+    cell.tiles, cell.track, cell.rings = tiles, track, rings
     return layout

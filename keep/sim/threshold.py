@@ -13,6 +13,7 @@ from keep.sim import hand, spice
 
 ROOT = Path(__file__).resolve().parents[2]
 TYPICAL = ROOT / "benches" / "bit_typical.sp"
+CONVERTER_TYPICAL = ROOT / "benches" / "converter_typical.sp"
 COMMAND = "keep.sim.threshold"
 
 # Reference stimulus: the benches write pi f / Q = 2.618e7 as 2.62e7, and so do we
@@ -200,9 +201,70 @@ def filter_inputs(bit):
 
 def read_typical(path=TYPICAL):
     """{+1: V, -1: V}, the typical trips of keep_bit from the .csparam lines of path."""
+    found = read_csparams(path, "typical trips")
+    trips = {}
+    for polarity, name in TRIP_NAMES.items():
+        if name not in found:
+            raise ThresholdError(f"{path}: no .csparam {name}")
+        trips[polarity] = found[name]
+    return trips
+
+
+def converter_name(bit, polarity):
+    return f"bit{bit}_{'pos' if polarity > 0 else 'neg'}_typical"
+
+
+def read_converter_typical(path=CONVERTER_TYPICAL):
+    """{(bit, polarity): V}, the typical thresholds of keep_converter from the .csparam lines of path."""
+    found = read_csparams(path, "typical thresholds")
+    levels = {}
+    for bit in sorted(rc.FILTERS):
+        for polarity in POLARITIES:
+            name = converter_name(bit, polarity)
+            if name not in found:
+                raise ThresholdError(f"{path}: no .csparam {name}")
+            levels[bit, polarity] = found[name]
+    unknown = sorted(set(found) - {converter_name(bit, polarity) for bit, polarity in levels})
+    if unknown:
+        raise ThresholdError(f"{path}: unknown .csparam {', '.join(unknown)}")
+    return levels
+
+
+def converter_thresholds(trips):
+    """{(bit, polarity): Tk in V} by hand, from keep_bit's trips and the sized filters."""
+    tau_x = bit_values()["tau"]
+    levels = {}
+    for bit in sorted(rc.FILTERS):
+        values = filter_values(bit)
+        for polarity in POLARITIES:
+            levels[bit, polarity] = threshold(trips[polarity], values["a"], values["tau"], tau_x, polarity)
+    return levels
+
+
+def compare_thresholds(simulated, computed, tolerance):
+    """Relative difference of each simulated threshold from its hand value; every key of the hand
+    values must be simulated, and a MismatchError names each one past the tolerance."""
+    missing = sorted(set(computed) - set(simulated))
+    if missing:
+        raise ThresholdError(f"no simulated threshold for {missing}")
+    differences, failures = {}, []
+    for key in sorted(computed):
+        bit, polarity = key
+        try:
+            differences[key] = hand.compare(f"bit {bit} threshold at {'+' if polarity > 0 else '-'}Va",
+                                            simulated[key], computed[key], tolerance)
+        except hand.MismatchError as error:
+            failures.append(str(error))
+    if failures:
+        raise hand.MismatchError("; ".join(failures))
+    return differences
+
+
+def read_csparams(path, what):
+    """{name: positive number} of the .csparam lines of path; comments and blank lines aside."""
     path = Path(path)
     if not path.is_file():
-        raise ThresholdError(f"typical trips file {path} not found")
+        raise ThresholdError(f"{what} file {path} not found")
     pattern = re.compile(r"^\.csparam\s+(\w+)\s*=\s*(\S+)$", re.IGNORECASE)
     found = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
@@ -221,13 +283,7 @@ def read_typical(path=TYPICAL):
             raise ThresholdError(f"{path}:{number}: {name} = {value!r} is not a number") from None
         if not math.isfinite(found[name]) or found[name] <= 0:
             raise ThresholdError(f"{path}:{number}: {name} = {value!r} must be a positive number")
-
-    trips = {}
-    for polarity, name in TRIP_NAMES.items():
-        if name not in found:
-            raise ThresholdError(f"{path}: no .csparam {name}")
-        trips[polarity] = found[name]
-    return trips
+    return found
 
 
 # Bench
@@ -305,12 +361,12 @@ def main(argv=None):
 
 def converter_table(trips):
     """Tk by hand from ak and tauFk of the sized filters, with the Cpk of the extracted cells."""
-    tau_x = bit_values()["tau"]
+    levels = converter_thresholds(trips)
     lines = ["| bit | ak | tauFk (ns) | Tk positive (V) | Tk negative (V) |", "|---|---|---|---|---|"]
     for bit in sorted(rc.FILTERS):
         values = filter_values(bit)
-        levels = [threshold(trips[polarity], values["a"], values["tau"], tau_x, polarity) for polarity in POLARITIES]
-        lines.append(f"| {bit} | {values['a']:.4f} | {values['tau'] * 1e9:.0f} | {levels[0]:.3f} | {levels[1]:.3f} |")
+        lines.append(f"| {bit} | {values['a']:.4f} | {values['tau'] * 1e9:.0f} | {levels[bit, 1]:.3f} | "
+                     f"{levels[bit, -1]:.3f} |")
     return "\n".join(lines)
 
 

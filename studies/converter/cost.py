@@ -94,14 +94,7 @@ class StudyError(RuntimeError):
 
 def hand_thresholds():
     """{(bit, polarity): Tk in V} of the threshold hand calculation."""
-    trips = threshold.read_typical()
-    tau_x = threshold.bit_values()["tau"]
-    found = {}
-    for bit in BITS:
-        values = threshold.filter_values(bit)
-        for polarity in threshold.POLARITIES:
-            found[bit, polarity] = threshold.threshold(trips[polarity], values["a"], values["tau"], tau_x, polarity)
-    return found
+    return threshold.converter_thresholds(threshold.read_typical())
 
 
 def amplitude(thresholds, polarity, below):

@@ -106,3 +106,22 @@ Both diagnostics hold ideal elements and are never cells to sign off. The bits' 
 Each run folder holds results.md, results.json, the netlists it ran and every deck and log. Tests: `python -m pytest studies/converter`.
 
 Not run: the budget at other corners than tt (the sweeps ran at 8 runs at a time, 1.5 to 2.0 s a transient, and are no timing); a whole thresholds run of 56 transients in one ngspice run, which is issue work for keep_converter's bench.
+
+## Thresholds bench
+
+keep_converter's thresholds bench, `benches/thresholds.sp`, runs outside CI from its own configuration, `thresholds.toml` in this folder, which includes the locked specification and lists keep_converter, the bench and the two circuit faults:
+
+    signoff sim studies/converter/thresholds.toml thresholds --samples 0
+    signoff run studies/converter/thresholds.toml --only spec,faults
+
+The design page gives the bench, its settings and the results by corner (section Converter). About 2 % of its transients stop with 'timestep too small' at the start-up cell's node RS, which voids a signoff run, so it is not in CI (keep:bench:thresholds_stops).
+
+| Run | What | Command |
+|---|---|---|
+| thresholds_hand | the bench at five corners, with the typical file holding the hand thresholds | `signoff sim` of the bench on a probe configuration equal to thresholds.toml, `--samples 0` |
+| thresholds_plain | an earlier deck (CLEAR released at 6 us, ring at 8 us, trtol at its default) with the default solver and alterparam and reset, at tt, against the same deck with KLU and alter | the same, `--corner tt` |
+| thresholds_plain2 | the committed deck with the default solver and alterparam and reset, at tt | the same, `--corner tt` |
+| full1 | a whole `signoff run signoff/converter.toml` with the bench and the faults listed there | `signoff run signoff/converter.toml` |
+| stop sweeps | single transients at 24 amplitudes (each threshold at 0.7, 1.0 and 1.5 times, both polarities) at five corners, 120 a setting, with and without the CLEAR trains and with each change of the table in the design page | probe scripts, not kept |
+
+The probe configuration, the sweep scripts and their run folders are not committed.
