@@ -860,7 +860,7 @@ Mismatch, from the whole signoff run full1 with the committed typical file: 19 o
 
 Solver check. At tt, the bench with the default solver and alterparam and reset in place of KLU and alter (and otherwise the same deck and typical file) put all 16 bracket ends where the bench puts them (run thresholds_plain2, 23 minutes on one thread, codes_wrong 0). An earlier pair of runs, with a 27.5 us transient and trtol at its default, also agreed on all 16 (thresholds_plain, 27.6 minutes, against the KLU run of the same deck). trtol at 20 moved bit 1's positive bracket at tt down by one interval against that earlier deck.
 
-Why the bench is not in CI. In a whole ``signoff run`` with the bench and the committed typical file (run full1), 44 of its 1,960 transients stopped (2.2 %): in the tt and ff_hot_low runs and in 11 of the 30 samples, one sample alone 16 times. signoff voided those 13 runs, and the spec stage took 939 s on 8 cores. ngspice names the start-up cell's node RS each time, and the timestep falls to 6e-19 s, so no step size helps. The stops come at the start-up cell's RST edges behind the CLEAR edges and in the first ring period. Without the CLEAR trains a fifth to a quarter of the transients stop. With every rppd of RREF an ideal resistor 7 of 120 stopped in place of about a quarter, none of them in the ring (a diagnostic of ideal elements, never a cell). Without the CLEAR trains the default solver stopped as often as KLU (3 of 16 at tt and ss_cold), and so did Gear integration. In sweeps of 120 transients without the trains, vntol at 10 uV, a capacitor of 0.2 pF or 1 pF from RS to VDDS and MP2's well on VDDS left 10 to 31 stops; with the trains, vntol at 10 uV left 5. On eight decks that stopped, rshunt of 1 pS or 10 fS, Gear and a print step of 5 ns or 50 ns each removed the stop from some and not from others. Any ngspice error voids a signoff run, so at 2 % of transients more than a third of the 35 runs of a CI pass fail at random. The bench, its typical file, the two faults and their patches are therefore held in ``studies/converter/thresholds.toml`` and run outside CI, and every row that the bench measures stays pending (keep:bench:thresholds_stops). A fix belongs to the start-up cell, whose reference node RS is the one ngspice cannot hold.
+Why the bench is not in CI. In a whole ``signoff run`` with the bench and the committed typical file (run full1), 44 of its 1,960 transients stopped (2.2 %): in the tt and ff_hot_low runs and in 11 of the 30 samples, one sample alone 16 times. signoff voided those 13 runs, and the spec stage took 939 s on 8 cores. ngspice names the start-up cell's node RS each time, and the timestep falls to 6e-19 s, so no step size helps. The stops come at the start-up cell's RST edges behind the CLEAR edges and in the first ring period. Without the CLEAR trains a fifth to a quarter of the transients stop. With every rppd of RREF an ideal resistor 7 of 120 stopped in place of about a quarter, none of them in the ring (a diagnostic of ideal elements, never a cell). Without the CLEAR trains the default solver stopped as often as KLU (3 of 16 at tt and ss_cold), and so did Gear integration. In sweeps of 120 transients without the trains, vntol at 10 uV, a capacitor of 0.2 pF or 1 pF from RS to VDDS, MP2's well on VDDS, 20 pF more on VDDS and 50 kohm in series with the RST driver left 10 to 31 stops (the added elements were ideal and only in the probe netlists); with the trains, vntol at 10 uV left 5. On eight decks that stopped, rshunt of 1 pS or 10 fS, Gear and a print step of 5 ns or 50 ns each removed the stop from some and not from others. Any ngspice error voids a signoff run, so at 2 % of transients more than a third of the 35 runs of a CI pass fail at random. The bench, its typical file, the two faults and their patches are therefore held in ``studies/converter/thresholds.toml`` and run outside CI, and every row that the bench measures stays pending (keep:bench:thresholds_stops). A fix belongs to the start-up cell, whose reference node RS is the one ngspice cannot hold.
 
 Timing. One thresholds run at tt took 175 s on one thread with two other ngspice runs beside it (56 transients, 33,932 time points; ``signoff sim studies/converter/thresholds.toml thresholds --samples 0 --corner tt``), against the 60 s of the plan. One transient of the same deck takes 1.8 s alone and about 3 s with other runs beside it on this machine, which slows a run as the load grows. At about 2.7 s a transient the 35 runs and the two faults' 10 would add about 55 minutes to CI on 2 cores. The timing row stays listed with that figure (keep:study:converter_timing).
 
