@@ -914,7 +914,7 @@ The committed typical thresholds, the tt centres of run thresholds_hand, are hel
 Faults
 ~~~~~~
 
-Both circuit faults are patches in tests/faults/ to the converter's generator, in both views, built with ``make netlists``. narrowed_pulldown draws bit 1 as a second cell, keep_bit_narrowed, with MPD at 0.3/6 um; shorted_filter_resistor shorts RF3 with Metal2 from the VDDK head of keep_filter3 to its VDD start route and writes VDDK3 as VDD, so a3 is 1. Both patched converters pass signoff's drc and lvs. They are [[fault]] entries of ``studies/converter/thresholds.toml``. Neither was run through the bench to its end: in run full1, which listed them, the spec stage voided 13 runs and the run was stopped before its faults stage, so whether signoff counts each as caught is not known. Both stay pending (keep:fault:narrowed_pulldown, keep:fault:shorted_filter_resistor).
+Both circuit faults are patches in tests/faults/ to the converter's generator, in both views, built with ``make netlists``. narrowed_pulldown draws bit 1 as a second cell, keep_bit_narrowed, with MPD at 0.3/6 um; shorted_filter_resistor shorts RF3 with Metal2 from the VDDK head of keep_filter3 to its VDD start route and writes VDDK3 as VDD, so a3 is 1. Both patched converters pass signoff's drc and lvs. They are [[fault]] entries of ``studies/converter/thresholds.toml``. signoff's faults check was not run on them: in run full1, which listed them, the spec stage voided 13 runs and the run was stopped before its faults stage. Each patched copy was instead run through the bench with ``signoff sim`` at ss_cold and ff_hot (run faults_sim). With narrowed_pulldown, spread_bit1_pos misses at both, +52.2 % and +47.6 %, and ratio_21_pos with it (1.18 and 0.96). With shorted_filter_resistor, ratio_32_pos misses at ss_cold (0.446), and ratio_43_pos with it (5.97); at ff_hot a stop voided the run. Both stay pending until the bench is in CI (keep:fault:narrowed_pulldown, keep:fault:shorted_filter_resistor).
 
 Layout checks
 -------------

@@ -53,7 +53,7 @@ Findings
      - A shorted RF3 puts T3 at about 0.22 of its typical, below the bracket, and the failed measure voids the run, which signoff counts as no catch.
      - medium
      - Both bracket ends are tested first. A bit set at the lower end prints half that end, and a bit clear at the upper end prints twice it.
-     - The bench's bracket ends: tests/test_bit_trip.py runs the bench on an ideal stand-in with trips just past and far past both ends, in both polarities, and each prints half or twice its end. The thresholds bench on an ideal stand-in of the converter prints half or twice the end for a bit outside its bracket in each polarity, with no code counted wrong (tests/test_thresholds_bench.py). The faults narrowed_pulldown and shorted_filter_resistor are patches to the converter's generator in both views, listed in studies/converter/thresholds.toml and run outside CI: both patched converters pass signoff's drc and lvs, and neither was run through the bench to its end (the design, section Converter, Faults).
+     - The bench's bracket ends: tests/test_bit_trip.py runs the bench on an ideal stand-in with trips just past and far past both ends, in both polarities, and each prints half or twice its end. The thresholds bench on an ideal stand-in of the converter prints half or twice the end for a bit outside its bracket in each polarity, with no code counted wrong (tests/test_thresholds_bench.py). The faults narrowed_pulldown and shorted_filter_resistor are patches to the converter's generator in both views, listed in studies/converter/thresholds.toml and run outside CI: both patched converters pass signoff's drc and lvs, and through the bench at ss_cold each fails its one row, spread_bit1_pos at +52.2 % and ratio_32_pos at 0.446 (the design, section Converter, Faults, run faults_sim).
    * - R8, no starting state in the thresholds bench
      - With RST low each latch has three DC solutions at the operating point, and a sample that starts set reads set at each bisection step.
      - medium
@@ -73,7 +73,7 @@ Findings
      - A minimum NMOS (0.3/0.45 um) still carries 10 to 16 times the current of MP3 at every corner, so a narrowed MPD sets bit 1 within a few per cent of T1 and spread_bit1_pos passes.
      - medium
      - The planted MPD is 0.3/6 um, about 15 times below a minimum device in W/L, so it loses to MP3 near the peak of VDD1. The drawn MPD stays as the design needs it.
-     - keep_bit's trip bench on the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners, past 25 % and inside the bracket (studies/bit, run narrowed). The fault narrowed_pulldown on the converter: a patch to the converter's generator in both views (bit 1 drawn as keep_bit_narrowed), which passes signoff's drc and lvs and is listed in studies/converter/thresholds.toml; it was not run through the bench to its end, because the bench is held outside CI (keep:bench:thresholds_stops).
+     - keep_bit's trip bench on the schematic bit with MPD at 0.3/6 um reads +31.6 % to +45.4 % at the five corners, past 25 % and inside the bracket (studies/bit, run narrowed). The fault narrowed_pulldown on the converter: a patch to the converter's generator in both views (bit 1 drawn as keep_bit_narrowed), which passes signoff's drc and lvs and is listed in studies/converter/thresholds.toml; through the bench it misses spread_bit1_pos at +52.2 % (ss_cold) and +47.6 % (ff_hot), outside CI (the design, section Converter, Faults, run faults_sim).
    * - R12, start-up hold between 10 us and 30 us
      - A 10 us hold at the fast end becomes 29.9 us at ss_cold, and the cell's own rail adds 0.9 to 1.3 us on a 1 us ramp, so RST falls 31 us after the ramp, past the 30 us rule.
      - medium

@@ -122,6 +122,7 @@ The design page gives the bench, its settings and the results by corner (section
 | thresholds_plain | an earlier deck (CLEAR released at 6 us, ring at 8 us, trtol at its default) with the default solver and alterparam and reset, at tt, against the same deck with KLU and alter | the same, `--corner tt` |
 | thresholds_plain2 | the committed deck with the default solver and alterparam and reset, at tt | the same, `--corner tt` |
 | full1 | a whole `signoff run signoff/converter.toml` with the bench and the faults listed there | `signoff run signoff/converter.toml` |
+| faults_sim | each fault patch applied to a clone, built, and the bench run at ss_cold and ff_hot | `signoff sim studies/converter/thresholds.toml thresholds --samples 0 --corner ss_cold` in the clone, and `--corner ff_hot` |
 | stop sweeps | single transients at 24 amplitudes (each threshold at 0.7, 1.0 and 1.5 times, both polarities) at five corners, 120 a setting, with and without the CLEAR trains and with each change of the table in the design page | probe scripts, not kept |
 
 The probe configuration, the sweep scripts and their run folders are not committed.
