@@ -41,6 +41,10 @@ class Box:
     def union(self, other):
         return Box(min(self.x0, other.x0), min(self.y0, other.y0), max(self.x1, other.x1), max(self.y1, other.y1))
 
+    @property
+    def centre(self):
+        return (self.x0 + self.x1) // 2, (self.y0 + self.y1) // 2
+
     def contains(self, other):
         return self.x0 <= other.x0 and self.y0 <= other.y0 and self.x1 >= other.x1 and self.y1 >= other.y1
 
@@ -60,16 +64,18 @@ def square(x, y, size, grid):
 def unique_cells(top):
     """top's cells below it, each name once. Two generator objects may draw the same child under
     one name (a bit and its copy each draw keep_latch); they must then be equal."""
-    found = {}
+    found, walked = {}, set()
     waiting = [reference.cell for reference in top.references]
     while waiting:
         cell = waiting.pop()
-        known = found.get(cell.name)
-        if known is None:
-            found[cell.name] = cell
-            waiting.extend(reference.cell for reference in cell.references)
-        elif known is not cell and signature(known) != signature(cell):
+        if id(cell) in walked:
+            continue
+        walked.add(id(cell))
+        known = found.setdefault(cell.name, cell)
+        if known is not cell and signature(known) != signature(cell):
             raise LayoutError(f"{top.name}: two different cells are named {cell.name}")
+        # the children of an equal copy are walked too, since a signature names them only
+        waiting.extend(reference.cell for reference in cell.references)
     # gdstk keeps one cell a name, in its own order
     return top.dependencies(True)
 

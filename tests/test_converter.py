@@ -94,3 +94,19 @@ def test_written_converter_reads_back_with_every_pin_label(converter, tmp_path):
     assert len(names) == len(set(names))
     top = next(cell for cell in library.cells if cell.name == "keep_converter")
     assert sorted(label.text for label in top.labels) == sorted(PORTS)
+
+
+def test_a_difference_below_two_equal_parents_is_refused():
+    top = Layout("test_top")
+    for size in (500, 600):
+        leaf = Layout("test_leaf")
+        leaf.rect("Metal1", Box(0, 0, size, 500))
+        parent = Layout("test_parent")
+        parent.place(leaf, 0, 0)
+        top.place(parent, 0, 0)
+    with pytest.raises(LayoutError, match="two different cells are named test_leaf"):
+        unique_cells(top.cell)
+
+
+def test_box_centre():
+    assert Box(0, 10, 100, 31).centre == (50, 20)

@@ -12,7 +12,6 @@ from keep.layout import Box, Layout, LayoutError
 from keep.primitives.route import via_stack
 
 CHANNEL = 6000
-RING_WIDTH = 300
 FILTER_GAP = 4000
 RAIL_WIDTH = 3000
 LINE = 300
@@ -31,10 +30,6 @@ FILTER_VDD_X = 14000
 # vias between a rail and a strap or pin
 RAIL_VIAS = 3
 RAIL_VIA_PITCH = 800
-
-
-def centre(box):
-    return (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2
 
 
 def pin_box(cell_layout, net):
@@ -56,6 +51,11 @@ def draw(cell):
 
     def horizontal(metal, y, x0, x1):
         return line(metal, x0, y - half, x1, y + half)
+
+    def down_to_vss(pin):
+        """Metal1 from a VSS pin down to the rail, with a via stack onto it."""
+        line("Metal1", pin.x0, vss_rail.y0, pin.x1, pin.y0)
+        via_stack(layout, *Box(pin.x0, vss_rail.y0, pin.x1, vss_rail.y1).centre, "Metal1", "Metal2")
 
     def rail_vias(x, y, lower, upper):
         """A short row of via stacks on a rail, centred on x."""
@@ -106,25 +106,23 @@ def draw(cell):
 
     # start-up cell: VSS down to the rail, VDD out to the left and up, RST down to the bus,
     # CLEAR up through the gap between its timer and its CLEAR filter
-    _, box = pin_box(startup, "VSS")
-    line("Metal1", box.x0, vss_rail.y0, box.x1, box.y0)
-    via_stack(layout, *centre(Box(box.x0, vss_rail.y0, box.x1, vss_rail.y1)), "Metal1", "Metal2")
+    down_to_vss(pin_box(startup, "VSS")[1])
 
     _, box = pin_box(startup, "VDD")
-    x, y = centre(box)
+    x, y = box.centre
     via_stack(layout, x, y, "Metal1", "Metal2")
     riser = left_edge + CHANNEL // 2
     horizontal("Metal2", y, riser - half, x)
     vertical("Metal2", riser, y - half, vdd_rail.y0)
 
     _, box = pin_box(startup, "RST")
-    rst_x, y = centre(box)
+    rst_x, y = box.centre
     via_stack(layout, rst_x, y, "Metal3", "Metal4")
     vertical("Metal4", rst_x, RST_Y, y)
     via_stack(layout, rst_x, RST_Y, "Metal3", "Metal4")
 
     _, box = pin_box(startup, "CLEAR")
-    x, y = centre(box)
+    x, y = box.centre
     rings = cell.startup.rings
     clear_x = (rings["TIMER"].x1 + rings["FILTER"].x0) // 2
     via_stack(layout, x, y, "Metal1", "Metal2")
@@ -142,10 +140,7 @@ def draw(cell):
         filter_cell = cell.filters[bit].layout
 
         # bit VSS: Metal1 from its pin down to the rail
-        _, box = pin_box(bit_cell, "VSS")
-        box = in_bit(bit, box)
-        line("Metal1", box.x0, vss_rail.y0, box.x1, box.y0)
-        via_stack(layout, *centre(Box(box.x0, vss_rail.y0, box.x1, vss_rail.y1)), "Metal1", "Metal2")
+        down_to_vss(in_bit(bit, pin_box(bit_cell, "VSS")[1]))
 
         # bit RST: Metal3 from its pin down to the bus
         _, box = pin_box(bit_cell, "RST")
@@ -155,7 +150,7 @@ def draw(cell):
 
         # bit Q: Metal4 to the bottom edge, the OUT pin there
         _, box = pin_box(bit_cell, "Q")
-        x, y = centre(in_bit(bit, box))
+        x, y = in_bit(bit, box).centre
         via_stack(layout, x, y, "Metal3", "Metal4")
         vertical("Metal4", x, BOTTOM, y)
         layout.pin(f"OUT{bit}", "Metal4", Box(x - half, BOTTOM, x + half, BOTTOM + PIN_LENGTH))
@@ -163,7 +158,7 @@ def draw(cell):
         # bit VDD: a Metal3 strap from its pin to the VDD rail
         _, box = pin_box(bit_cell, "VDD")
         box = in_bit(bit, box)
-        x, y = centre(box)
+        x, y = box.centre
         via_stack(layout, x, y, "Metal1", "Metal3")
         vertical("Metal3", x, y, vdd_y)
         rail_vias(x, vdd_y, "Metal2", "Metal3")
@@ -175,7 +170,7 @@ def draw(cell):
         via_stack(layout, x, y, "Metal1", "Metal2")
         _, head = pin_box(filter_cell, "VDDK")
         head = in_filter(bit, head)
-        head_x, head_y = centre(head)
+        head_x, head_y = head.centre
         vertical("Metal2", x, y, head_y + half)
         horizontal("Metal2", head_y, head_x, x + half)
         via_stack(layout, head_x, head_y, "Metal1", "Metal2")
@@ -184,7 +179,7 @@ def draw(cell):
         _, head = pin_box(filter_cell, "VDD")
         head = in_filter(bit, head)
         x = column["x"] + FILTER_VDD_X
-        head_x, head_y = centre(head)
+        head_x, head_y = head.centre
         via_stack(layout, head_x, head_y, "Metal1", "Metal2")
         horizontal("Metal2", head_y, head_x, x + half)
         vertical("Metal2", x, head_y - half, vdd_rail.y0)
@@ -192,7 +187,7 @@ def draw(cell):
         # filter VSS: a Metal3 strap in the channel from the rail to the ring's left side
         ring = in_filter(bit, cell.filters[bit].ring.outer)
         strap_x = column["left"] - CHANNEL // 2
-        ring_x = ring.x0 + RING_WIDTH // 2
+        ring_x = ring.x0 + cell.filters[bit].ring.width // 2
         ring_y = (ring.y0 + ring.y1) // 2
         via_stack(layout, ring_x, ring_y, "Metal1", "Metal3")
         horizontal("Metal3", ring_y, strap_x - half, ring_x)

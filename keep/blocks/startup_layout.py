@@ -122,21 +122,18 @@ def draw(cell):
         layout.rect("Via3", square(x, target, cut, step))
         wiring.reach(net, target, x)
 
-    def centre(box):
-        return (box.x0 + box.x1) // 2, (box.y0 + box.y1) // 2
-
     def place_passive(child, ring, left, y_of, planned):
         """Place child with its ring's left side at left or, moved right in 100 nm steps, where its
         drops clear the others; planned gives (net, box, lowest metal) of each drop in child coordinates."""
         dx = left - ring.x0
-        while any(crowding(centre(box)[0] + dx) is not None for _, box, _ in planned):
+        while any(crowding(box.centre[0] + dx) is not None for _, box, _ in planned):
             dx += 100
             if dx > left - ring.x0 + SLIDE:
                 raise LayoutError(f"{cell.name}: the Metal4 drops of {child.name} find no place within {SLIDE} nm")
         dy = y_of(ring)
         layout.place(child, dx, dy)
         for net, box, lower in planned:
-            drop(net, *centre(box.shift(dx, dy)), lower)
+            drop(net, *box.shift(dx, dy).centre, lower)
         return ring.shift(dx, dy), dx, dy
 
     def place_serpentine(label, left, y_of, tie):
